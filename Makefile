@@ -1,0 +1,48 @@
+# aldlay: layouts, netlists and sign-off
+
+PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8
+CELLS := $(PRIMITIVE_CELLS)
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LIBRARY := $(wildcard aldlay/*.py)
+
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all build signoff test clean
+.DELETE_ON_ERROR:
+
+all: build
+	$(MAKE) signoff
+
+build: $(VENV)/installed $(NETLISTS) $(LAYOUTS)
+
+signoff: $(VENV)/installed
+	signoff run signoff/primitives.toml
+	signoff run signoff/rectifier.toml
+
+test: build
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+$(VENV)/installed: pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+# xschem wants its user folder, and runs started together can fail without it
+build/netlist/%.spice: cells/%.sch
+	mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D) $<
+	test -s $@
+
+build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY) | $(VENV)/installed
+	$(PYTHON) $< build/netlist/$*.spice $@
+
+clean:
+	rm -rf build

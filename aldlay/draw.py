@@ -1,0 +1,128 @@
+"""Drawing helpers: rectangles, cut arrays, via stacks and pins, all in nm."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from .tech import DBU
+
+METALS = ("Metal1", "Metal2", "Metal3")
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
+
+# cut rules by kit name: size, space, space in a large array, rows and columns above which it holds
+CUTS = {
+    "Cont": ("Cnt_a", "Cnt_b", "Cnt_b1", 4),
+    "Via1": ("V1_a", "V1_b", "V1_b1", 3),
+    "Via2": ("Vn_a", "Vn_b", "Vn_b1", 3),
+}
+
+# Enclosure of a via by the metal below and the metal above, side and endcap. The kit's table has
+# no Mn_c1, so the equal Vn_c1 (0.05 um) stands for the endcap of the metal above.
+VIA_ENCLOSURE = {
+    "Via1": (("V1_c", "V1_c1"), ("Mn_c", "Vn_c1")),
+    "Via2": (("Vn_c", "Vn_c1"), ("Mn_c", "Vn_c1")),
+}
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def layer_index(layout, tech, name, purpose="drawing"):
+    number, datatype = tech.layer(name, purpose)
+    return layout.layer(number, datatype)
+
+
+def rect(cell, tech, name, box, purpose="drawing"):
+    """Adds box (left, bottom, right, top) in nm on the kit layer name and returns it."""
+    left, bottom, right, top = box
+    if right <= left or top <= bottom:
+        raise ValueError(f"empty {name} box {box}")
+    cell.shapes(layer_index(cell.layout(), tech, name, purpose)).insert(db.Box(left, bottom, right, top))
+    return box
+
+
+def grow(box, dx, dy=None):
+    dy = dx if dy is None else dy
+    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
+def bounds(*boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def _fit(length, size, space):
+    return max(0, (length + space) // (size + space))
+
+
+def cut_layout(tech, cut, box):
+    """Positions of the cuts that fit in box (already shrunk by the enclosure), centred on the grid."""
+    size_rule, space_rule, array_rule, limit = CUTS[cut]
+    size, space = tech.nm(size_rule), tech.nm(space_rule)
+    width, height = box[2] - box[0], box[3] - box[1]
+    columns, rows = _fit(width, size, space), _fit(height, size, space)
+    if columns > limit and rows > limit:
+        # Only one direction needs the wider space of a large array, so the rows take it.
+        rows = _fit(height, size, tech.nm(array_rule))
+        row_space = tech.nm(array_rule)
+    else:
+        row_space = space
+    if not columns or not rows:
+        return []
+    left = box[0] + tech.down((width - columns * size - (columns - 1) * space) // 2)
+    bottom = box[1] + tech.down((height - rows * size - (rows - 1) * row_space) // 2)
+    return [(left + i * (size + space), bottom + j * (size + row_space),
+             left + i * (size + space) + size, bottom + j * (size + row_space) + size)
+            for i in range(columns) for j in range(rows)]
+
+
+def cuts(cell, tech, cut, box):
+    """Draws every cut that fits inside box and returns their bounding box. Raises when none fits."""
+    places = cut_layout(tech, cut, box)
+    if not places:
+        raise ValueError(f"no {cut} fits in {box}")
+    for place in places:
+        rect(cell, tech, cut, place)
+    return bounds(*places)
+
+
+def via(cell, tech, lower, upper, box, endcap_axis="y"):
+    """Vias between two adjacent metals inside box, with both metals drawn to enclose them.
+
+    The metals take the endcap enclosure along endcap_axis and the side enclosure across it."""
+    cut = VIAS[(lower, upper)]
+    below, above = VIA_ENCLOSURE[cut]
+    side = max(tech.nm(below[0]), tech.nm(above[0]))
+    endcap = max(tech.nm(below[1]), tech.nm(above[1]))
+    dx, dy = (side, endcap) if endcap_axis == "y" else (endcap, side)
+    placed = cuts(cell, tech, cut, grow(box, -dx, -dy))
+    metal = grow(placed, dx, dy)
+    rect(cell, tech, lower, metal)
+    rect(cell, tech, upper, metal)
+    return metal
+
+
+def via_stack(cell, tech, box, bottom="Metal1", top="Metal3"):
+    """A stack of vias from bottom to top metal within box; returns the box each metal covers."""
+    start, end = METALS.index(bottom), METALS.index(top)
+    if end <= start:
+        raise ValueError(f"a via stack needs a top metal above {bottom}, not {top}")
+    covered = box
+    for lower, upper in zip(METALS[start:end], METALS[start + 1:end + 1]):
+        covered = bounds(covered, via(cell, tech, lower, upper, box))
+    return covered
+
+
+def pin(cell, tech, metal, box, name):
+    """A pin shape and its label on metal, for LVS and for the benches that probe the net."""
+    rect(cell, tech, metal, box)
+    rect(cell, tech, metal, box, "pin")
+    label = db.Text(name, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+    cell.shapes(layer_index(cell.layout(), tech, metal, "text")).insert(label)
+
+
+def write(layout, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))

@@ -1,0 +1,207 @@
+"""Multi-finger sg13_hv MOS with shared diffusion, gate straps and its own body tie."""
+
+from dataclasses import dataclass, field
+
+from . import draw
+from .tech import nm, technology
+
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+STRAPS = ("top", "bottom", "both")
+TERMINALS = ("D", "G", "S", "B")
+
+
+@dataclass
+class Mos:
+    """A drawn device: its cell and, for each terminal, the metal and box (nm) that a router may reach."""
+
+    cell: object
+    model: str
+    width: float
+    length: float
+    fingers: int
+    straps: str
+    terminals: dict = field(default_factory=dict)
+    gates: list = field(default_factory=list)
+
+    @property
+    def polarity(self):
+        return MODELS[self.model]
+
+
+def _on_grid(tech, name, value_um):
+    if abs(value_um / (tech.grid * 1e-3) - round(value_um / (tech.grid * 1e-3))) > 1e-6:
+        raise ValueError(f"{name} {value_um:g} um is off the {tech.grid} nm grid")
+    return nm(value_um)
+
+
+def minimum_finger_width(tech):
+    """One contact row with its Activ enclosure (Cnt.a, Cnt.c), and never under Act.a."""
+    return max(tech.nm("Act_a"), tech.nm("Cnt_a") + 2 * tech.nm("Cnt_c"))
+
+
+def minimum_length(tech, model):
+    """Gat.a3 for the 3.3 V NFET and Gat.a4 for the 3.3 V PFET (SG13G2 layout rules, section 5.8)."""
+    return tech.nm("Gat_a3" if MODELS[model] == "nmos" else "Gat_a4")
+
+
+def check(tech, model, width, length, fingers, straps):
+    """Raises ValueError for a parameter outside its limit; returns (finger width, length) in nm."""
+    if model not in MODELS:
+        raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(MODELS)}")
+    if straps not in STRAPS:
+        raise ValueError(f"strap ends {straps!r} must be one of {', '.join(STRAPS)}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers {fingers!r} must be a whole number of at least 1")
+    total = _on_grid(tech, "width", width)
+    gate = _on_grid(tech, "length", length)
+    if total % fingers:
+        raise ValueError(f"width {width:g} um in {fingers} fingers gives a finger width off the {tech.grid} nm grid")
+    finger = total // fingers
+    if finger % tech.grid:
+        raise ValueError(f"finger width {finger / 1000:g} um is off the {tech.grid} nm grid")
+    least = minimum_finger_width(tech)
+    if finger < least:
+        raise ValueError(f"finger width {finger / 1000:g} um is under the minimum {least / 1000:g} um")
+    shortest = minimum_length(tech, model)
+    if gate < shortest:
+        raise ValueError(f"length {length:g} um is under the minimum {shortest / 1000:g} um for {model}")
+    widest = maximum_finger_width(tech, model, straps)
+    if finger > widest:
+        raise ValueError(f"finger width {finger / 1000:g} um is over the maximum {widest / 1000:g} um "
+                         f"that keeps every diffusion within LU.{'b' if MODELS[model] == 'nmos' else 'a'} of the tie")
+    return finger, gate
+
+
+class _Plan:
+    """Coordinates in nm. The finger Activ spans y 0 to finger width, and x grows with the fingers."""
+
+    def __init__(self, tech, model, finger, gate, fingers, straps):
+        self.tech, self.model, self.finger, self.gate, self.fingers, self.straps = tech, model, finger, gate, fingers, straps
+        rule = tech.nm
+        self.contact = rule("Cnt_a")
+        self.inner = 2 * rule("Cnt_f") + self.contact
+        self.outer = rule("Cnt_c") + self.contact + rule("Cnt_f")
+        self.pitch = gate + self.inner
+        self.activ = (0, 0, 2 * self.outer + fingers * gate + (fingers - 1) * self.inner, finger)
+        self.strip_width = tech.up(max(rule("M1_a"), rule("V1_a") + 2 * rule("V1_c"), rule("Mn_a")))
+        self.endcap = max(rule("M1_c1"), rule("V1_c1"), rule("Vn_c1"))
+
+        # source and drain strips
+        low, high = rule("Cnt_c") - rule("M1_c1"), finger - rule("Cnt_c") + rule("M1_c1")
+        shortest = rule("V1_a") + 2 * self.endcap
+        if high - low < shortest:
+            middle = finger // 2
+            low, high = middle - tech.up(shortest // 2 + 1), middle + tech.up(shortest // 2 + 1)
+        self.strip = (low, high)
+
+        # gate straps: contact row, poly and Metal1 bar
+        self.straps_at = {"top": ("top",), "bottom": ("bottom",), "both": ("top", "bottom")}[straps]
+        bar_enclosure = rule("M1_c1")
+        offset = max(high + rule("M1_b") + bar_enclosure - finger, rule("Cnt_e"), rule("Gat_d") + rule("Cnt_d"))
+        self.strap_contact = {
+            "top": (finger + offset, finger + offset + self.contact),
+            "bottom": (min(low - rule("M1_b") - bar_enclosure, -rule("Cnt_e"), -rule("Gat_d") - rule("Cnt_d")) - self.contact,
+                       min(low - rule("M1_b") - bar_enclosure, -rule("Cnt_e"), -rule("Gat_d") - rule("Cnt_d"))),
+        }
+        self.strap_poly = {side: (lo - rule("Cnt_d"), hi + rule("Cnt_d")) for side, (lo, hi) in self.strap_contact.items()}
+        self.strap_bar = {side: (lo - bar_enclosure, hi + bar_enclosure) for side, (lo, hi) in self.strap_contact.items()}
+
+        # body tie below everything, its Activ top at tie_top
+        limits = [low - rule("M1_b") - rule("M1_c1") + rule("Cnt_c")]
+        if "bottom" in self.straps_at:
+            limits += [self.strap_bar["bottom"][0] - rule("M1_b") - rule("M1_c1") + rule("Cnt_c"),
+                       self.strap_poly["bottom"][0] - rule("Gat_d")]
+        if MODELS[model] == "nmos":
+            limits += [-rule("pSD_j1") - rule("pSD_c1"), -rule("pSD_d") - rule("pSD_c1")]
+        else:
+            implant = -rule("pSD_i1")
+            limits += [implant - rule("pSD_d1"), implant - rule("Cnt_g1") + rule("Cnt_c")]
+        self.tie_top = tech.down(min(limits))
+        self.tie = (self.activ[0], self.tie_top - self.contact - 2 * rule("Cnt_c"), self.activ[2], self.tie_top)
+
+    def column(self, index):
+        """x centre of source/drain column index (0 to fingers)"""
+        if index == 0:
+            return self.tech.nm("Cnt_c") + self.contact // 2
+        return self.outer + index * self.gate + (index - 1) * self.inner + self.inner // 2
+
+    def gate_left(self, index):
+        return self.outer + index * self.pitch
+
+
+def maximum_finger_width(tech, model, straps):
+    """The tie sits below the fingers, so LU.a or LU.b (section 7.2.2) bounds the finger width."""
+    rule = "LU_b" if MODELS[model] == "nmos" else "LU_a"
+    probe = _Plan(tech, model, minimum_finger_width(tech) * 4, minimum_length(tech, model), 1, straps)
+    return tech.down(tech.nm(rule) + probe.tie_top)
+
+
+def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5, labels=True, tech=None):
+    """Draws the device into cell. width and length in um; bus_width is each Metal2 bus's height."""
+    tech = tech or technology()
+    finger, gate = check(tech, model, width, length, fingers, straps)
+    plan = _Plan(tech, model, finger, gate, fingers, straps)
+    rule = tech.nm
+    device = Mos(cell, model, width, length, fingers, straps)
+    rect = lambda name, box: draw.rect(cell, tech, name, box)
+
+    rect("Activ", plan.activ)
+    for index in range(fingers):
+        left = plan.gate_left(index)
+        device.gates.append((left, 0, left + gate, finger))
+        low = plan.strap_poly["bottom"][0] if "bottom" in plan.straps_at else -rule("Gat_c")
+        high = plan.strap_poly["top"][1] if "top" in plan.straps_at else finger + rule("Gat_c")
+        rect("GatPoly", (left, low, left + gate, high))
+
+    # gate straps
+    first, last = plan.gate_left(0), plan.gate_left(fingers - 1) + gate
+    bars = []
+    for side in plan.straps_at:
+        poly = (first, plan.strap_poly[side][0], last, plan.strap_poly[side][1])
+        rect("GatPoly", poly)
+        placed = draw.cuts(cell, tech, "Cont", draw.grow(poly, -rule("Cnt_d")))
+        bars.append(rect("Metal1", draw.grow(placed, rule("M1_c1"))))
+
+    # source and drain columns: contacts, Metal1 strip, Via1 and Metal2 strip
+    bus = tech.up(nm(bus_width))
+    if bus < rule("Mn_a"):
+        raise ValueError(f"bus width {bus_width:g} um is under the Metal2 minimum {rule('Mn_a') / 1000:g} um")
+    spacing = rule("Mn_e")
+    top_of_strips = max([plan.strip[1]] + [bar[3] for bar in bars if bar[3] > finger])
+    bottom_of_strips = min([plan.strip[0]] + [bar[1] for bar in bars if bar[1] < 0])
+    drain_bus = (plan.activ[0], top_of_strips + spacing, plan.activ[2], top_of_strips + spacing + bus)
+    source_bus = (plan.activ[0], bottom_of_strips - spacing - bus, plan.activ[2], bottom_of_strips - spacing)
+    half = plan.strip_width // 2
+    for index in range(fingers + 1):
+        centre = plan.column(index)
+        draw.cuts(cell, tech, "Cont", (centre - half, rule("Cnt_c"), centre + half, finger - rule("Cnt_c")))
+        strip = (centre - half, plan.strip[0], centre + half, plan.strip[1])
+        draw.via(cell, tech, "Metal1", "Metal2", strip)
+        rect("Metal1", strip)
+        if index % 2:
+            rect("Metal2", (centre - half, plan.strip[0], centre + half, drain_bus[3]))
+        else:
+            rect("Metal2", (centre - half, source_bus[1], centre + half, plan.strip[1]))
+    rect("Metal2", drain_bus)
+    rect("Metal2", source_bus)
+
+    # body tie
+    tie = plan.tie
+    rect("Activ", tie)
+    placed = draw.cuts(cell, tech, "Cont", draw.grow(tie, -rule("Cnt_c")))
+    tie_metal = rect("Metal1", draw.grow(placed, rule("M1_c1")))
+
+    # implants, wells and thick oxide
+    if device.polarity == "nmos":
+        rect("pSD", draw.grow(tie, rule("pSD_c1")))
+    else:
+        rect("pSD", draw.grow(plan.activ, max(rule("pSD_c"), rule("pSD_i1") - plan.outer), rule("pSD_i1")))
+        rect("NWell", draw.grow(draw.bounds(plan.activ, tie), max(rule("NW_c1"), rule("NW_e1"))))
+    everything = draw.bounds(plan.activ, tie, *[(first, plan.strap_poly[s][0], last, plan.strap_poly[s][1]) for s in plan.straps_at])
+    rect("ThickGateOx", draw.grow(everything, max(rule("TGO_a"), rule("TGO_c"))))
+
+    device.terminals = {"D": ("Metal2", drain_bus), "S": ("Metal2", source_bus), "G": ("Metal1", bars[0]), "B": ("Metal1", tie_metal)}
+    if labels:
+        for name, (metal, box) in device.terminals.items():
+            draw.pin(cell, tech, metal, box, name)
+    return device

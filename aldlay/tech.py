@@ -1,0 +1,95 @@
+"""SG13G2 layers and rule values, read from the kit at run time."""
+
+import json
+import math
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+DBU = 0.001  # um per database unit
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root(pdk_root=None, kit=KIT):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise KitError(f"no kit {kit} under {pdk_root}")
+    return root
+
+
+def nm(value_um):
+    return int(round(value_um / DBU))
+
+
+@dataclass(frozen=True)
+class Technology:
+    layers: dict
+    rules: dict
+
+    def layer(self, name, purpose="drawing"):
+        key = f"{name}.{purpose}"
+        if key not in self.layers:
+            raise KitError(f"the kit's layer map has no {key}")
+        return self.layers[key]
+
+    def rule(self, name):
+        """A rule value in um, by its name in the kit's table (Cnt_b for Cnt.b)."""
+        value = self.rules.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise KitError(f"the kit's rule table has no value for {name}")
+        return float(value)
+
+    def nm(self, name):
+        return nm(self.rule(name))
+
+    @property
+    def grid(self):
+        return nm(self.rule("grid"))
+
+    def up(self, value):
+        """value in nm, rounded up to the manufacturing grid"""
+        return math.ceil(value / self.grid - 1e-9) * self.grid
+
+    def down(self, value):
+        return math.floor(value / self.grid + 1e-9) * self.grid
+
+
+def read_layers(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the layer map {path}: {error}") from error
+    layers = {}
+    for name, source in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)", text):
+        number, datatype = source.split("/")
+        layers[name.strip()] = (int(number), int(datatype))
+    if not layers:
+        raise KitError(f"the layer map {path} holds no layers")
+    return layers
+
+
+def read_rules(path):
+    try:
+        rules = json.loads(Path(path).read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"cannot read the rule table {path}: {error}") from error
+    if not isinstance(rules, dict) or "grid" not in rules:
+        raise KitError(f"the rule table {path} has no grid")
+    return rules
+
+
+@lru_cache(maxsize=None)
+def technology(pdk_root=None, kit=KIT):
+    root = kit_root(pdk_root, kit)
+    return Technology(read_layers(root / LAYER_PROPERTIES), read_rules(root / RULE_TABLE))
