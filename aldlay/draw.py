@@ -53,26 +53,52 @@ def bounds(*boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
+def least_area(tech, box, rule):
+    """box, grown along its longer side until it meets the area rule (M1.d, Mn.d)."""
+    need = tech.rule(rule) * 1e6
+    width, height = box[2] - box[0], box[3] - box[1]
+    if width * height >= need:
+        return box
+    if width >= height:
+        extra = tech.up(max(0, need / height - width) / 2)
+        return (box[0] - extra, box[1], box[2] + extra, box[3])
+    extra = tech.up(max(0, need / width - height) / 2)
+    return (box[0], box[1] - extra, box[2], box[3] + extra)
+
+
 def _fit(length, size, space):
     return max(0, (length + space) // (size + space))
 
 
+def _start(tech, low, high, count, size, space):
+    """First cut position of count cuts centred on the grid in [low, high], or None when they don't fit."""
+    span = count * size + (count - 1) * space
+    first = tech.down(low + (high - low - span) // 2)
+    if first < low:
+        first = tech.up(low)
+    return first if count and first + span <= high else None
+
+
 def cut_layout(tech, cut, box):
-    """Positions of the cuts that fit in box (already shrunk by the enclosure), centred on the grid."""
+    """Positions of the cuts that fit in box (already shrunk by the enclosure), on the grid."""
     size_rule, space_rule, array_rule, limit = CUTS[cut]
     size, space = tech.nm(size_rule), tech.nm(space_rule)
     width, height = box[2] - box[0], box[3] - box[1]
     columns, rows = _fit(width, size, space), _fit(height, size, space)
+    row_space = space
     if columns > limit and rows > limit:
         # Only one direction needs the wider space of a large array, so the rows take it.
-        rows = _fit(height, size, tech.nm(array_rule))
         row_space = tech.nm(array_rule)
-    else:
-        row_space = space
-    if not columns or not rows:
+        rows = _fit(height, size, row_space)
+    left, bottom = _start(tech, box[0], box[2], columns, size, space), _start(tech, box[1], box[3], rows, size, row_space)
+    if left is None and columns:
+        columns -= 1
+        left = _start(tech, box[0], box[2], columns, size, space)
+    if bottom is None and rows:
+        rows -= 1
+        bottom = _start(tech, box[1], box[3], rows, size, row_space)
+    if left is None or bottom is None:
         return []
-    left = box[0] + tech.down((width - columns * size - (columns - 1) * space) // 2)
-    bottom = box[1] + tech.down((height - rows * size - (rows - 1) * row_space) // 2)
     return [(left + i * (size + space), bottom + j * (size + row_space),
              left + i * (size + space) + size, bottom + j * (size + row_space) + size)
             for i in range(columns) for j in range(rows)]

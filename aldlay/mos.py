@@ -88,7 +88,7 @@ class _Plan:
 
         # source and drain strips
         low, high = rule("Cnt_c") - rule("M1_c1"), finger - rule("Cnt_c") + rule("M1_c1")
-        shortest = rule("V1_a") + 2 * self.endcap
+        shortest = max(rule("V1_a") + 2 * self.endcap, tech.up(tech.rule("M1_d") * 1e6 / self.strip_width))
         if high - low < shortest:
             middle = finger // 2
             low, high = middle - tech.up(shortest // 2 + 1), middle + tech.up(shortest // 2 + 1)
@@ -160,7 +160,7 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
         poly = (first, plan.strap_poly[side][0], last, plan.strap_poly[side][1])
         rect("GatPoly", poly)
         placed = draw.cuts(cell, tech, "Cont", draw.grow(poly, -rule("Cnt_d")))
-        bars.append(rect("Metal1", draw.grow(placed, rule("M1_c1"))))
+        bars.append(rect("Metal1", draw.least_area(tech, draw.grow(placed, rule("M1_c1")), "M1_d")))
 
     # source and drain columns: contacts, Metal1 strip, Via1 and Metal2 strip
     bus = tech.up(nm(bus_width))

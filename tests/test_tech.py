@@ -1,0 +1,60 @@
+import pytest
+
+from aldlay import tech as kit
+from aldlay.tech import KitError, read_layers, read_rules, technology
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_layers_come_from_the_kit(tech):
+    assert tech.layer("Activ") == (1, 0)
+    assert tech.layer("GatPoly") == (5, 0)
+    assert tech.layer("ThickGateOx") == (44, 0)
+    assert tech.layer("Metal1", "pin") == (8, 2)
+    assert tech.layer("Metal2", "text") == (10, 25)
+
+
+def test_rules_come_from_the_kit(tech):
+    assert tech.rule("Cnt_a") == pytest.approx(0.16)
+    assert tech.nm("Gat_a3") == 450
+    assert tech.nm("LU_b") == 20000
+    assert tech.grid == 5
+
+
+def test_grid_rounding(tech):
+    assert tech.up(301) == 305 and tech.up(300) == 300
+    assert tech.down(304) == 300 and tech.down(-301) == -305
+
+
+def test_unknown_layer_and_rule_fail(tech):
+    with pytest.raises(KitError, match="no Nothing.drawing"):
+        tech.layer("Nothing")
+    with pytest.raises(KitError, match="no value for Cnt_zz"):
+        tech.rule("Cnt_zz")
+    with pytest.raises(KitError, match="no value for LBE_h"):
+        tech.rule("LBE_h")  # a text in the kit's table, not a number
+
+
+def test_missing_kit_fails(monkeypatch):
+    with pytest.raises(KitError, match="no kit nokit"):
+        kit.kit_root(kit="nokit")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        kit.kit_root()
+
+
+def test_garbled_or_missing_tables_fail(tmp_path):
+    with pytest.raises(KitError, match="cannot read the rule table"):
+        read_rules(CASES / "garbled_rules.json")
+    with pytest.raises(KitError, match="has no grid"):
+        read_rules(CASES / "no_grid_rules.json")
+    with pytest.raises(KitError, match="cannot read the rule table"):
+        read_rules(tmp_path / "absent.json")
+    with pytest.raises(KitError, match="holds no layers"):
+        read_layers(CASES / "empty.lyp")
+    with pytest.raises(KitError, match="cannot read the layer map"):
+        read_layers(tmp_path / "absent.lyp")
+
+
+def test_technology_is_read_once():
+    assert technology() is technology()

@@ -1,0 +1,64 @@
+# Multi-finger MOS
+
+`aldlay.mos.draw_mos` draws an sg13_hv_nmos or sg13_hv_pmos with any number of fingers into a klayout.db cell. The fingers share one Activ strip, so every inner source or drain is shared by two gates. Sources and drains alternate from the left, starting with a source. The device is placed with the finger Activ from y = 0 to the finger width and grows to the right with the fingers.
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| model | sg13_hv_nmos or sg13_hv_pmos | anything else raises |
+| width | total W in um | on the 5 nm grid, and W over fingers on the grid too |
+| length | L in um | at least Gat.a3 (0.45 um, NFET) or Gat.a4 (0.40 um, PFET), on the grid |
+| fingers | number of gates | a whole number of at least 1 |
+| straps | gate strap at the top, bottom or both ends | top, bottom, both |
+| bus_width | height of the Metal2 source and drain buses | at least Mn.a |
+
+The finger width must hold one contact with its Activ enclosure (Cnt.a plus twice Cnt.c, 0.30 um), and must not be so wide that the far end of the finger lies farther from the body tie than LU.a or LU.b allow. That maximum is 19.42 um with a bottom strap and 19.57 um without. A parameter outside its limit raises ValueError, and the message names the parameter and the limit.
+
+## Structure
+
+| Part | Drawn as |
+|---|---|
+| Source and drain | A contact column in each diffusion gap, a Metal1 strip over it and Via1 to a Metal2 strip. Source strips run down to the source bus, drain strips up to the drain bus, both on Metal2. |
+| Gate | Each gate strap is a GatPoly bar across all fingers with a contact row and a Metal1 bar. With straps at both ends, the two bars are joined through the fingers. |
+| Body tie | A contacted Activ stripe below the device with Metal1 on it. For the NMOS it is P+ (pSD) in the substrate, for the PMOS it is N+ inside the device's own NWell. |
+| Thick oxide | ThickGateOx covers the device, its straps and its tie. |
+
+| Terminal | Layer | Where |
+|---|---|---|
+| D | Metal2 | drain bus, above the device |
+| S | Metal2 | source bus, below the device and over the tie |
+| G | Metal1 | the top strap bar, or the bottom one for straps = "bottom" |
+| B | Metal1 | tie stripe |
+
+Labels are written on the metal's text layer (and the pin layer) in the cell itself, so a test cell that is drawn by one call to draw_mos is labelled for LVS. A larger cell calls draw_mos with labels=False and routes to the boxes in `Mos.terminals`.
+
+## Rules used
+
+The layer numbers come from the kit's layer map (sg13g2.lyp) and the values from the kit's KLayout rule table, both read at run time. Sections are those of the SG13G2 layout rules.
+
+| Rule | Section | Used for |
+|---|---|---|
+| Act.a | 5.5 Activ | the smallest finger width |
+| TGO.a, TGO.c | 5.7 ThickGateOxide | thick oxide enclosure |
+| Gat.a3, Gat.a4, Gat.c, Gat.d | 5.8 GatPoly | gate length, end cap, strap to Activ |
+| NW.c1, NW.e1 | 5.1 NWell | PMOS well enclosure of its diffusion and tie |
+| pSD.c, pSD.c1, pSD.d, pSD.d1, pSD.i1, pSD.j1 | 5.10 pSD | implants of the PMOS and of the NMOS tie |
+| Cnt.a, Cnt.b, Cnt.b1, Cnt.c, Cnt.d, Cnt.e, Cnt.f, Cnt.g1 | 5.14 Cont | contact arrays and their spacing to gates |
+| M1.a, M1.b, M1.c1, M1.d | 5.16 Metal1 | strips, strap bars and tie metal |
+| Mn.a, Mn.c, Mn.e | 5.17 Metal(n) | Metal2 strips and buses |
+| V1.a, V1.b, V1.b1, V1.c, V1.c1, Vn.c1 | 5.19 and 5.20 | Via1 arrays and their enclosures |
+| LU.a, LU.b | 7.2.2 Substrate and NWell ties | the largest finger width |
+
+The kit's table has no value for Mn.c1 (Metal(n) endcap enclosure of Via(n-1), 0.05 um), so the equal Vn.c1 stands for it.
+
+## Test cells
+
+| Cell | Device | Straps | Area (um2) |
+|---|---|---|---|
+| mos_nhv_nf4 | sg13_hv_nmos, W 10 um in 4 fingers, L 0.45 um | both | 20.984 |
+| mos_phv_nf8 | sg13_hv_pmos, W 20 um in 8 fingers, L 1 um | top | 63.026 |
+
+The layout scripts read W, L and the finger count from the xschem netlist of the cell, so the schematic is the one source of the sizes. The areas are the bounding boxes that `signoff run signoff/primitives.toml` reported for this version. Both cells pass the kit's DRC deck, Magic and netgen LVS, and extraction in that run.
+
+## Limit probe
+
+tests/cases/limit_devices.py draws eight devices at the edges of the parameter ranges: one-finger devices of 0.30 um width at the shortest length of each type, the widest finger of each type, 20 fingers of 1 um at L 2 um, odd finger counts and each strap choice. It writes them as a scratch sign-off project. Run once with `signoff run signoff/primitives.toml --only drc,lvs` in that folder, all eight passed DRC and LVS. The first run of the probe found Metal1 area errors (M1.d) on one-contact strips and strap bars, which the generator now grows to the minimum area. The probe is not part of CI, and its lock check was not run.
