@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import draw
+from . import draw, netlist
 from .tech import nm, technology
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
@@ -205,3 +205,12 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
         for name, (metal, box) in device.terminals.items():
             draw.pin(cell, tech, metal, box, name)
     return device
+
+
+def from_netlist(path, cell_name, instance, **options):
+    """A new layout holding cell_name, with instance of the schematic netlist drawn at its sizes."""
+    found = netlist.device(path, cell_name, instance)
+    layout = draw.new_layout()
+    cell = layout.create_cell(cell_name)
+    device = draw_mos(cell, found.model, found.width, found.length, found.fingers, **options)
+    return layout, cell, device

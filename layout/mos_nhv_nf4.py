@@ -2,11 +2,7 @@
 
 import sys
 
-from aldlay import draw, mos, netlist
+from aldlay import draw, mos
 
-source, target = sys.argv[1:3]
-device = netlist.device(source, "mos_nhv_nf4", "MM1")
-layout = draw.new_layout()
-cell = layout.create_cell("mos_nhv_nf4")
-mos.draw_mos(cell, device.model, device.width, device.length, device.fingers, straps="both")
-draw.write(layout, target)
+layout, cell, device = mos.from_netlist(sys.argv[1], "mos_nhv_nf4", "MM1", straps="both")
+draw.write(layout, sys.argv[2])

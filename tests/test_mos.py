@@ -114,3 +114,11 @@ def test_bus_width(cell, tech):
     mos.draw_mos(cell, NMOS, 1, 0.45, 1, bus_width=0.2)
     with pytest.raises(ValueError, match=r"bus width 0.195 um is under the Metal2 minimum 0.2 um"):
         mos.draw_mos(cell, NMOS, 1, 0.45, 1, bus_width=0.195)
+
+
+def test_sizes_follow_the_netlist():
+    from pathlib import Path
+    layout, cell, device = mos.from_netlist(Path(__file__).parent / "cases/two_devices.spice", "pair_probe", "XM2", straps="top")
+    assert cell.name == "pair_probe"
+    assert (device.model, device.width, device.length, device.fingers) == (NMOS, 4.5, 0.45, 3)
+    assert len(device.gates) == 3 and device.gates[0][3] == 1500
