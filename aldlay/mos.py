@@ -7,7 +7,6 @@ from .tech import nm, technology
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 STRAPS = ("top", "bottom", "both")
-TERMINALS = ("D", "G", "S", "B")
 
 
 @dataclass
@@ -44,8 +43,8 @@ def minimum_length(tech, model):
     return tech.nm("Gat_a3" if MODELS[model] == "nmos" else "Gat_a4")
 
 
-def check(tech, model, width, length, fingers, straps):
-    """Raises ValueError for a parameter outside its limit; returns (finger width, length) in nm."""
+def check(tech, model, width, length, fingers, straps, bus_width=0.5):
+    """Raises ValueError for a parameter outside its limit; returns finger width, length and bus width in nm."""
     if model not in MODELS:
         raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(MODELS)}")
     if straps not in STRAPS:
@@ -69,14 +68,17 @@ def check(tech, model, width, length, fingers, straps):
     if finger > widest:
         raise ValueError(f"finger width {finger / 1000:g} um is over the maximum {widest / 1000:g} um "
                          f"that keeps every diffusion within LU.{'b' if MODELS[model] == 'nmos' else 'a'} of the tie")
-    return finger, gate
+    bus = tech.up(nm(bus_width))
+    if bus < tech.nm("Mn_a"):
+        raise ValueError(f"bus width {bus_width:g} um is under the Metal2 minimum {tech.nm('Mn_a') / 1000:g} um")
+    return finger, gate, bus
 
 
 class _Plan:
     """Coordinates in nm. The finger Activ spans y 0 to finger width, and x grows with the fingers."""
 
     def __init__(self, tech, model, finger, gate, fingers, straps):
-        self.tech, self.model, self.finger, self.gate, self.fingers, self.straps = tech, model, finger, gate, fingers, straps
+        self.tech, self.gate = tech, gate
         rule = tech.nm
         self.contact = rule("Cnt_a")
         self.inner = 2 * rule("Cnt_f") + self.contact
@@ -98,11 +100,8 @@ class _Plan:
         self.straps_at = {"top": ("top",), "bottom": ("bottom",), "both": ("top", "bottom")}[straps]
         bar_enclosure = rule("M1_c1")
         offset = max(high + rule("M1_b") + bar_enclosure - finger, rule("Cnt_e"), rule("Gat_d") + rule("Cnt_d"))
-        self.strap_contact = {
-            "top": (finger + offset, finger + offset + self.contact),
-            "bottom": (min(low - rule("M1_b") - bar_enclosure, -rule("Cnt_e"), -rule("Gat_d") - rule("Cnt_d")) - self.contact,
-                       min(low - rule("M1_b") - bar_enclosure, -rule("Cnt_e"), -rule("Gat_d") - rule("Cnt_d"))),
-        }
+        below = min(low - rule("M1_b") - bar_enclosure, -rule("Cnt_e"), -rule("Gat_d") - rule("Cnt_d"))
+        self.strap_contact = {"top": (finger + offset, finger + offset + self.contact), "bottom": (below - self.contact, below)}
         self.strap_poly = {side: (lo - rule("Cnt_d"), hi + rule("Cnt_d")) for side, (lo, hi) in self.strap_contact.items()}
         self.strap_bar = {side: (lo - bar_enclosure, hi + bar_enclosure) for side, (lo, hi) in self.strap_contact.items()}
 
@@ -139,7 +138,7 @@ def maximum_finger_width(tech, model, straps):
 def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5, labels=True, tech=None):
     """Draws the device into cell. width and length in um; bus_width is each Metal2 bus's height."""
     tech = tech or technology()
-    finger, gate = check(tech, model, width, length, fingers, straps)
+    finger, gate, bus = check(tech, model, width, length, fingers, straps, bus_width)
     plan = _Plan(tech, model, finger, gate, fingers, straps)
     rule = tech.nm
     device = Mos(cell, model, width, length, fingers, straps)
@@ -163,9 +162,6 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
         bars.append(rect("Metal1", draw.least_area(tech, draw.grow(placed, rule("M1_c1")), "M1_d")))
 
     # source and drain columns: contacts, Metal1 strip, Via1 and Metal2 strip
-    bus = tech.up(nm(bus_width))
-    if bus < rule("Mn_a"):
-        raise ValueError(f"bus width {bus_width:g} um is under the Metal2 minimum {rule('Mn_a') / 1000:g} um")
     spacing = rule("Mn_e")
     top_of_strips = max([plan.strip[1]] + [bar[3] for bar in bars if bar[3] > finger])
     bottom_of_strips = min([plan.strip[0]] + [bar[1] for bar in bars if bar[1] < 0])

@@ -18,7 +18,7 @@ def test_fault_patch(configuration, fault, tmp_path):
     head = patch.read_text().splitlines()[0].lower()
     assert head.startswith("deliberate test bug"), head
     assert shutil.which("patch")
-    done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-s", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
 

@@ -56,12 +56,23 @@ def test_strap_ends(cell, tech, straps, bars):
 
 
 # Each limit: just inside builds, just past raises with the parameter and the limit in the message.
-def test_finger_width_minimum(cell):
-    mos.draw_mos(cell, NMOS, 0.30, 0.45, 1)
-    with pytest.raises(ValueError, match=r"finger width 0.295 um is under the minimum 0.3 um"):
-        mos.draw_mos(cell, NMOS, 0.295, 0.45, 1)
-    with pytest.raises(ValueError, match=r"finger width 0.295 um is under the minimum 0.3 um"):
-        mos.draw_mos(cell, PMOS, 0.59, 0.40, 2)
+LIMITS = {
+    "finger width": ((NMOS, 0.30, 0.45, 1), (NMOS, 0.295, 0.45, 1), r"finger width 0.295 um is under the minimum 0.3 um"),
+    "pmos finger width": ((PMOS, 0.60, 0.40, 2), (PMOS, 0.59, 0.40, 2), r"finger width 0.295 um is under the minimum 0.3 um"),
+    "nmos length": ((NMOS, 1, 0.45, 1), (NMOS, 1, 0.445, 1), r"length 0.445 um is under the minimum 0.45 um for sg13_hv_nmos"),
+    "pmos length": ((PMOS, 1, 0.40, 1), (PMOS, 1, 0.395, 1), r"length 0.395 um is under the minimum 0.4 um for sg13_hv_pmos"),
+    "length grid": ((NMOS, 1, 0.455, 1), (NMOS, 1, 0.452, 1), r"length 0.452 um is off the 5 nm grid"),
+    "width grid": ((NMOS, 1.005, 0.45, 1), (NMOS, 1.002, 0.45, 1), r"width 1.002 um is off the 5 nm grid"),
+    "finger grid": ((NMOS, 1.01, 0.45, 2), (NMOS, 1.005, 0.45, 2), r"width 1.005 um in 2 fingers gives a finger width off the 5 nm grid"),
+    "fingers": ((NMOS, 1, 0.45, 1), (NMOS, 1, 0.45, 0), r"fingers 0 must be a whole number of at least 1"),
+}
+
+
+@pytest.mark.parametrize("inside, past, message", LIMITS.values(), ids=LIMITS.keys())
+def test_limit(cell, inside, past, message):
+    mos.draw_mos(cell, *inside)
+    with pytest.raises(ValueError, match=message):
+        mos.draw_mos(cell, *past)
 
 
 def test_finger_width_maximum(cell, tech):
@@ -75,29 +86,8 @@ def test_finger_width_maximum(cell, tech):
         mos.draw_mos(cell, PMOS, (widest + 5) / 1000, 0.40, 1, "top")
 
 
-def test_length_minimum(cell):
-    mos.draw_mos(cell, NMOS, 1, 0.45, 1)
-    with pytest.raises(ValueError, match=r"length 0.445 um is under the minimum 0.45 um for sg13_hv_nmos"):
-        mos.draw_mos(cell, NMOS, 1, 0.445, 1)
-    mos.draw_mos(cell, PMOS, 1, 0.40, 1)
-    with pytest.raises(ValueError, match=r"length 0.395 um is under the minimum 0.4 um for sg13_hv_pmos"):
-        mos.draw_mos(cell, PMOS, 1, 0.395, 1)
-
-
-def test_grid(cell):
-    mos.draw_mos(cell, NMOS, 1.005, 0.455, 1)
-    with pytest.raises(ValueError, match=r"length 0.452 um is off the 5 nm grid"):
-        mos.draw_mos(cell, NMOS, 1, 0.452, 1)
-    with pytest.raises(ValueError, match=r"width 1.002 um is off the 5 nm grid"):
-        mos.draw_mos(cell, NMOS, 1.002, 0.45, 1)
-    mos.draw_mos(cell, NMOS, 1.01, 0.45, 2)
-    with pytest.raises(ValueError, match=r"width 1.005 um in 2 fingers gives a finger width off the 5 nm grid"):
-        mos.draw_mos(cell, NMOS, 1.005, 0.45, 2)
-
-
-def test_fingers(cell):
-    mos.draw_mos(cell, NMOS, 1, 0.45, 1)
-    for fingers in (0, -2, 1.5, True, "4"):
+def test_fingers_must_be_whole(cell):
+    for fingers in (-2, 1.5, True, "4"):
         with pytest.raises(ValueError, match=r"fingers .* must be a whole number of at least 1"):
             mos.draw_mos(cell, NMOS, 1, 0.45, fingers)
 

@@ -16,3 +16,12 @@ Each finding of the design review of the plan is listed with what covers it in t
 | R8. The output drop margin was gone before layout | Step 5, the sizing script. | open: unbuilt:rectifier:sizing |
 | R9. The stretch benches would print unsettled figures | Step 7, with each bench's own start table. | open: unbuilt:bench:piezo, unbuilt:bench:highfreq |
 | R10. The piezo efficiency row cannot tell a dead comparator | Step 7 (the bench prints the share of the matched-load power) and release 3 (the datasheet). | open: unbuilt:bench:piezo, unbuilt:view:datasheet |
+
+## Second review of the plan
+
+Two cases were found by reading the plan and the specification. Each was checked with the shortest simulation that shows it, on schematic-level probes with a behavioural comparator (benches/review), because the comparator is not built yet. Both held for the plan. Their requirements are written into the rectifier design notes, and their rows stand in the pending list until the comparator and its benches exist.
+
+| Case | What the probe showed | Covered by | State |
+|---|---|---|---|
+| 1. A comparator offset can hold the switch on for good with a piezoelectric source, while every binding row passes | With the release threshold 8 mV below VOUT, MS stayed on through the current reversals of the piezo source, and the reverse charge reached 104 % of the forward charge (comparator_offset, deck piezo_offset_pos). The main bench's sine source with the same offset gave 1.0 % (deck bench_offset_pos), which reverse_charge_mc passes. | The comparator must release MS while A is still above VOUT, over 3-sigma offset and all corners, checked with mismatch samples on the piezo source and a source that stops (rectifier design notes, comparator). | open: unbuilt:rectifier:comparator:turn_off_above_vout, unbuilt:bench:piezo:offset_samples |
+| 2. The comparator current bench misses the worst input state and any current drawn through the cathode pin | A common-gate input stage read 0.5 uA at the plan's three input states but drew 5.1 to 74 uA about 1 mV above balance, depending on the inverter (comparator_current, tt, ss and ff). | The bench sweeps the anode finely through balance and prints the largest sum of the supply and cathode pin currents (rectifier design notes, comparator). | open: unbuilt:bench:comparator:anode_sweep |
