@@ -4,11 +4,10 @@ import sys
 
 import numpy as np
 
-from summarize import integrate, window
+from summarize import integrate, read, window
 
 path, period = sys.argv[1], float(sys.argv[2])
-data = np.loadtxt(path, skiprows=1)
-time, node_a, vout, gate, current = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+time, node_a, vout, gate, current = read(path)
 
 print("period  gate_max/V  fwd/nC  rev/nC  rev/fwd%  peak_rev/uA  t_peak_rev/ms  vout_mean/V")
 for index in range(int(round(time[-1] / period))):

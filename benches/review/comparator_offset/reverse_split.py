@@ -2,11 +2,10 @@
 """Split MS reverse charge of the last period into turn-on and turn-off parts."""
 import sys
 
-import numpy as np
+from summarize import read
 
 path, period = sys.argv[1], float(sys.argv[2])
-data = np.loadtxt(path, skiprows=1)
-time, vout, gate, current = data[:, 0], data[:, 2], data[:, 3], data[:, 4]
+time, _, vout, gate, current = read(path)
 on = gate < 0.5 * vout
 
 # Reverse current right after turn-on (before forward flow starts) is charge

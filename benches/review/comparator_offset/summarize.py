@@ -9,13 +9,18 @@ def integrate(time, values):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
 
 
+def read(path):
+    """time, v(a), v(vout), v(gate) and the MS current from a wrdata file"""
+    data = np.loadtxt(path, skiprows=1)
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+
+
 def window(time, start, stop):
     return (time >= start) & (time <= stop)
 
 
 def summarize(path, period):
-    data = np.loadtxt(path, skiprows=1)
-    time, node_a, vout, gate, current = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    time, node_a, vout, gate, current = read(path)
     stop = time[-1]
 
     # turn-off events after the first source reversal
