@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before most of the design existed, and every finding changed it. This table keeps each finding with the case that shows it, how serious it is, what we did about it, and the test, run or open item that covers it today. A finding whose part is not built yet is held by the pending rows named in its last column, and those rows stand in ``signoff/pending`` until the part exists.
+
+Severity is high where a binding row, a sign-off verdict or CI would come out wrong, medium where a figure or check would be weaker than the specification asks, and low otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. A planted fault had no build that could catch it
+     - A patch to the ring generator lands in a copy that still holds the clean GDS, so the ring check reads the old layout and passes. With ``make`` as the build, the copy runs sign-off inside itself and the fault ends as a failed build, which is no catch.
+     - high
+     - ``make build`` and its one-file targets only build, and ``make signoff`` only signs off. Each fault names the narrowest target that remakes what its patch touches.
+     - ``tests/test_faults.py`` holds every fault build to build/gds or build/netlist targets and checks with ``make -n`` that none of them signs off. In ``signoff run signoff/primitives.toml`` finger_width was caught by lvs and cut_spacing by drc. The ring fault is ``unbuilt:fault:ring_side``.
+   * - R2. The switch_width fault could still pass efficiency_2v0
+     - The faulted output settles near 1.49 V, but a bench that starts it at the clean 1.87 V reads 81 to 87 % after a few periods. A strong MS of about 60 ohm cut twentyfold still gives about 84 % when settled.
+     - high
+     - Every transient bench settles by count, up to 16 periods, until the period-mean change is under a quarter of the settled limit. The same patch gets a second entry on output_drop_2v0. The sizing script reports what the cut does, and the design is never weakened so that the fault shows.
+     - ``unbuilt:bench:main``, ``unbuilt:fault:switch_width`` and ``unbuilt:fault:switch_width_drop``.
+   * - R3. The NumPy agreement rows could not fail on small figures
+     - reverse_pct (0.005 to 0.02 %) and drift_pct (about 0.002 %) lie under a floor of 0.01 points, so a doubled reverse integral or two swapped periods still gave a gap under 1.
+     - high
+     - The post script compares the quantities behind the figures (energies, charges and signed period means) at 0.01 % with floors of 1e-7 of the input energy or forward charge and 1 uV. Its tests plant each of the four errors and expect a gap above 1.
+     - ``unbuilt:check:numpy_integration`` and ``rectifier:spec:numpy_agreement``.
+   * - R4. The first landing would have failed CI
+     - The locked list's bare ``primitives:*`` and ``rectifier:*`` rows cover nothing in sign-off, so every missing bench failed the run, and ``make`` asked for a rectifier configuration that did not exist.
+     - high
+     - The pending list has one row for each failing item, and the rectifier configuration exists from the first landing with its include and a cell that has no layout.
+     - ``.ci/run`` on a clean clone ends both sign-off runs in SIGNOFF OPEN, with every failing item listed.
+   * - R5. Releases and out-of-reach rows could not work as written
+     - model_tracking is a binding release-3 row, so a release-2 ``--release`` run fails on it. The project cannot add ``out_of_reach`` to a locked row, because a second row of that name is refused and the copy must equal the lock.
+     - medium
+     - Releases are stages of the work, and the first tag waits for an empty pending list. Three attempts at an unreachable row are recorded in doc/attempts/, and ``out_of_reach`` is then added to the locked row outside the project.
+     - ``rectifier:spec:model_tracking`` and ``unbuilt:later:power_on_reset`` keep the list from emptying before release 3 and the later blocks. No row is out of reach yet.
+   * - R6. Bare NMOS test cells would fail latch-up DRC
+     - mos_nhv_nf4, pair_nhv_cc and switch_nhv_400 had no P+ tie, so LU.b fires, and the bulk pin had no metal to carry its LVS label.
+     - high
+     - The MOS primitive draws its own body tie (P+ for the NMOS, N+ in the NWell for the PMOS) with a labelled Metal1 terminal, and refuses a finger width that puts diffusion beyond LU.a or LU.b.
+     - ``tests/test_mos.py`` (the tie tests and the finger width limit), and drc for both MOS cells in ``signoff run signoff/primitives.toml``. The other NMOS cells are ``unbuilt:primitives:switch_nhv_400`` and ``unbuilt:primitives:pair_nhv_cc``.
+   * - R7. CI could not end within 60 minutes on 2 cores
+     - About 150 main-run equivalents at an estimated 25 to 50 s each on the extracted netlist come to about 80 minutes on 2 cores.
+     - high
+     - Budgets are stated in core-minutes, the main run must cost 12 s or less on one core, decks save only the vectors that the figures use, and the first extracted transient is timed in step 2. CI prints the time of each stage.
+     - ``.ci/run`` prints each stage's time. The timing of the extracted PMOS array comes with ``unbuilt:primitives:switch_phv_400``. CI has not been run on a 2-core machine.
+   * - R8. The output drop margin was gone before layout
+     - Arrays that just meet the switch rows (115, 115 and 29 ohm) give about 150 mV with an ideal comparator at the slow corner, before wiring and the real comparator's offset and delay.
+     - high
+     - A sizing script sizes the rectifier for 135 mV or less on the schematic at the slow corner. It prefers shorter channels to wider devices and takes the margin mainly from the first stage, because a strong MS turns comparator offset into reverse current.
+     - ``unbuilt:rectifier:sizing`` and ``rectifier:spec:output_drop_2v0``.
+   * - R9. The stretch benches would print unsettled figures
+     - The output time constant is about 5 periods at 1 kHz, 50 at 10 kHz and 24 on the piezo model, so a start from the 100 Hz value is far from steady state. A 50 mV start error moves the piezo efficiency by about 3 points.
+     - medium
+     - Each bench has its own start table from the sizing script and the same counted settling, and each has a binding NumPy agreement row.
+     - ``unbuilt:bench:piezo``, ``unbuilt:bench:highfreq``, ``unbuilt:bench:coldstart`` and ``rectifier:spec:numpy_agreement_piezo``.
+   * - R10. The piezo efficiency row cannot tell a dead comparator
+     - Equation 1 at the rectifier pins gives roughly 70 % through the switch's body diode alone, above the 60 % stretch limit. The 63.3 % of the transmission-gate paper comes from RMS input values and is not comparable.
+     - medium
+     - The bench also prints the output power as a share of what the source model delivers into a matched load. The design notes say that the row does not discriminate, and the datasheet never puts it beside the paper's figure.
+     - ``unbuilt:bench:piezo`` and ``unbuilt:view:datasheet``.
+   * - R11. A comparator offset can hold MS on for good with a current source
+     - On the piezo model an on MS of about 50 ohm drops at most 7 mV, so a comparator that releases only 8 mV below VOUT never releases at the current reversal. The schematic probe gave 104 % reverse charge and VOUT fell from 1.89 to 1.56 V, while the sine source with the same offset gave 1.0 %, which reverse_charge_mc passes.
+     - high
+     - The trip point for a falling anode, referred to anode minus cathode, must be positive at mean minus 3 sigma over 40 samples at every corner. The piezo bench runs mismatch samples and a source that stops.
+     - The probe ``benches/review/comparator_offset/run`` (decks piezo_offset_pos and bench_offset_pos, typical corner). ``rectifier:spec:comparator_trip``, ``rectifier:spec:piezo_reverse`` and ``unbuilt:bench:piezo:offset_samples`` hold the fix open.
+   * - R12. The comparator current bench missed the worst static state and the cathode pin
+     - A common-gate input stage of 0.5 uA read 0.5 uA at the three planned input states but drew 5.1 to 74 uA about 1 mV above balance, where its inverter sits at its trip point. Its bias came through the cathode pin, not the supply pin.
+     - high
+     - The bench sweeps the anode through balance in steps of 0.1 mV or finer and prints the largest sum of the supply and cathode pin currents.
+     - The probe ``benches/review/comparator_current/run`` (tt, ss and ff). ``rectifier:spec:comparator_current`` and ``unbuilt:bench:comparator:anode_sweep`` hold the fix open.
+   * - R13. The kit-rule measurement and the review table were missing from the plan
+     - The specification asks for our own measurement of LU.b and the wide-line spacing rules and for this table, and no step of the plan built either.
+     - medium
+     - Step 5 of the order of work builds the two-rule script with its planted cases. The review table is kept here, with a severity for each finding.
+     - ``tests/test_design_review.py`` reads this table. The script is ``unbuilt:check:kit_rules``.
+   * - R14. comparator_trip could pass a comparator whose trip point is negative
+     - With its sinks exchanged the comparator trips at -2.1 mV (sigma 0.49 mV). Printed as a magnitude, mean minus 3 sigma is +0.63 mV and the row passes, while the piezo source then gives 2.41 % reverse charge with VOUT still falling.
+     - high
+     - Only a figure held by a lone maximum is printed as a magnitude, so trip_mv keeps its sign. The offset_sign fault exchanges the sinks and must fail comparator_trip, and piezo_reverse is a binding project row.
+     - ``rectifier:spec:comparator_trip``, ``unbuilt:fault:offset_sign`` and ``rectifier:spec:piezo_reverse``.
+   * - R15. The comparator bench's figures had no second computation
+     - ngspice reports a source's delivered current as negative, so a ``max`` over it returns the smallest draw. On a sweep with 0.25 uA static and a 10 uA peak it read -0.25 uA, which passes as a magnitude. A rising edge taken for the falling one would give a wrong trip point.
+     - high
+     - The bench writes its raw vectors, and a NumPy post script recomputes the largest current magnitude and the falling crossing and prints meas_gap. Its tests plant a signed max, a swapped edge and a halved current.
+     - ``unbuilt:bench:comparator`` and ``rectifier:spec:numpy_agreement_comparator``.
+   * - R16. The main-run budget could not be estimated as planned
+     - Without a maximum step ngspice caps the step at the print step. Three periods of a 160-finger schematic took 0.94 s at a 100 us step and 35 s at 1 us, and a gate held low gives only about 470 time points, far fewer than the comparator's edges make. A uniform 0.1 mV sweep took 8.6 s, about 35 core-minutes over 123 runs.
+     - medium
+     - Every transient deck states its step and maximum step and shows once that a ten times finer step moves its figures by less than a tenth of their margin. Step 6 times three periods of the rectifier schematic with the real comparator and split switches. The comparator sweep is coarse with a fine window around balance, budgeted at 5 core-minutes.
+     - ``unbuilt:rectifier:comparator`` (its timing run), ``unbuilt:bench:comparator`` and ``unbuilt:bench:main``.
+   * - R17. The LU.b measurement could miss a worst point inside the area
+     - The kit's deck flags an N+ area only when no part of it is within 20 um of a tie. A 41 by 41 um area in a closed ring at 0.5 um passes it with its centre 21 um from the ring, and a script that looks only at vertices and edge points reports 0.5 um.
+     - medium
+     - The script takes the worst point of the whole area. Its tests add ringed squares whose centre is 20.01 and 19.99 um from the ring and a three-tie case whose worst point is inside.
+     - ``unbuilt:check:kit_rules``.
