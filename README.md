@@ -9,11 +9,26 @@ make            # build every view, then sign off both configurations
 make test       # build, run the pytest suite, then sign off
 ```
 
-`make build` only builds (one target per file, for example `make build/gds/mos_nhv_nf4.gds`), and `make signoff` only signs off. Both install the Python packages first, into `.venv`.
+`make build` only builds (one target per file, for example `make build/gds/mos_nhv_nf4.gds`), and `make signoff` only signs off. Both install the Python packages first, into `.venv`. `PDK_ROOT` must name the folder that holds the `ihp-sg13g2` kit, and `.ci/run` stops with a message where it does not.
+
+A device is drawn into a klayout.db cell in a few lines. Sizes are in micrometres, the database unit is 1 nm, and the GDS goes wherever `draw.write` is told (the layout scripts write to `build/gds/`):
+
+```python
+from aldlay import draw, mos
+
+layout = draw.new_layout()
+cell = layout.create_cell("nmos_example")
+mos.draw_mos(cell, "sg13_hv_nmos", width=10, length=0.45, fingers=4, straps="both")
+draw.write(layout, "build/gds/nmos_example.gds")
+```
+
+Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits.
 
 ## Sign-off
 
-The sign-off is the `signoff` command, a required tool that must be on the PATH. `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/rectifier.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`, the one list of what is not met or not built yet.
+The sign-off is the `signoff` command, a required tool that must be on the PATH. `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/rectifier.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+A run that ends `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`, the one list of what is not met or not built yet. `make test` and `.ci/run` exit 0 on SIGNOFF OPEN, so a green CI run means that nothing failed outside that list, not that the design is signed off. Any other verdict makes them fail.
 
 ## Requirements
 
@@ -22,6 +37,8 @@ The sign-off is the `signoff` command, a required tool that must be on the PATH.
 - `signoff`
 - Python 3.11 with venv; make and patch
 
+The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6, pytest 9.2.0) and installed from the package index into `.venv`. The layout scripts run in `.venv`, so they draw with klayout 0.30.14. `signoff` runs the kit's DRC deck in the machine's own `klayout` program, a separate install (`klayout -v` gives 0.30.8 on the CI machine).
+
 ## Layout
 
 | Folder | Contents |
@@ -29,8 +46,9 @@ The sign-off is the `signoff` command, a required tool that must be on the PATH.
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives |
 | cells/ | xschem schematics of the test cells |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
+| benches/ | ngspice decks; benches/review holds the schematic probes of the design review, run by hand |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases/), and deliberate test bugs (faults/) |
-| docs/ | Design notes and the review table |
+| doc/ | Design notes and the design review table |
 
 Built files go to build/ and are never committed.
