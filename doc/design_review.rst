@@ -78,12 +78,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The specification asks for our own measurement of LU.b and the wide-line spacing rules and for this table, and no step of the plan built either.
      - medium
      - Step 5 of the order of work builds the two-rule script with its planted cases. The review table is kept here, with a severity for each finding.
-     - ``tests/test_design_review.py`` reads this table. The script is ``unbuilt:check:kit_rules``.
+     - ``tests/test_design_review.py`` reads this table. The script is ``unbuilt:check:guard_rings:kit_rules``.
    * - R14. comparator_trip could pass a comparator whose trip point is negative
      - With its sinks exchanged the comparator trips at -2.1 mV (sigma 0.49 mV). Printed as a magnitude, mean minus 3 sigma is +0.63 mV and the row passes, while the piezo source then gives 2.41 % reverse charge with VOUT still falling.
      - high
      - Only a figure held by a lone maximum is printed as a magnitude, so trip_mv keeps its sign. The offset_sign fault exchanges the sinks and must fail comparator_trip, and piezo_reverse is a binding project row.
-     - ``rectifier:spec:comparator_trip``, ``unbuilt:fault:offset_sign`` and ``rectifier:spec:piezo_reverse``.
+     - ``rectifier:spec:comparator_trip``, ``unbuilt:rectifier:comparator:fault_offset_sign`` and ``rectifier:spec:piezo_reverse``.
    * - R15. The comparator bench's figures had no second computation
      - ngspice reports a source's delivered current as negative, so a ``max`` over it returns the smallest draw. On a sweep with 0.25 uA static and a 10 uA peak it read -0.25 uA, which passes as a magnitude. A rising edge taken for the falling one would give a wrong trip point.
      - high
@@ -98,4 +98,4 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The kit's deck flags an N+ area only when no part of it is within 20 um of a tie. A 41 by 41 um area in a closed ring at 0.5 um passes it with its centre 21 um from the ring, and a script that looks only at vertices and edge points reports 0.5 um.
      - medium
      - The script takes the worst point of the whole area. Its tests add ringed squares whose centre is 20.01 and 19.99 um from the ring and a three-tie case whose worst point is inside.
-     - ``unbuilt:check:kit_rules``.
+     - ``unbuilt:check:guard_rings:kit_rules``.
