@@ -46,7 +46,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives |
 | cells/ | xschem schematics of the test cells |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
-| benches/ | ngspice decks; benches/review holds the schematic probes of the design review, run by hand |
+| benches/ | ngspice decks. benches/review holds the schematic probes of the design review, which run outside CI |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases/), and deliberate test bugs (faults/) |
 | doc/ | Design notes and the design review table |
