@@ -1,7 +1,8 @@
 # aldlay: layouts, netlists and sign-off
 
-PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8
+PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400
 CELLS := $(PRIMITIVE_CELLS)
+BENCHES := ron
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -13,6 +14,7 @@ export PYTHONPATH := $(CURDIR)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+DECKS := $(BENCHES:%=build/benches/%.spice)
 
 .PHONY: all build signoff test clean
 .DELETE_ON_ERROR:
@@ -20,7 +22,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 all: build
 	$(MAKE) signoff
 
-build: $(VENV)/installed $(NETLISTS) $(LAYOUTS)
+build: $(VENV)/installed $(NETLISTS) $(LAYOUTS) $(DECKS)
 
 signoff: $(VENV)/installed
 	signoff run signoff/primitives.toml
@@ -39,6 +41,13 @@ $(VENV)/installed: pyproject.toml
 build/netlist/%.spice: cells/%.sch
 	mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D) $<
+	test -s $@
+
+# a testbench finds the cell symbols from the repository root
+.SECONDEXPANSION:
+build/benches/%.spice: benches/$$*/$$*.sch $(wildcard cells/*.sym cells/*.sch)
+	mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) $<
 	test -s $@
 
 build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY) | $(VENV)/installed

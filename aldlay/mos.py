@@ -21,6 +21,10 @@ class Mos:
     straps: str
     terminals: dict = field(default_factory=dict)
     gates: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+    strip: tuple = ()
+    strip_width: int = 0
+    gate_bars: list = field(default_factory=list)
 
     @property
     def polarity(self):
@@ -168,8 +172,11 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
     drain_bus = (plan.activ[0], top_of_strips + spacing, plan.activ[2], top_of_strips + spacing + bus)
     source_bus = (plan.activ[0], bottom_of_strips - spacing - bus, plan.activ[2], bottom_of_strips - spacing)
     half = plan.strip_width // 2
+    device.strip, device.strip_width = plan.strip, plan.strip_width
+    device.gate_bars = bars
     for index in range(fingers + 1):
         centre = plan.column(index)
+        device.columns.append(centre)
         draw.cuts(cell, tech, "Cont", (centre - half, rule("Cnt_c"), centre + half, finger - rule("Cnt_c")))
         strip = (centre - half, plan.strip[0], centre + half, plan.strip[1])
         draw.via(cell, tech, "Metal1", "Metal2", strip)

@@ -4,13 +4,15 @@ import json
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+DEVICE_TABLE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+DEVICE_KEYS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 DBU = 0.001  # um per database unit
 
 
@@ -36,6 +38,7 @@ def nm(value_um):
 class Technology:
     layers: dict
     rules: dict
+    devices: dict = field(default_factory=dict)
 
     def layer(self, name, purpose="drawing"):
         key = f"{name}.{purpose}"
@@ -52,6 +55,15 @@ class Technology:
 
     def nm(self, name):
         return nm(self.rule(name))
+
+    def device_range(self, model, key):
+        """A device limit in um from the kit's PCell table, for example maxW of sg13_hv_nmos."""
+        name = f"{DEVICE_KEYS.get(model, model)}_{key}"
+        value = self.devices.get(name)
+        match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?\d+)?)\s*u\s*", value) if isinstance(value, str) else None
+        if not match:
+            raise KitError(f"the kit's device table has no length for {name}")
+        return float(match[1])
 
     @property
     def grid(self):
@@ -89,7 +101,17 @@ def read_rules(path):
     return rules
 
 
+def read_devices(path):
+    try:
+        devices = json.loads(Path(path).read_text())["techParams"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"cannot read the device table {path}: {error}") from error
+    if not isinstance(devices, dict):
+        raise KitError(f"the device table {path} holds no parameters")
+    return devices
+
+
 @lru_cache(maxsize=None)
 def technology(pdk_root=None, kit=KIT):
     root = kit_root(pdk_root, kit)
-    return Technology(read_layers(root / LAYER_PROPERTIES), read_rules(root / RULE_TABLE))
+    return Technology(read_layers(root / LAYER_PROPERTIES), read_rules(root / RULE_TABLE), read_devices(root / DEVICE_TABLE))
