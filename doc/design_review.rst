@@ -43,17 +43,17 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - mos_nhv_nf4, pair_nhv_cc and switch_nhv_400 had no P+ tie, so LU.b fires, and the bulk pin had no metal to carry its LVS label.
      - high
      - The MOS primitive draws its own body tie (P+ for the NMOS, N+ in the NWell for the PMOS) with a labelled Metal1 terminal, and refuses a finger width that puts diffusion beyond LU.a or LU.b.
-     - ``tests/test_mos.py`` (the tie tests and the finger width limit), and drc for both MOS cells in ``signoff run signoff/primitives.toml``. The other NMOS cells are ``unbuilt:primitives:switch_nhv_400`` and ``unbuilt:primitives:pair_nhv_cc``.
+     - ``tests/test_mos.py`` (the tie tests and the finger width limit), and drc for both MOS cells and both switch arrays in ``signoff run signoff/primitives.toml``. The switch arrays repeat the tied row, so every row has its own tie. The other NMOS cell is ``unbuilt:primitives:pair_nhv_cc``.
    * - R7. CI could not end within 60 minutes on 2 cores
      - About 150 main-run equivalents at an estimated 25 to 50 s each on the extracted netlist come to about 80 minutes on 2 cores.
      - high
      - Budgets are stated in core-minutes, the main run must cost 12 s or less on one core, decks save only the vectors that the figures use, and the first extracted transient is timed in step 2. CI prints the time of each stage.
-     - ``.ci/run`` prints each stage's time. The timing of the extracted PMOS array comes with ``unbuilt:primitives:switch_phv_400``. CI has not been run on a 2-core machine.
+     - ``.ci/run`` prints each stage's time. ``benches/review/switch_timing/run`` timed three periods of the extracted switch_phv_400 (40 devices, 318 resistors) on one core at 1.46 s with a 10 us maximum step and 0.17 s with 100 us. Scaled to about 240 instances, the rectifier would need about 9 s for three periods at 10 us, so the main run fits its 12 s only with a carefully chosen step (``doc/switch_array.md``). CI has not been run on a 2-core machine.
    * - R8. The output drop margin was gone before layout
      - Arrays that just meet the switch rows (115, 115 and 29 ohm) give about 150 mV with an ideal comparator at the slow corner, before wiring and the real comparator's offset and delay.
      - high
      - A sizing script sizes the rectifier for 135 mV or less on the schematic at the slow corner. It prefers shorter channels to wider devices and takes the margin mainly from the first stage, because a strong MS turns comparator offset into reverse current.
-     - ``unbuilt:rectifier:sizing`` and ``rectifier:spec:output_drop_2v0``.
+     - ``unbuilt:rectifier:sizing`` and ``rectifier:spec:output_drop_2v0``. The extracted 400/2 arrays add 0.33 ohm of wiring each (``doc/switch_array.md``). A path of three arrays then gains about 1 ohm on about 259 ohm, which scales the 150 mV above by roughly 0.6 mV, small against the 15 mV kept for wiring and the real comparator.
    * - R9. The stretch benches would print unsettled figures
      - The output time constant is about 5 periods at 1 kHz, 50 at 10 kHz and 24 on the piezo model, so a start from the 100 Hz value is far from steady state. A 50 mV start error moves the piezo efficiency by about 3 points.
      - medium

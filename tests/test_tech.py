@@ -1,7 +1,7 @@
 import pytest
 
 from aldlay import tech as kit
-from aldlay.tech import KitError, read_layers, read_rules, technology
+from aldlay.tech import KitError, read_devices, read_layers, read_rules, technology
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -58,3 +58,23 @@ def test_garbled_or_missing_tables_fail(tmp_path):
 
 def test_technology_is_read_once():
     assert technology() is technology()
+
+
+def test_device_range_comes_from_the_kit(tech):
+    assert tech.device_range("sg13_hv_nmos", "maxW") == 10
+    assert tech.device_range("sg13_hv_pmos", "maxW") == 10
+    assert tech.device_range("sg13_hv_nmos", "minW") == 0.3
+    assert tech.device_range("sg13_hv_pmos", "maxL") == 10
+    with pytest.raises(KitError, match="no length for nokit_maxW"):
+        tech.device_range("nokit", "maxW")
+    with pytest.raises(KitError, match="no length for nmosHV_model"):
+        tech.device_range("sg13_hv_nmos", "model")
+
+
+def test_garbled_or_missing_device_table_fails(tmp_path):
+    with pytest.raises(KitError, match="cannot read the device table"):
+        read_devices(CASES / "garbled_rules.json")
+    with pytest.raises(KitError, match="cannot read the device table"):
+        read_devices(CASES / "no_grid_rules.json")
+    with pytest.raises(KitError, match="cannot read the device table"):
+        read_devices(tmp_path / "absent.json")

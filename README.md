@@ -22,7 +22,7 @@ mos.draw_mos(cell, "sg13_hv_nmos", width=10, length=0.45, fingers=4, straps="bot
 draw.write(layout, "build/gds/nmos_example.gds")
 ```
 
-Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits.
+Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits. A wide switch device is drawn the same way with `switch.draw_switch`, as the switch array design notes show.
 
 ## Sign-off
 
@@ -44,9 +44,9 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 | Folder | Contents |
 |---|---|
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives |
-| cells/ | xschem schematics of the test cells |
+| cells/ | xschem schematics and symbols of the test cells |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
-| benches/ | ngspice decks. benches/review holds the schematic probes of the design review, which run outside CI |
+| benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance). benches/review holds the probes and timing runs of the design review, which run outside CI |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases/), and deliberate test bugs (faults/) |
 | doc/ | Design notes and the design review table |
