@@ -90,6 +90,8 @@ LIMITS = {
     "whole fingers": ((NMOS, 20, 0.45, 5, 2), (NMOS, 25, 0.45, 5, 2),
                       r"width 25 um is not a whole number of 5 um fingers in each of 2 rows"),
     "finger grid": ((NMOS, 1, 0.45, 0.5, 1), (NMOS, 1, 0.45, 0.502, 1), r"finger width 0.502 um is off the 5 nm grid"),
+    "width grid": ((NMOS, 1, 0.45, 0.5, 1), (NMOS, 1.002, 0.45, 0.5, 1), r"width 1.002 um is off the 5 nm grid"),
+    "length grid": ((NMOS, 1, 0.455, 0.5, 1), (NMOS, 1, 0.452, 0.5, 1), r"length 0.452 um is off the 5 nm grid"),
     "rows": ((NMOS, 1, 0.45, 0.5, 1), (NMOS, 1, 0.45, 0.5, 0), r"rows 0 must be a whole number of at least 1"),
 }
 
