@@ -7,9 +7,9 @@ import klayout.db as db
 from . import draw, mos, netlist
 from .tech import nm, technology
 
-# SG13G2 Process Specification, section 2.15 (Maximum Current Densities): JMAXM2 to JMAXM5
-# for lines wider than 0.3 um, IMAXCNT a contact and IMAXVIA1, IMAXVIA2 a via.
-LINE_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0}
+# SG13G2 Process Specification, section 2.15 (Maximum Current Densities): JMAXM3 for lines
+# wider than 0.3 um, IMAXCNT a contact and IMAXVIA1, IMAXVIA2 a via.
+LINE_MA_PER_UM = {"Metal3": 2.0}
 CUT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4}
 
 # spacing kept between the same layer, or between two layers, of neighbouring rows
