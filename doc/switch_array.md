@@ -30,7 +30,7 @@ A parameter outside its limit raises ValueError with the parameter and the limit
 
 ## Current density
 
-The SG13G2 layout rules hold no current-density rule, so the buses are sized by the SG13G2 Process Specification, section 2.15 (Maximum Current Densities). We use 2 mA/um for Metal2 and Metal3 lines wider than 0.3 um (JMAXM2, JMAXM3), 0.3 mA a contact (IMAXCNT) and 0.4 mA a Via1 or Via2 cut (IMAXVIA1, IMAXVIA2). The bars are `peak_current` over 2 mA/um high, and the generator refuses a peak current above what the straps of one terminal or its contacts, Via1 or Via2 cuts carry together.
+The SG13G2 layout rules hold no current-density rule, so the buses are sized by the SG13G2 Process Specification, section 2.15 (Maximum Current Densities). We use 2 mA/um for Metal3 lines wider than 0.3 um (JMAXM3), 0.3 mA a contact (IMAXCNT) and 0.4 mA a Via1 or Via2 cut (IMAXVIA1, IMAXVIA2). The bars are `peak_current` over 2 mA/um high, and the generator refuses a peak current above what the straps of one terminal or its contacts, Via1 or Via2 cuts carry together.
 
 The default peak current is 15 mA. That is roughly what a path of three 400/2 arrays (about 208 ohm at the fast corner) takes from a 3.0 V source into an empty storage capacitor, which is the hardest case that the rectifier sees. The test cells use this default, which gives 7.5 um bars. The rectifier will pass the peak current that its own sizing finds.
 
