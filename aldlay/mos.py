@@ -31,7 +31,7 @@ class Mos:
         return MODELS[self.model]
 
 
-def _on_grid(tech, name, value_um):
+def on_grid(tech, name, value_um):
     if abs(value_um / (tech.grid * 1e-3) - round(value_um / (tech.grid * 1e-3))) > 1e-6:
         raise ValueError(f"{name} {value_um:g} um is off the {tech.grid} nm grid")
     return nm(value_um)
@@ -55,8 +55,8 @@ def check(tech, model, width, length, fingers, straps, bus_width=0.5):
         raise ValueError(f"strap ends {straps!r} must be one of {', '.join(STRAPS)}")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"fingers {fingers!r} must be a whole number of at least 1")
-    total = _on_grid(tech, "width", width)
-    gate = _on_grid(tech, "length", length)
+    total = on_grid(tech, "width", width)
+    gate = on_grid(tech, "length", length)
     if total % fingers:
         raise ValueError(f"width {width:g} um in {fingers} fingers gives a finger width off the {tech.grid} nm grid")
     finger = total // fingers

@@ -50,9 +50,9 @@ def check(tech, model, width, length, finger_width, rows, peak_current):
         raise ValueError(f"rows {rows!r} must be a whole number of at least 1")
     if not peak_current > 0:
         raise ValueError(f"peak current {peak_current!r} mA must be above 0")
-    finger = mos._on_grid(tech, "finger width", finger_width)
-    total = mos._on_grid(tech, "width", width)
-    gate = mos._on_grid(tech, "length", length)
+    finger = mos.on_grid(tech, "finger width", finger_width)
+    total = mos.on_grid(tech, "width", width)
+    gate = mos.on_grid(tech, "length", length)
     widest = nm(tech.device_range(model, "maxW"))
     least = max(mos.minimum_finger_width(tech), nm(tech.device_range(model, "minW")))
     if finger > widest:
@@ -68,8 +68,8 @@ def check(tech, model, width, length, finger_width, rows, peak_current):
 
 
 def _extent(cell, tech, name):
-    region = db.Region(cell.begin_shapes_rec(draw.layer_index(cell.layout(), tech, name)))
-    return None if region.is_empty() else region.bbox()
+    box = cell.bbox(draw.layer_index(cell.layout(), tech, name))
+    return None if box.empty() else box
 
 
 def row_pitch(row, tech):
@@ -85,11 +85,8 @@ def row_pitch(row, tech):
 
 def _count(cell, tech, name, boxes):
     """Cuts of layer name in cell that lie inside any of boxes."""
-    found = 0
-    for shape in cell.each_shape(draw.layer_index(cell.layout(), tech, name)):
-        box = shape.box
-        found += any(b[0] <= box.left and box.right <= b[2] and b[1] <= box.bottom and box.top <= b[3] for b in boxes)
-    return found
+    cuts = db.Region(cell.begin_shapes_rec(draw.layer_index(cell.layout(), tech, name)))
+    return cuts.inside(db.Region([db.Box(*box) for box in boxes])).count()
 
 
 def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.0, labels=True, tech=None):
@@ -115,6 +112,11 @@ def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.
     if strap > rule("Mn_f_w"):
         strap = tech.down(column_pitch - rule("Mn_f"))
     strap -= strap % (2 * tech.grid)
+    for terminal, count in (("D", len(unit.columns) // 2), ("S", (len(unit.columns) + 1) // 2)):
+        carried = count * strap / 1000 * LINE_MA_PER_UM["Metal3"]
+        if peak_current > carried:
+            raise ValueError(f"peak current {peak_current:g} mA is over the {carried:g} mA "
+                             f"that the {count} Metal3 straps of {terminal} carry")
     half, half_strip = strap // 2, unit.strip_width // 2
     low, high = unit.strip[0], unit.strip[1] + (rows - 1) * pitch
     bar = tech.up(max(peak_current / LINE_MA_PER_UM["Metal3"] * 1000, strap))
@@ -138,12 +140,7 @@ def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.
     rect("Metal3", source_bar)
     switch.strap_width, switch.bar_height = strap, bar
 
-    # peak current against the line and cut limits
-    for terminal, straps in switch.straps.items():
-        each = peak_current / len(straps)
-        if each > strap / 1000 * LINE_MA_PER_UM["Metal3"]:
-            raise ValueError(f"peak current {peak_current:g} mA is over the {len(straps) * strap / 1000 * LINE_MA_PER_UM['Metal3']:g} mA "
-                             f"that the {len(straps)} Metal3 straps of {terminal} carry")
+    # peak current against the cut limits
     column_boxes = {"D": [], "S": []}
     for index, centre in enumerate(unit.columns):
         column_boxes["D" if index % 2 else "S"].append((centre - half_strip - rule("Cnt_c"), unit.strip[0] - rule("Cnt_c"),

@@ -91,21 +91,22 @@ def read_layers(path):
     return layers
 
 
-def read_rules(path):
+def _json_table(path, key, what):
     try:
-        rules = json.loads(Path(path).read_text())["drc_rules"]
+        return json.loads(Path(path).read_text())[key]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise KitError(f"cannot read the rule table {path}: {error}") from error
+        raise KitError(f"cannot read the {what} {path}: {error}") from error
+
+
+def read_rules(path):
+    rules = _json_table(path, "drc_rules", "rule table")
     if not isinstance(rules, dict) or "grid" not in rules:
         raise KitError(f"the rule table {path} has no grid")
     return rules
 
 
 def read_devices(path):
-    try:
-        devices = json.loads(Path(path).read_text())["techParams"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise KitError(f"cannot read the device table {path}: {error}") from error
+    devices = _json_table(path, "techParams", "device table")
     if not isinstance(devices, dict):
         raise KitError(f"the device table {path} holds no parameters")
     return devices

@@ -54,6 +54,9 @@ def test_garbled_or_missing_tables_fail(tmp_path):
         read_layers(CASES / "empty.lyp")
     with pytest.raises(KitError, match="cannot read the layer map"):
         read_layers(tmp_path / "absent.lyp")
+    for table in (CASES / "garbled_rules.json", CASES / "no_grid_rules.json", tmp_path / "absent.json"):
+        with pytest.raises(KitError, match="cannot read the device table"):
+            read_devices(table)
 
 
 def test_technology_is_read_once():
@@ -69,12 +72,3 @@ def test_device_range_comes_from_the_kit(tech):
         tech.device_range("nokit", "maxW")
     with pytest.raises(KitError, match="no length for nmosHV_model"):
         tech.device_range("sg13_hv_nmos", "model")
-
-
-def test_garbled_or_missing_device_table_fails(tmp_path):
-    with pytest.raises(KitError, match="cannot read the device table"):
-        read_devices(CASES / "garbled_rules.json")
-    with pytest.raises(KitError, match="cannot read the device table"):
-        read_devices(CASES / "no_grid_rules.json")
-    with pytest.raises(KitError, match="cannot read the device table"):
-        read_devices(tmp_path / "absent.json")
