@@ -1,0 +1,219 @@
+"""Rows of matched unit fingers for the common-centroid pair and the current mirror.
+
+Every unit is one finger of a row with shared diffusion, and each row ends in a dummy gate on
+either side. Each finger has its own gate contact, so the units of two devices can alternate in
+any order in which two different devices meet only at a source column. Metal2 lines above the row
+collect the gates and lines below it the source and drain columns, Metal3 risers at the row ends
+join lines of one net, and a P+ or N+ tie strip lies beyond the gate lines."""
+
+from dataclasses import dataclass, field
+
+from . import draw, mos
+from .tech import nm
+
+
+def column_owners(sequence):
+    """For the units of sequence, the owner of each column c0 to c(n+2), counting the dummies at
+    both ends: None for a source column, else the letter of the unit whose drain it is."""
+    units = len(sequence)
+    meetings = {index % 2 for index in range(2, units + 1) if sequence[index - 2] != sequence[index - 1]}
+    if len(meetings) > 1:
+        raise ValueError(f"pattern {sequence} puts two devices on one drain column; two different "
+                         f"units may meet only on every other column")
+    source = meetings.pop() if meetings else 1
+    owners = []
+    for column in range(units + 3):
+        if column in (0, units + 2) or column % 2 == source:
+            owners.append(None)
+        else:
+            owners.append(sequence[column - 2] if column >= 2 else sequence[column - 1])
+    return owners
+
+
+def check(tech, model, unit_width, unit_length):
+    """Raises ValueError for a unit outside its limits; returns finger width and length in nm."""
+    if model not in mos.MODELS:
+        raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(mos.MODELS)}")
+    finger = mos.on_grid(tech, "unit width", unit_width)
+    gate = mos.on_grid(tech, "unit length", unit_length)
+    least = max(mos.minimum_finger_width(tech), nm(tech.device_range(model, "minW")))
+    widest = nm(tech.device_range(model, "maxW"))
+    if finger < least:
+        raise ValueError(f"unit width {unit_width:g} um is under the minimum {least / 1000:g} um")
+    if finger > widest:
+        raise ValueError(f"unit width {unit_width:g} um is over the {widest / 1000:g} um of the kit's model range")
+    shortest, longest = mos.minimum_length(tech, model), nm(tech.device_range(model, "maxL"))
+    if gate < shortest:
+        raise ValueError(f"unit length {unit_length:g} um is under the minimum {shortest / 1000:g} um for {model}")
+    if gate > longest:
+        raise ValueError(f"unit length {unit_length:g} um is over the {longest / 1000:g} um of the kit's model range")
+    return finger, gate
+
+
+def whole(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ValueError(f"{name} {value!r} must be a whole number of at least {least}")
+    return value
+
+
+@dataclass
+class Half:
+    """One routed row in its own coordinates (nm): the row's Activ spans y 0 to the unit width."""
+
+    plan: object
+    sequence: str
+    owners: list
+    lines: dict = field(default_factory=dict)
+    risers: dict = field(default_factory=dict)
+    activ: list = field(default_factory=list)
+    ties: list = field(default_factory=list)
+    body: list = field(default_factory=list)
+    source_line: tuple = ()
+    centre: int = None
+
+
+def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drain_order,
+              left, right, joined=False):
+    """Draws one row with its lines, risers, ties and implants into cell.
+
+    roles maps a unit letter to its (gate net, drain net). gate_order lists the gate lines from
+    the outermost down to the row, drain_order the drain lines from the row down, and the source
+    line follows them. left and right list the nets of the risers at each end, outermost first.
+    A riser spans its net's lines. When joined, the risers and the body verticals run on down to
+    the middle of the source line, where a copy of the half turned by 180 degrees meets them;
+    otherwise a second tie is drawn below the source line."""
+    rule = tech.nm
+    owners = column_owners(sequence)
+    plan = mos._Plan(tech, model, finger, gate, len(sequence) + 2, "top")
+    rect = lambda name, box: draw.rect(cell, tech, name, box)
+    half = Half(plan, sequence, owners)
+    width = plan.strip_width
+    line = tech.up(max(rule("Mn_a"), rule("Vn_a") + 2 * rule("Vn_c1"), rule("V1_a") + 2 * rule("V1_c1")))
+    line += line % (2 * tech.grid)
+    space = rule("Mn_e")
+    letters = [None] + list(sequence) + [None]
+
+    # row: Activ, fingers with a contacted head each, column strips
+    activ = plan.activ
+    rect("Activ", activ)
+    half.activ.append(activ)
+    contact_low, contact_high = plan.strap_contact["top"]
+    poly_top = plan.strap_poly["top"][1]
+    pads = []
+    for index in range(len(letters)):
+        x = plan.gate_left(index)
+        rect("GatPoly", (x, -rule("Gat_c"), x + gate, poly_top))
+        placed = draw.cuts(cell, tech, "Cont", (x + rule("Cnt_d"), contact_low, x + gate - rule("Cnt_d"), contact_high))
+        pad = draw.least_area(tech, draw.grow(placed, rule("M1_c1")), "M1_d")
+        pads.append(rect("Metal1", pad))
+    for index in range(len(owners)):
+        centre = plan.column(index)
+        draw.cuts(cell, tech, "Cont", (centre - width // 2, rule("Cnt_c"), centre + width // 2, finger - rule("Cnt_c")))
+
+    # Metal2 lines
+    pad_top = max(pad[3] for pad in pads)
+    y = pad_top + space
+    gate_lines = {}
+    for net in reversed(gate_order):
+        gate_lines[net] = (y, y + line)
+        y += line + space
+    lines_top = y - space
+    y = min(plan.strip[0], -rule("Gat_c")) - space
+    drain_lines = {}
+    for net in drain_order:
+        drain_lines[net] = (y - line, y)
+        y -= line + space
+    source = (y - line, y)
+    join = (source[0] + source[1]) // 2 if joined else None
+    half.centre = join
+
+    risers_left, risers_right = {}, {}
+    x = activ[0] - space
+    for net in reversed(left):
+        risers_left[net] = (x - line, x)
+        x -= line + space
+    body_left = (x - line, x)
+    x = activ[2] + space
+    for net in reversed(right):
+        risers_right[net] = (x, x + line)
+        x += line + space
+    body_right = (x, x + line)
+
+    def span(net):
+        if net in risers_left:
+            return risers_left[net][0], activ[2]
+        if net in risers_right:
+            return activ[0], risers_right[net][1]
+        return activ[0], activ[2]
+
+    for net, (low, high) in list(gate_lines.items()) + list(drain_lines.items()):
+        start, end = span(net)
+        half.lines.setdefault(net, []).append(rect("Metal2", (start, low, end, high)))
+    half.source_line = rect("Metal2", (activ[0], source[0], activ[2], source[1]))
+    half.lines.setdefault("S", []).append(half.source_line)
+
+    # gate stubs up to their lines, dummy pads out to the body verticals
+    for index, letter in enumerate(letters):
+        pad = pads[index]
+        if letter is None:
+            reach = (body_left[0], pad[1], pad[0], pad[3]) if index == 0 else (pad[2], pad[1], body_right[1], pad[3])
+            rect("Metal1", reach)
+            continue
+        left = plan.gate_left(index) + tech.down((gate - width) // 2)
+        low, high = gate_lines[roles[letter][0]]
+        stub = (left, pad[1], left + width, high)
+        rect("Metal1", stub)
+        draw.via(cell, tech, "Metal1", "Metal2", (stub[0], low, stub[2], high))
+
+    # column strips down to their lines
+    for index, owner in enumerate(owners):
+        centre = plan.column(index)
+        low, high = source if owner is None else drain_lines[roles[owner][1]]
+        strip = (centre - width // 2, low, centre + width // 2, plan.strip[1])
+        rect("Metal1", strip)
+        draw.via(cell, tech, "Metal1", "Metal2", (strip[0], low, strip[2], high))
+
+    # risers joining the lines of each net
+    lines_by_net = {}
+    for net, box in list(gate_lines.items()) + list(drain_lines.items()):
+        lines_by_net.setdefault(net, []).append(box)
+    for risers in (risers_left, risers_right):
+        for net, (x0, x1) in risers.items():
+            spans = lines_by_net[net]
+            low = min(b[0] for b in spans) if join is None else min(join, min(b[0] for b in spans))
+            high = max(b[1] for b in spans)
+            half.risers[net] = rect("Metal3", (x0, low, x1, high))
+            for y0, y1 in spans:
+                draw.via(cell, tech, "Metal2", "Metal3", (x0, y0, x1, y1))
+
+    # ties beyond the gate lines and, on request, below the source line
+    tie_height = rule("Cnt_a") + 2 * rule("Cnt_c")
+    tie_bottom = lines_top + rule("M1_e")
+    ties = [(body_left[0], tie_bottom, body_right[1], tie_bottom + tie_height)]
+    if not joined:
+        top = source[0] - rule("M1_e")
+        ties.append((body_left[0], top - tie_height, body_right[1], top))
+    metals = []
+    for tie in ties:
+        rect("Activ", tie)
+        placed = draw.cuts(cell, tech, "Cont", draw.grow(tie, -rule("Cnt_c")))
+        metals.append(rect("Metal1", (tie[0], placed[1] - rule("M1_c1"), tie[2], placed[3] + rule("M1_c1"))))
+    half.ties = ties
+    low = join if join is not None else min(metal[1] for metal in metals)
+    high = max(metal[3] for metal in metals)
+    half.body = [rect("Metal1", (body_left[0], low, body_left[1], high)),
+                 rect("Metal1", (body_right[0], low, body_right[1], high))]
+
+    # implants, well and thick oxide
+    if mos.MODELS[model] == "nmos":
+        for tie in ties:
+            rect("pSD", draw.grow(tie, rule("pSD_c1")))
+    else:
+        rect("pSD", draw.grow(activ, max(rule("pSD_c"), rule("pSD_i1") - plan.outer), rule("pSD_i1")))
+    everything = draw.bounds(activ, *ties, (activ[0], activ[1], activ[2], poly_top))
+    if join is not None:
+        everything = draw.bounds(everything, (everything[0], join, everything[2], join))
+    if mos.MODELS[model] == "pmos":
+        rect("NWell", draw.grow(everything, max(rule("NW_c1"), rule("NW_e1"))))
+    rect("ThickGateOx", draw.grow(everything, max(rule("TGO_a"), rule("TGO_c"))))
+    return half

@@ -1,0 +1,102 @@
+"""Current mirror: input and output units of one sg13_hv device interdigitated in one row."""
+
+from dataclasses import dataclass, field
+from itertools import product
+
+from . import draw, matched, netlist
+from .tech import technology
+
+# the input unit is diode connected: gate and drain on IN
+ROLES = {"I": ("IN", "IN"), "O": ("IN", "OUT")}
+LONGEST_SEARCH = 24
+
+
+@dataclass
+class Mirror:
+    cell: object
+    model: str
+    unit_width: float
+    unit_length: float
+    input_units: int
+    output_units: int
+    pattern: str
+    terminals: dict = field(default_factory=dict)
+    half: object = None
+
+
+def _longest_run(sequence):
+    longest = run = 1
+    for before, after in zip(sequence, sequence[1:]):
+        run = run + 1 if before == after else 1
+        longest = max(longest, run)
+    return longest
+
+
+def default_pattern(input_units, output_units):
+    """The palindromic row (common centroid) with the shortest runs of one device, first in order."""
+    total = input_units + output_units
+    if total > LONGEST_SEARCH:
+        raise ValueError(f"{total} units is over the {LONGEST_SEARCH} for which a default pattern is searched; "
+                         f"give a pattern")
+    found = []
+    for head in product("IO", repeat=total // 2):
+        for middle in (("I", "O") if total % 2 else ("",)):
+            row = "".join(head) + middle + "".join(head)[::-1]
+            if row.count("I") != input_units:
+                continue
+            try:
+                matched.column_owners(row)
+            except ValueError:
+                continue
+            found.append((_longest_run(row), row))
+    if not found:
+        raise ValueError(f"no common-centroid row holds {input_units} input and {output_units} output units "
+                         f"with shared diffusion; give a pattern")
+    return min(found)[1]
+
+
+def read_pattern(pattern, input_units, output_units):
+    if not isinstance(pattern, str) or not pattern or set(pattern) - set("IO"):
+        raise ValueError(f"pattern {pattern!r} must be one row over I and O")
+    for letter, units in (("I", input_units), ("O", output_units)):
+        if pattern.count(letter) != units:
+            raise ValueError(f"pattern {pattern!r} holds {pattern.count(letter)} units of {letter}, not {units}")
+    matched.column_owners(pattern)
+    return pattern
+
+
+def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units, pattern=None, labels=True, tech=None):
+    """Draws the mirror into cell: unit sizes in um, input to output ratio in whole units."""
+    tech = tech or technology()
+    finger, gate = matched.check(tech, model, unit_width, unit_length)
+    matched.whole("input units", input_units)
+    matched.whole("output units", output_units)
+    row = read_pattern(pattern if pattern is not None else default_pattern(input_units, output_units),
+                       input_units, output_units)
+    half = matched.draw_half(cell, tech, model, finger, gate, row.translate(str.maketrans("IO", "AB")),
+                             {"A": ROLES["I"], "B": ROLES["O"]}, gate_order=["IN"], drain_order=["OUT", "IN"],
+                             left=["IN"], right=[])
+    mirror = Mirror(cell, model, unit_width, unit_length, input_units, output_units, row, half=half)
+    mirror.terminals = {"IN": ("Metal3", half.risers["IN"]), "OUT": ("Metal2", half.lines["OUT"][0]),
+                        "S": ("Metal2", half.source_line), "B": ("Metal1", half.body[0])}
+    if labels:
+        for name, (metal, box) in mirror.terminals.items():
+            draw.pin(cell, tech, metal, box, name)
+    return mirror
+
+
+def from_netlist(path, cell_name, input_device, output_device, pattern=None, **options):
+    """A new layout holding cell_name: the mirror of two instances of the schematic netlist, with
+    the unit of the input device and as many units as each device has fingers."""
+    devices = netlist.read_cell(path, cell_name)
+    for name in (input_device, output_device):
+        if name not in devices:
+            raise netlist.NetlistError(f"subcircuit {cell_name} in {path} has no device {name}")
+    one, other = devices[input_device], devices[output_device]
+    unit = round(one.width / one.fingers, 6)
+    if (other.model, other.length, round(other.width / other.fingers, 6)) != (one.model, one.length, unit):
+        raise netlist.NetlistError(f"{input_device} and {output_device} in {path} do not share one unit")
+    layout = draw.new_layout()
+    cell = layout.create_cell(cell_name)
+    mirror = draw_mirror(cell, one.model, unit, one.length, one.fingers, other.fingers, pattern, **options)
+    return layout, cell, mirror
