@@ -1,8 +1,8 @@
 # aldlay: layouts, netlists and sign-off
 
-PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400
+PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv
 CELLS := $(PRIMITIVE_CELLS)
-BENCHES := ron
+BENCHES := ron pair mirror
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -28,8 +28,11 @@ signoff: $(VENV)/installed
 	signoff run signoff/primitives.toml
 	signoff run signoff/rectifier.toml
 
+# matched cells must be common-centroid within 5 nm
 test: build
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/pair_nhv_cc.gds D1 D2
+	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/mirror_phv.gds IN OUT
 	$(MAKE) signoff
 
 $(VENV)/installed: pyproject.toml

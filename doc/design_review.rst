@@ -43,7 +43,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - mos_nhv_nf4, pair_nhv_cc and switch_nhv_400 had no P+ tie, so LU.b fires, and the bulk pin had no metal to carry its LVS label.
      - high
      - The MOS primitive draws its own body tie (P+ for the NMOS, N+ in the NWell for the PMOS) with a labelled Metal1 terminal, and refuses a finger width that puts diffusion beyond LU.a or LU.b.
-     - ``tests/test_mos.py`` (the tie tests and the finger width limit), and drc for both MOS cells and both switch arrays in ``signoff run signoff/primitives.toml``. The switch arrays repeat the tied row, so every row has its own tie. The other NMOS cell is ``unbuilt:primitives:pair_nhv_cc``.
+     - ``tests/test_mos.py`` (the tie tests and the finger width limit), and drc for both MOS cells, both switch arrays and pair_nhv_cc in ``signoff run signoff/primitives.toml``. The switch arrays repeat the tied row, so every row has its own tie, and the pair has a tie strip beyond the gate lines of each of its two rows.
    * - R7. CI could not end within 60 minutes on 2 cores
      - About 150 main-run equivalents at an estimated 25 to 50 s each on the extracted netlist come to about 80 minutes on 2 cores.
      - high

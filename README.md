@@ -22,7 +22,9 @@ mos.draw_mos(cell, "sg13_hv_nmos", width=10, length=0.45, fingers=4, straps="bot
 draw.write(layout, "build/gds/nmos_example.gds")
 ```
 
-Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits. A wide switch device is drawn the same way with `switch.draw_switch`, as the switch array design notes show.
+Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits. A wide switch device is drawn the same way with `switch.draw_switch`, as the switch array design notes show. The common-centroid pair (`pair.draw_pair`) and the current mirror (`mirror.draw_mirror`) are described in the matching design notes.
+
+`make test` also measures the two matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
 
 ## Sign-off
 
@@ -46,7 +48,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives |
 | cells/ | xschem schematics and symbols of the test cells |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
-| benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance). benches/review holds the probes and timing runs of the design review, which run outside CI |
+| benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, and `pair` and `mirror`, the offset and error of the matched cells). benches/review holds the probes and timing runs of the design review, which run outside CI |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases/), and deliberate test bugs (faults/) |
 | doc/ | Design notes and the design review table |

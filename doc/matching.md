@@ -1,0 +1,173 @@
+# Matched pair and current mirror
+
+`aldlay.pair.draw_pair` draws two matched devices in two rows, and `aldlay.mirror.draw_mirror` draws an input and an output device interdigitated in one row. Both build each row from unit fingers of one W and L with shared diffusion. Every finger has its own gate contact, so the units of two devices can take any order along the row, and a dummy gate at each row end gives the end units the same neighbours as the inner ones. The dummy gates are wired to the body pin, which keeps them off.
+
+## Rows
+
+A row of n units has n + 2 gates and n + 3 diffusion columns, and the columns alternate between source and drain as in any multi-finger device. Two units of different devices can only meet on a source column, so a pattern such as ABBA or AABB can be drawn and ABAB cannot (every other boundary would have to be a drain shared by A and B). A pattern that breaks this raises ValueError. The two outermost columns, beyond the dummies, are always sources.
+
+Above the row every finger has a contacted poly head with a Metal1 pad, and a Metal1 stub takes it up to the Metal2 line of its gate net. Each source or drain column has a Metal1 strip that runs down from the row to the Metal2 line of its net. Metal3 risers beside the row join the lines of one net. The dummy pads are joined by Metal1 to two body verticals at the row ends, which also join the tie strips. The tie is a contacted Activ strip beyond the gate lines, P+ in the substrate for the NMOS and N+ in the NWell for the PMOS, so no N+ or P+ device diffusion is more than a few micrometres from it.
+
+## Common-centroid pair
+
+The pair's rows default to ABBA over BAAB (repeated for 8, 12 and more units a side). The lower row is drawn as the upper one, turned by 180 degrees about the middle of the shared source line, with the roles of the two devices exchanged. So every line, via and riser of device 1 has a twin of device 2, and both devices see the same wiring. From top to bottom:
+
+| Level | Layer | Net |
+|---|---|---|
+| tie strip | Metal1 | B |
+| gate lines | Metal2 | G1, then G2 |
+| upper row | | ABBA |
+| drain lines | Metal2 | D2, then D1 |
+| source line, shared | Metal2 | S |
+| drain lines | Metal2 | D2, then D1 |
+| lower row | | BAAB |
+| gate lines | Metal2 | G1, then G2 |
+| tie strip | Metal1 | B |
+
+The risers of G1 and D1 are on the left and those of G2 and D2 on the right. Any other pattern of two equal rows over A and B can be given as a string such as "AABB/AABB". It is drawn with the same wiring, but its gate centroids are apart (see below).
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| model | sg13_hv_nmos or sg13_hv_pmos | anything else raises |
+| unit_width | W of one unit in um | at least 0.30 um (one contact with its Activ enclosure), at most 10 um (the kit's model range), on the 5 nm grid |
+| unit_length | L of one unit in um | at least Gat.a3 (0.45 um, NFET) or Gat.a4 (0.40 um, PFET), at most 10 um, on the grid |
+| units | units of each device | a whole number of at least 1, a multiple of 4 for the default pattern |
+| pattern | two rows, for example "ABBA/BAAB" | equal rows over A and B with units of each, and A and B meeting only on source columns |
+
+| Terminal | Layer | Where |
+|---|---|---|
+| G1, G2, D1, D2 | Metal3 | risers, G1 and D1 on the left |
+| S | Metal2 | the shared source line |
+| B | Metal1 | the left body vertical |
+
+## Current mirror
+
+The mirror is one row with the input units (I) and output units (O) of any whole-number ratio. Without a pattern, the generator takes the palindromic row with the shortest runs of one device, so the two gate centroids coincide: IOOI for 2 to 2, OOIIOO for 2 to 4, IIOOII for 4 to 2 and OOOIIOOO for 2 to 6. A ratio with no palindromic row that shares diffusion (1 to 2, for example) raises ValueError and needs a pattern, and the search stops at 24 units. One gate line (IN) runs above the row, and the OUT, IN and S lines run below it. A Metal3 riser on the left joins the gate line to the IN drain line, which makes the input device a diode. A second tie strip lies below the source line.
+
+The mirror takes the same model, unit_width and unit_length as the pair, with input_units and output_units (whole numbers of at least 1) and a one-row pattern over I and O. Its terminals are IN (Metal3 riser), OUT and S (Metal2 lines) and B (Metal1 body vertical).
+
+## Test cells
+
+The test cells are drawn from their schematics by layout/pair_nhv_cc.py and layout/mirror_phv.py, which read W, L and ng of MM1 and MM2. Because LVS merges parallel fingers, each schematic holds one device for each set of terminals, with m=1:
+
+| Cell | Instance | D | G | S | B | W (um) | L (um) | ng |
+|---|---|---|---|---|---|---|---|---|
+| pair_nhv_cc | M1 | D1 | G1 | S | B | 8 | 2 | 4 |
+| pair_nhv_cc | M2 | D2 | G2 | S | B | 8 | 2 | 4 |
+| pair_nhv_cc | M3 (dummies beside D1) | D1 | B | S | B | 4 | 2 | 2 |
+| pair_nhv_cc | M4 (dummies beside D2) | D2 | B | S | B | 4 | 2 | 2 |
+| mirror_phv | M1 (input, diode) | IN | IN | S | B | 8 | 2 | 2 |
+| mirror_phv | M2 (output) | OUT | IN | S | B | 8 | 2 | 2 |
+| mirror_phv | M3 (dummies beside IN) | IN | B | S | B | 8 | 2 | 2 |
+
+In ABBA the outer units are A, so both dummies of the upper row sit beside D1 and both of the lower row beside D2. The dummies are off (their gates sit on the body), so they carry no current and play no part in the mismatch below.
+
+`signoff run signoff/primitives.toml` passes drc, lvs and pex for both cells. pair_nhv_cc is 219.99 um2 and mirror_phv 156.69 um2 (signoff figure area_um2). The extracted pair holds twelve devices of W 2 um and L 2 um, and its wiring capacitances come in equal twins: 0.85 fF from D1 and from D2 to B, 5.29 fF from G1 and from G2 to B, 3.32 fF from D1 and from D2 to S, and 0.99 fF from each gate to its own drain.
+
+## Gate centroids
+
+`python -m aldlay.centroid GDS NET NET [--limit NM]` extracts the connectivity of a layout with klayout.db and prints, for each of two labelled nets, the area and centroid of its gate channels and then their distance. A channel belongs to a net when the diffusion beside it is on that net, and a channel whose gate is on a body tie's net is a dummy and is left out. So the pair is measured on D1 and D2 and the mirror on IN and OUT (their gates are both on IN). `make test` runs it on both test cells with a limit of 5 nm, and both give 0.000 nm. On the same units, AABB over AABB gives 4760 nm, with the D1 centroid to the left of D2's.
+
+## Mismatch
+
+### Testbenches
+
+The `pair` testbench (benches/pair/pair.sch) sinks a 2 uA tail from S to ground, holds B at ground and G2 at 1.0 V, and feeds D1 and D2 from the supply through two 0 V sources that serve as ammeters. A behavioural source drives G1 to v(g2) - 1e8 * (i(Vd1) - i(Vd2)), so the operating point is the one where both drain currents are equal, and the bench prints `offset_mv` as 1000 * (v(g1) - v(g2)), sign kept. With gm near 18.5 uS the loop gain is about 1850, which leaves a residual of about 7 pA between the two drains (0.4 uV of offset). The servo must subtract. With a plus sign the operating point runs away to G1 at -200 V with M1 off.
+
+The `mirror` testbench (benches/mirror/mirror.sch) ties S and B to the supply, pulls 1 uA out of IN to ground and holds OUT at 1.0 V with a voltage source. The mirror drives its current into that source, so ngspice reports it as positive, and the bench prints `error_pct` as 100 * (i(Vout) / 1 uA - 1), sign kept.
+
+Both benches take the supply from the `vdd` parameter that signoff defines in every deck (3.3 V at every corner).
+
+### Nominal figures
+
+| Corner | offset_mv | error_pct |
+|---|---|---|
+| typical | 0.000 | 0.740 |
+| slow | 0.000 | 0.696 |
+| fast | 0.000 | 0.786 |
+
+The schematic pair is exactly symmetric, so its nominal offset is zero. The mirror output is about 0.7 % high because the output sees |VDS| 2.3 V against 0.75 V on the diode, and channel-length modulation adds the difference. The mirror_error row (at most 1 % either way) is met at every corner.
+
+### Mismatch samples
+
+signoff draws each sample with a fixed seed (1 to 40) from the kit's mismatch libraries at the chosen corner. Sigma is the sample standard deviation (n - 1), and the rows judge the mean plus and minus 3 sigma. The worst sample is the one of greatest magnitude.
+
+| Figure | Corner | Mean | Sigma | 3 sigma | Worst sample | Mean - 3 sigma | Mean + 3 sigma | Limit |
+|---|---|---|---|---|---|---|---|---|
+| offset_mv | typical | -0.497 | 1.847 | 5.541 | -3.665 | -6.038 | 5.043 | ±8 |
+| offset_mv | slow | -0.496 | 1.848 | 5.543 | -3.665 | -6.040 | 5.047 | ±8 |
+| offset_mv | fast | -0.498 | 1.846 | 5.538 | -3.665 | -6.036 | 5.040 | ±8 |
+| error_pct | typical | 0.410 | 1.466 | 4.399 | 3.325 | -3.989 | 4.809 | ±7 |
+| error_pct | slow | 0.373 | 1.439 | 4.316 | 3.231 | -3.943 | 4.690 | ±7 |
+| error_pct | fast | 0.450 | 1.493 | 4.480 | 3.421 | -4.031 | 4.930 | ±7 |
+
+The pair_offset and mirror_mismatch rows are met on the schematic at every corner. The spread hardly moves with the corner, because the kit's mismatch parameters do not depend on it.
+
+Note that seeds 1 to 40 come out low. A run of 200 samples at the typical corner gives a pair sigma of 2.373 mV (mean -0.171 mV, worst sample 6.768 mV, mean - 3 sigma at -7.289 mV) and a mirror sigma of 1.882 % (mean 0.634 %, worst sample 6.419 %, mean + 3 sigma at 6.280 %). Both rows still hold, with 0.7 mV left to the pair limit. Both benches draw the same random numbers in the same order for a given seed, so their samples are correlated (0.994 over the 40 seeds), and the two 40-sample sigmas are low together rather than by two separate chances.
+
+### Hand estimate
+
+The kit sets these mismatch parameters for the sg13_hv devices, and its mismatch model applies the threshold and mobility terms scaled by 1/sqrt(m·W·L) (W·L in um²), and the width and length terms as absolute changes of each instance:
+
+| Parameter | sg13_hv_nmos | sg13_hv_pmos | Applied as |
+|---|---|---|---|
+| delvto_mm | 0.007 | 0.0045 | threshold shift in V, over sqrt(W·L) |
+| factuo_mm | 0.005 | 0.004 | relative mobility change, over sqrt(W·L) |
+| dw_mm | 3 nm | 3 nm | change of the instance width |
+| dl_mm | 3 nm | 3 nm | change of the instance length |
+
+In ngspice, agauss(nominal, abs_variation, sigma) returns the nominal value plus a Gaussian draw with a standard deviation of abs_variation divided by sigma (ngspice User's Manual, chapter Statistical Circuit Analysis, section Using random param(eters)), and the kit passes sigma = 1, so every value above is one standard deviation.
+
+For one device of area W·L, the threshold spreads by delvto_mm/sqrt(W·L) and the current by factuo_mm/sqrt(W·L), dw_mm/W and dl_mm/L. A threshold shift moves the current by gm/Id times itself, and a current change is referred to the input by dividing it by gm/Id. The two matched devices (M1 and M2 of each cell) vary independently, so each variance counts twice:
+
+- pair offset: sigma² = 2 · (σVT² + (σβ² + σW² + σL²) / (gm/Id)²)
+- mirror error: sigma² = 2 · ((gm/Id · σVT)² + σβ² + σW² + σL²)
+
+For example, M1 of the pair has W·L = 16 um², so its threshold spreads by 7 mV / 4 = 1.75 mV, and the pair by sqrt(2) · 1.75 = 2.47 mV.
+
+We take gm/Id from an ngspice op run of both cells at their testbench bias at the typical corner without mismatch (benches/review/matching/op.cir). It gives 18.54 /V for M1 of the pair at 1.000 uA, and 12.11 /V for the output device M2 of the mirror at 1.007 uA.
+
+| Term | Pair offset sigma (mV) | Mirror error sigma (%) |
+|---|---|---|
+| Threshold (delvto) | 2.475 | 1.927 |
+| Mobility (factuo) | 0.095 | 0.141 |
+| Width (dw) | 0.029 | 0.053 |
+| Length (dl) | 0.114 | 0.212 |
+| Together | 2.480 | 1.944 |
+| 3 sigma | 7.44 | 5.83 |
+
+The threshold term sets both figures. The estimate leaves out the threshold roll-off that a length change brings, which is small at L 2 um.
+
+| Figure | Estimate sigma | Sigma of 40 samples | Estimate over samples | Sigma of 200 samples | Estimate over samples |
+|---|---|---|---|---|---|
+| offset_mv | 2.480 mV | 1.847 mV | 1.34 | 2.373 mV | 1.05 |
+| error_pct | 1.944 % | 1.466 % | 1.33 | 1.882 % | 1.03 |
+
+The estimate agrees with the 40 samples within the factor of 1.5 that we allow, and with 200 samples within 5 %. A sigma from 40 samples is itself uncertain by about 11 % (one standard deviation), so the 40-sample ratios of 1.33 and 1.34 are mostly the low draw described above.
+
+benches/review/matching/run builds the two cell netlists, runs op.cir in its own run folder with the kit's .spiceinit, and prints the estimate next to the statistics of the 40 recorded samples (benches/review/matching/samples.csv). It exits non-zero when the ratio leaves the factor of 1.5 or any input is missing or garbled. Its tests are in the pytest suite.
+
+### Runs
+
+| Figures | Command |
+|---|---|
+| Nominal figures | `signoff sim signoff/primitives.toml BENCH --corner CORNER --schematic --samples 0 -j 2` |
+| 40 samples at each corner | `signoff sim signoff/primitives.toml BENCH --corner CORNER --schematic -j 2` |
+| 40 samples at typical, recorded in samples.csv | `signoff sim signoff/primitives.toml BENCH --corner typical --schematic --samples 40 -j 2`, then `matching.py collect build/signoff/primitives.sim.BENCH/spec/BENCH BENCH` |
+| 200 samples at typical | `signoff sim signoff/primitives.toml BENCH --corner typical --schematic --samples 200 -j 2` |
+| gm/Id and the estimate | `benches/review/matching/run` |
+
+Without `--samples`, signoff runs the 40 samples of the sampled rows at the given corner, and a nominal run for mirror_error, which has no samples. The typical figures of that run and of the `--samples 40` run are the same.
+
+### After extraction
+
+`signoff run signoff/primitives.toml` simulates the extracted cells (wiring capacitance, no wire resistance) and holds the rows to them. The samples use the same seeds, but the extracted pair has twelve device instances where the schematic has four, so each seed draws different numbers:
+
+| Figure | Corner | Mean | Sigma | Worst sample | Mean - 3 sigma | Mean + 3 sigma | Limit | Estimate over sigma |
+|---|---|---|---|---|---|---|---|---|
+| offset_mv | typical, 40 samples | -0.086 | 2.569 | -5.668 | -7.794 | 7.622 | ±8 | 0.97 |
+| error_pct | typical, 40 samples | 0.367 | 1.907 | 4.381 | -5.355 | 6.089 | ±7 | 1.02 |
+
+The nominal mirror error is 0.740, 0.696 and 0.786 % at the typical, slow and fast corners, as on the schematic, and the nominal extracted pair offset is 0 mV at all three (`signoff sim signoff/primitives.toml pair --corner CORNER --samples 0`). All three rows are met after extraction. Note that the pair_offset row is met with 0.21 mV to spare. That margin is set by the device area that the specification gives (16 um2 a side), whose 3-sigma offset the estimate puts at 7.44 mV, and a new set of draws (another device count or order in the extracted netlist) can land on either side of 8 mV.
+
+No temperature other than 27 C has been run.
