@@ -65,7 +65,7 @@ class Half:
     owners: list
     lines: dict = field(default_factory=dict)
     risers: dict = field(default_factory=dict)
-    activ: list = field(default_factory=list)
+    activ: tuple = ()
     ties: list = field(default_factory=list)
     body: list = field(default_factory=list)
     source_line: tuple = ()
@@ -95,8 +95,7 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
 
     # row: Activ, fingers with a contacted head each, column strips
     activ = plan.activ
-    rect("Activ", activ)
-    half.activ.append(activ)
+    half.activ = rect("Activ", activ)
     contact_low, contact_high = plan.strap_contact["top"]
     poly_top = plan.strap_poly["top"][1]
     pads = []

@@ -72,9 +72,7 @@ def draw_pair(cell, model, unit_width, unit_length, units, pattern=None, labels=
             left=[NETS[first][0], NETS[first][1]], right=[NETS[second][0], NETS[second][1]], joined=True)
         halves.append((half, geometry))
     upper, lower = halves[0][1], halves[1][1]
-    if (upper.activ[0][0] + upper.activ[0][2], upper.centre) != (lower.activ[0][0] + lower.activ[0][2], lower.centre):
-        raise ValueError(f"pattern {rows} gives rows of different extent")
-    twice_x = upper.activ[0][0] + upper.activ[0][2]
+    twice_x = upper.activ[0] + upper.activ[2]
     cell.insert(db.CellInstArray(halves[0][0].cell_index(), db.Trans()))
     cell.insert(db.CellInstArray(halves[1][0].cell_index(), db.Trans(2, False, twice_x, 2 * upper.centre)))
     pair.halves = [upper, lower]

@@ -59,7 +59,7 @@ def test_pair_wiring_is_the_same_for_both_devices(tech):
     cell = new_cell()
     drawn = pair.draw_pair(cell, NMOS, 2, 2, 4, labels=False)
     upper = drawn.halves[0]
-    turn = db.Trans(2, False, upper.activ[0][0] + upper.activ[0][2], 2 * upper.centre)
+    turn = db.Trans(2, False, upper.activ[0] + upper.activ[2], 2 * upper.centre)
     for name in LAYERS:
         region = shapes(cell, tech, name)
         assert (region ^ region.transformed(turn)).is_empty(), name

@@ -72,7 +72,7 @@ In ABBA the outer units are A, so both dummies of the upper row sit beside D1 an
 
 ### Testbenches
 
-The `pair` testbench (benches/pair/pair.sch) sinks a 2 uA tail from S to ground, holds B at ground and G2 at 1.0 V, and feeds D1 and D2 from the supply through two 0 V sources that serve as ammeters. A behavioural source drives G1 to v(g2) - 1e8 * (i(Vd1) - i(Vd2)), so the operating point is the one where both drain currents are equal, and the bench prints `offset_mv` as 1000 * (v(g1) - v(g2)), sign kept. With gm near 18.5 uS the loop gain is about 1850, which leaves a residual of about 7 pA between the two drains (0.4 uV of offset). The servo must subtract. With a plus sign the operating point runs away to G1 at -200 V with M1 off.
+The `pair` testbench (benches/pair/pair.sch) sinks a 2 uA tail from S to ground, holds B at ground and G2 at 1.0 V, and feeds D1 and D2 from the supply through two 0 V sources that serve as ammeters. A behavioural source drives G1 to v(g2) - 1e8 * (i(Vd1) - i(Vd2)), so the operating point is the one where both drain currents are equal, and the bench prints `offset_mv` as 1000 * (v(g1) - v(g2)), sign kept. With gm near 18.5 uS the loop gain is about 1850, which leaves a residual of about 7 pA between the two drains (0.4 uV of offset). The servo must subtract. With a plus sign the operating point runs away to G1 at -200 V with M1 off. Note that at |VDS| near 3 V each device sends about 7.5 nA of impact-ionisation current into the body, so the drain pins balance at about 1.0075 uA a side rather than exactly 1 uA.
 
 The `mirror` testbench (benches/mirror/mirror.sch) ties S and B to the supply, pulls 1 uA out of IN to ground and holds OUT at 1.0 V with a voltage source. The mirror drives its current into that source, so ngspice reports it as positive, and the bench prints `error_pct` as 100 * (i(Vout) / 1 uA - 1), sign kept.
 
