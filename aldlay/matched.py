@@ -9,7 +9,6 @@ join lines of one net, and a P+ or N+ tie strip lies beyond the gate lines."""
 from dataclasses import dataclass, field
 
 from . import draw, mos
-from .tech import nm
 
 
 def column_owners(sequence):
@@ -34,26 +33,7 @@ def check(tech, model, unit_width, unit_length):
     """Raises ValueError for a unit outside its limits; returns finger width and length in nm."""
     if model not in mos.MODELS:
         raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(mos.MODELS)}")
-    finger = mos.on_grid(tech, "unit width", unit_width)
-    gate = mos.on_grid(tech, "unit length", unit_length)
-    least = max(mos.minimum_finger_width(tech), nm(tech.device_range(model, "minW")))
-    widest = nm(tech.device_range(model, "maxW"))
-    if finger < least:
-        raise ValueError(f"unit width {unit_width:g} um is under the minimum {least / 1000:g} um")
-    if finger > widest:
-        raise ValueError(f"unit width {unit_width:g} um is over the {widest / 1000:g} um of the kit's model range")
-    shortest, longest = mos.minimum_length(tech, model), nm(tech.device_range(model, "maxL"))
-    if gate < shortest:
-        raise ValueError(f"unit length {unit_length:g} um is under the minimum {shortest / 1000:g} um for {model}")
-    if gate > longest:
-        raise ValueError(f"unit length {unit_length:g} um is over the {longest / 1000:g} um of the kit's model range")
-    return finger, gate
-
-
-def whole(name, value, least=1):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise ValueError(f"{name} {value!r} must be a whole number of at least {least}")
-    return value
+    return mos.unit_range(tech, model, "unit width", unit_width, "unit length", unit_length)
 
 
 @dataclass
@@ -173,19 +153,16 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
         draw.via(cell, tech, "Metal1", "Metal2", (strip[0], low, strip[2], high))
 
     # risers joining the lines of each net
-    lines_by_net = {}
-    for net, box in list(gate_lines.items()) + list(drain_lines.items()):
-        lines_by_net.setdefault(net, []).append(box)
     for risers in (risers_left, risers_right):
         for net, (x0, x1) in risers.items():
-            spans = lines_by_net[net]
+            spans = [(box[1], box[3]) for box in half.lines[net]]
             low = min(b[0] for b in spans) if join is None else min(join, min(b[0] for b in spans))
             high = max(b[1] for b in spans)
             half.risers[net] = rect("Metal3", (x0, low, x1, high))
             for y0, y1 in spans:
                 draw.via(cell, tech, "Metal2", "Metal3", (x0, y0, x1, y1))
 
-    # ties beyond the gate lines and, on request, below the source line
+    # ties beyond the gate lines and, for a lone row, below the source line
     tie_height = rule("Cnt_a") + 2 * rule("Cnt_c")
     tie_bottom = lines_top + rule("M1_e")
     ties = [(body_left[0], tie_bottom, body_right[1], tie_bottom + tie_height)]

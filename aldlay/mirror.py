@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from itertools import product
 
-from . import draw, matched, netlist
+from . import draw, matched, mos, netlist
 from .tech import technology
 
 # the input unit is diode connected: gate and drain on IN
@@ -69,8 +69,8 @@ def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units,
     """Draws the mirror into cell: unit sizes in um, input to output ratio in whole units."""
     tech = tech or technology()
     finger, gate = matched.check(tech, model, unit_width, unit_length)
-    matched.whole("input units", input_units)
-    matched.whole("output units", output_units)
+    mos.whole("input units", input_units)
+    mos.whole("output units", output_units)
     row = read_pattern(pattern if pattern is not None else default_pattern(input_units, output_units),
                        input_units, output_units)
     half = matched.draw_half(cell, tech, model, finger, gate, row.translate(str.maketrans("IO", "AB")),
@@ -88,11 +88,7 @@ def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units,
 def from_netlist(path, cell_name, input_device, output_device, pattern=None, **options):
     """A new layout holding cell_name: the mirror of two instances of the schematic netlist, with
     the unit of the input device and as many units as each device has fingers."""
-    devices = netlist.read_cell(path, cell_name)
-    for name in (input_device, output_device):
-        if name not in devices:
-            raise netlist.NetlistError(f"subcircuit {cell_name} in {path} has no device {name}")
-    one, other = devices[input_device], devices[output_device]
+    one, other = netlist.device(path, cell_name, input_device), netlist.device(path, cell_name, output_device)
     unit = round(one.width / one.fingers, 6)
     if (other.model, other.length, round(other.width / other.fingers, 6)) != (one.model, one.length, unit):
         raise netlist.NetlistError(f"{input_device} and {output_device} in {path} do not share one unit")

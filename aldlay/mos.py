@@ -37,6 +37,30 @@ def on_grid(tech, name, value_um):
     return nm(value_um)
 
 
+def whole(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ValueError(f"{name} {value!r} must be a whole number of at least {least}")
+    return value
+
+
+def unit_range(tech, model, width_name, width_um, length_name, length_um):
+    """Finger width and length in nm, held to the grid, one contact row and the kit's model range."""
+    finger = on_grid(tech, width_name, width_um)
+    gate = on_grid(tech, length_name, length_um)
+    least = max(minimum_finger_width(tech), nm(tech.device_range(model, "minW")))
+    widest = nm(tech.device_range(model, "maxW"))
+    if finger < least:
+        raise ValueError(f"{width_name} {width_um:g} um is under the minimum {least / 1000:g} um")
+    if finger > widest:
+        raise ValueError(f"{width_name} {width_um:g} um is over the {widest / 1000:g} um of the kit's model range")
+    shortest, longest = minimum_length(tech, model), nm(tech.device_range(model, "maxL"))
+    if gate < shortest:
+        raise ValueError(f"{length_name} {length_um:g} um is under the minimum {shortest / 1000:g} um for {model}")
+    if gate > longest:
+        raise ValueError(f"{length_name} {length_um:g} um is over the {longest / 1000:g} um of the kit's model range")
+    return finger, gate
+
+
 def minimum_finger_width(tech):
     """One contact row with its Activ enclosure (Cnt.a, Cnt.c), and never under Act.a."""
     return max(tech.nm("Act_a"), tech.nm("Cnt_a") + 2 * tech.nm("Cnt_c"))
@@ -53,8 +77,7 @@ def check(tech, model, width, length, fingers, straps, bus_width=0.5):
         raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(MODELS)}")
     if straps not in STRAPS:
         raise ValueError(f"strap ends {straps!r} must be one of {', '.join(STRAPS)}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"fingers {fingers!r} must be a whole number of at least 1")
+    whole("fingers", fingers)
     total = on_grid(tech, "width", width)
     gate = on_grid(tech, "length", length)
     if total % fingers:

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import draw, matched, netlist
+from . import draw, matched, mos, netlist
 from .tech import technology
 
 # net names of the two devices: gate and drain; the sources meet on S and the body is B
@@ -53,7 +53,7 @@ def draw_pair(cell, model, unit_width, unit_length, units, pattern=None, labels=
     roles exchanged, so both devices see the same wiring whenever the pattern allows it."""
     tech = tech or technology()
     finger, gate = matched.check(tech, model, unit_width, unit_length)
-    matched.whole("units a side", units)
+    mos.whole("units a side", units)
     rows = read_pattern(pattern if pattern is not None else default_pattern(units), units)
     for row in rows:
         matched.column_owners(row)
@@ -90,11 +90,7 @@ def draw_pair(cell, model, unit_width, unit_length, units, pattern=None, labels=
 def from_netlist(path, cell_name, first, second, pattern=None, **options):
     """A new layout holding cell_name: the pair of instances first and second of the schematic
     netlist, with the unit length and width from first and as many units as its fingers."""
-    devices = netlist.read_cell(path, cell_name)
-    for name in (first, second):
-        if name not in devices:
-            raise netlist.NetlistError(f"subcircuit {cell_name} in {path} has no device {name}")
-    one, other = devices[first], devices[second]
+    one, other = netlist.device(path, cell_name, first), netlist.device(path, cell_name, second)
     if (one.model, one.width, one.length, one.fingers) != (other.model, other.width, other.length, other.fingers):
         raise netlist.NetlistError(f"{first} and {second} in {path} are not the same device")
     layout = draw.new_layout()

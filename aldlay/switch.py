@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import draw, mos, netlist
-from .tech import nm, technology
+from .tech import technology
 
 # SG13G2 Process Specification, section 2.15 (Maximum Current Densities): JMAXM3 for lines
 # wider than 0.3 um, IMAXCNT a contact and IMAXVIA1, IMAXVIA2 a via.
@@ -46,22 +46,11 @@ def check(tech, model, width, length, finger_width, rows, peak_current):
     """Raises ValueError for a parameter outside its limit; returns the fingers in each row."""
     if model not in mos.MODELS:
         raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(mos.MODELS)}")
-    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
-        raise ValueError(f"rows {rows!r} must be a whole number of at least 1")
+    mos.whole("rows", rows)
     if not peak_current > 0:
         raise ValueError(f"peak current {peak_current!r} mA must be above 0")
-    finger = mos.on_grid(tech, "finger width", finger_width)
     total = mos.on_grid(tech, "width", width)
-    gate = mos.on_grid(tech, "length", length)
-    widest = nm(tech.device_range(model, "maxW"))
-    least = max(mos.minimum_finger_width(tech), nm(tech.device_range(model, "minW")))
-    if finger > widest:
-        raise ValueError(f"finger width {finger_width:g} um is over the {widest / 1000:g} um of the kit's model range")
-    if finger < least:
-        raise ValueError(f"finger width {finger_width:g} um is under the minimum {least / 1000:g} um")
-    longest = nm(tech.device_range(model, "maxL"))
-    if gate > longest:
-        raise ValueError(f"length {length:g} um is over the {longest / 1000:g} um of the kit's model range")
+    finger, gate = mos.unit_range(tech, model, "finger width", finger_width, "length", length)
     if total % (finger * rows):
         raise ValueError(f"width {width:g} um is not a whole number of {finger_width:g} um fingers in each of {rows} rows")
     return total // (finger * rows)
