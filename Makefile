@@ -1,6 +1,7 @@
 # aldlay: layouts, netlists and sign-off
 
-PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv
+PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv \
+	ring_p_nmos ring_nw_nmos
 CELLS := $(PRIMITIVE_CELLS)
 BENCHES := ron pair mirror
 
@@ -16,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff test rings clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -33,7 +34,15 @@ test: build
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/pair_nhv_cc.gds D1 D2
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/mirror_phv.gds IN OUT
+	$(MAKE) rings
 	$(MAKE) signoff
+
+# guard rings and body ties of the built cells; RINGS_cell is the number of closed rings it holds
+RING_CELLS := $(PRIMITIVE_CELLS)
+RINGS_ring_p_nmos := 1
+RINGS_ring_nw_nmos := 2
+rings: $(VENV)/installed
+	@status=0; $(foreach cell,$(RING_CELLS),$(PYTHON) -m aldlay.ringcheck build/gds/$(cell).gds --rings $(or $(RINGS_$(cell)),0) || status=1;) exit $$status
 
 $(VENV)/installed: pyproject.toml
 	test -x $(PYTHON) || python3 -m venv $(VENV)

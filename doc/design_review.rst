@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before most of the design existed, and every finding changed it. This table keeps each finding with the case that shows it, how serious it is, what we did about it, and the test, run or open item that covers it today. A finding whose part is not built yet is held by the pending rows named in its last column, and those rows stand in ``signoff/pending`` until the part exists.
+The plan was reviewed three times, first before most of the design existed and last once the switch arrays and the matched cells had landed, and every finding changed it. This table keeps each finding with the case that shows it, how serious it is, what we did about it, and the test, run or open item that covers it today. A finding whose part is not built yet is held by the pending rows named in its last column, and those rows stand in ``signoff/pending`` until the part exists.
 
 Severity is high where a binding row, a sign-off verdict or CI would come out wrong, medium where a figure or check would be weaker than the specification asks, and low otherwise.
 
@@ -18,7 +18,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - A patch to the ring generator lands in a copy that still holds the clean GDS, so the ring check reads the old layout and passes. With ``make`` as the build, the copy runs sign-off inside itself and the fault ends as a failed build, which is no catch.
      - high
      - ``make build`` and its one-file targets only build, and ``make signoff`` only signs off. Each fault names the narrowest target that remakes what its patch touches.
-     - ``tests/test_faults.py`` holds every fault build to build/gds or build/netlist targets and checks with ``make -n`` that none of them signs off. In ``signoff run signoff/primitives.toml`` finger_width was caught by lvs and cut_spacing by drc. The ring fault is ``unbuilt:fault:ring_side``.
+     - ``tests/test_faults.py`` holds every fault build to build/gds or build/netlist targets and checks with ``make -n`` that none of them signs off. In ``signoff run signoff/primitives.toml`` finger_width was caught by lvs, cut_spacing by drc, and ring_side, which rebuilds only ring_p_nmos, by the ring check run as ``make rings RING_CELLS=ring_p_nmos``. ``tests/test_ring.py`` applies the ring_side patch to a copy and expects the check to report the open ring.
    * - R2. The switch_width fault could still pass efficiency_2v0
      - The faulted output settles near 1.49 V, but a bench that starts it at the clean 1.87 V reads 81 to 87 % after a few periods. A strong MS of about 60 ohm cut twentyfold still gives about 84 % when settled.
      - high
@@ -99,3 +99,33 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - medium
      - The script takes the worst point of the whole area. Its tests add ringed squares whose centre is 20.01 and 19.99 um from the ring and a three-tie case whose worst point is inside.
      - ``unbuilt:check:guard_rings:kit_rules``.
+   * - R18. Buses sized from RMS current left no peak for the cuts
+     - The sizing output gave only average and RMS currents, while ``draw_switch`` has one ``peak_current`` for bars, straps and cuts. A cold start at 3.0 V drives about 9 mA through the storage capacitor at 100 Hz and up to about 26 mA through fast 400/1 and 200/1 devices at the crest or at 10 kHz. With that peak a 400/1 array of 20 fingers a row is refused (22.8 mA on ten 1.14 um straps), and with the RMS figure its cuts are checked at only about 1 mA.
+     - high
+     - The sizing output also gives each large device's largest drain current over cold starts from 0 V at 3.0 V, 100 Hz and 10 kHz at the fast corner. The switch generator will take the RMS current for bars and straps and the peak current for contacts and vias.
+     - ``unbuilt:rectifier:sizing``. ``draw_switch`` still takes one ``peak_current`` for all three, which the test arrays leave at its default of 15 mA (switch array design notes).
+   * - R19. The switch_width fault could not be built once the layout follows it
+     - The patch cuts MS twentyfold in the schematic, and the layout script then draws 20 um of switch with the clean design's peak current. The generator refuses 6 mA on 20 drain contacts, so the fault's build fails and counts as no catch.
+     - high
+     - The patch also divides MS's currents in the sizing output by twenty, so the faulted copy draws.
+     - ``unbuilt:fault:switch_width`` and ``unbuilt:fault:switch_width_drop``.
+   * - R20. Sizing for 135 mV at the slow corner left the slow and hot crossing over the drop row
+     - The path loses about 14 mV more at ss and 85 C, so a point sized to 135 mV at ss and 27 C gives about 149 mV there on the schematic, and about 164 mV with the 15 mV kept for wiring and the comparator.
+     - high
+     - The sizing target is 135 mV or less at ss and 85 C on the schematic.
+     - ``unbuilt:rectifier:sizing`` and ``unbuilt:study:crossings``.
+   * - R21. The tie-contact check missed a tie whose metal is cut
+     - In switch_nhv_400 each row's tie reaches the body bus through one Metal1 stub. Without it the contacts keep their pitch, LU.b still counts the tie and LVS sees one substrate net, so the row's body hangs on the substrate.
+     - medium
+     - The ring check also judges every tie strip and reports one whose metal reaches no labelled pin.
+     - ``tests/test_ringcheck.py`` removes the stub of each row of switch_nhv_400 in turn and expects exactly that strip to be reported. ``make rings`` runs the check on every primitive test cell.
+   * - R22. Two drafted items were days of work
+     - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
+     - low
+     - The comparator's layout waits for the guard rings and is split into the primitive extensions it needs and the layout with its rows and fault. The rectifier is split into the sizing with its schematics, the main bench with its rows, and the NumPy integration with the faults.
+     - ``unbuilt:rectifier:comparator``, ``unbuilt:rectifier:sizing``, ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
+   * - R23. The comparator current row left out the anode pin
+     - In a common-gate input stage the anode-side device takes its branch current from the anode, about 0.1 uA in the 10 kHz study. A bench that sums only the supply and cathode pins passes a comparator that draws 0.95 uA there and 0.1 uA from the anode, 1.05 uA in all from the harvester.
+     - high
+     - supply_ua sums the supply, cathode and anode pin currents, which is the current that leaves through VSS.
+     - ``rectifier:spec:comparator_current`` and ``unbuilt:bench:comparator:anode_sweep``.

@@ -37,3 +37,16 @@ def test_fault_builds_only_views(configuration, fault):
 def test_every_patch_has_an_entry():
     named = {Path(fault["patch"]).name for _, fault in FAULTS}
     assert {path.name for path in (ROOT / "tests/faults").glob("*.patch")} == named
+
+
+COMMANDS = [(name, fault) for name, fault in FAULTS if "command" in fault]
+
+
+@pytest.mark.parametrize("configuration, fault", COMMANDS, ids=[fault["name"] for _, fault in COMMANDS])
+def test_fault_command_only_checks(configuration, fault):
+    """A fault's own check is a make target that neither builds nor signs off."""
+    words = fault["command"].split()
+    assert words[0] == "make" and fault.get("says")
+    done = subprocess.run(["make", "-n", *words[1:]], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "signoff" not in done.stdout and "layout/" not in done.stdout and "xschem" not in done.stdout

@@ -1,0 +1,255 @@
+"""Guard rings and body ties of a layout, judged from the drawing.
+
+No extraction or simulation sees a missing ring side, or a tie that has lost its contacts or its
+metal, so we read every tie of the flattened cell: the P+ ties ((Activ AND pSD) NOT NWell) and the
+N+ ties ((Activ NOT pSD) AND NWell). A tie with one rectangular hole in a rectangular hull is a
+closed ring of four sides, a rectangle is a strip with one side along its length, any other shape
+without a hole is an open ring, and other shapes with holes are not judged. Along every side, no
+stretch longer than CONTACT_GAP_UM (1.0 um) may lack a contact, and the tie must reach a labelled
+pin on Metal1 to Metal5 through contacts, metal and vias alone.
+
+    python -m aldlay.ringcheck GDS [--cell NAME] [--rings N]
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .centroid import METALS, VIAS, CentroidError, load
+from .tech import KitError, technology
+
+CONTACT_GAP_UM = 1.0
+IMPLANTS = ("P+", "N+")
+
+
+class RingError(ValueError):
+    pass
+
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+@dataclass(frozen=True)
+class Tie:
+    shape: str  # ring or strip
+    implant: str
+    box: tuple  # um
+    findings: tuple
+    details: str = ""
+
+    def line(self):
+        corners = " ".join(f"{value:.3f}" for value in self.box)
+        verdict = "; ".join(self.findings) if self.findings else f"{self.details}: ok"
+        return f"{self.shape} {self.implant} {corners} um: {verdict}"
+
+
+@dataclass(frozen=True)
+class Judgement:
+    cell: str
+    ties: tuple
+    closed: int
+    expected: object  # closed rings asked for, or None
+    notes: tuple  # findings of the cell as a whole
+
+    @property
+    def findings(self):
+        return sum(len(tie.findings) for tie in self.ties) + len(self.notes)
+
+    def lines(self):
+        opened = sum(1 for tie in self.ties if tie.shape == "ring") - self.closed
+        strips = sum(1 for tie in self.ties if tie.shape == "strip")
+        closed = plural(self.closed, "closed ring")
+        if self.expected is not None:
+            closed += f" ({self.expected} expected)"
+        summary = f"ringcheck {self.cell}: {closed}, {plural(opened, 'open ring')}, {plural(strips, 'tie strip')}, {plural(self.findings, 'finding')}"
+        if self.notes:
+            summary += ": " + "; ".join(self.notes)
+        return [tie.line() for tie in self.ties] + [summary]
+
+
+def layer_region(layout, cell, tech, name):
+    index = layout.find_layer(*tech.layer(name))
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+def is_rectangle(points):
+    contour = db.Polygon(points)
+    return contour.area() == contour.bbox().area()
+
+
+def classify(polygon):
+    """ring or strip, and the finding that stops a shape from being judged"""
+    if polygon.holes() == 0:
+        return ("strip", None) if polygon.is_box() else ("ring", "not closed")
+    contours = [list(polygon.each_point_hull()), list(polygon.each_point_hole(0))]
+    if polygon.holes() > 1 or not all(map(is_rectangle, contours)):
+        return "ring", "not a rectangular ring"
+    return "ring", None
+
+
+def sides(polygon):
+    """(name, box, axis) of each side of a rectangular ring or strip; sides overlap at the corners."""
+    hull = polygon.bbox()
+    if polygon.holes() == 0:
+        return [("strip", hull, "x" if hull.width() >= hull.height() else "y")]
+    hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    return [("bottom", db.Box(hull.left, hull.bottom, hull.right, hole.bottom), "x"),
+            ("top", db.Box(hull.left, hole.top, hull.right, hull.top), "x"),
+            ("left", db.Box(hull.left, hull.bottom, hole.left, hull.top), "y"),
+            ("right", db.Box(hole.right, hull.bottom, hull.right, hull.top), "y")]
+
+
+def largest_gap(side, axis, contacts):
+    """Longest stretch of side along axis that no contact centred in side covers, in database units."""
+    spans = []
+    for box in contacts:
+        # doubled centres stay whole for odd contact sizes
+        if 2 * side.left <= box.left + box.right <= 2 * side.right and 2 * side.bottom <= box.bottom + box.top <= 2 * side.top:
+            spans.append((box.left, box.right) if axis == "x" else (box.bottom, box.top))
+    low, high = (side.left, side.right) if axis == "x" else (side.bottom, side.top)
+    largest, reached = 0, low
+    for start, end in sorted(spans):
+        largest = max(largest, start - reached)
+        reached = max(reached, end)
+    return max(largest, high - reached)
+
+
+class Connectivity:
+    """Nets of ties, contacts, Metal1 to Metal5 and vias, with the labels on each net."""
+
+    def __init__(self, layout, cell, tech, ties):
+        self.layout, self.cell, self.tech = layout, cell, tech
+        self.extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+        contact = self.register("Cont", self.region("Cont"))
+        metals = [self.register(name, self.region(name)) for name in METALS]
+        vias = [self.register(name, self.region(name)) for name in VIAS]
+        self.ties = {implant: self.register(f"tie{index}", region) for index, (implant, region) in enumerate(ties.items())}
+        for region in self.ties.values():
+            self.extractor.connect(region, contact)
+        self.extractor.connect(contact, metals[0])
+        for lower, via, upper in zip(metals, vias, metals[1:]):
+            self.extractor.connect(lower, via)
+            self.extractor.connect(via, upper)
+        self.extractor.extract_netlist()
+
+        # pin names by net
+        self.names = {}
+        for metal, region in zip(METALS, metals):
+            index = layout.find_layer(*tech.layer(metal, "text"))
+            if index is None:
+                continue
+            for label in db.Texts(cell.begin_shapes_rec(index)).each():
+                net = self.extractor.probe_net(region, label.position())
+                if net is not None:
+                    self.names.setdefault(net.cluster_id, set()).add(label.string)
+
+        # tie shapes by net
+        self.nets = {implant: [] for implant in self.ties}
+        for net in self.extractor.netlist().top_circuit().each_net():
+            for implant, region in self.ties.items():
+                shapes = self.extractor.shapes_of_net(net, region, True)
+                if not shapes.is_empty():
+                    self.nets[implant].append((shapes, net.cluster_id))
+
+    def region(self, name):
+        return layer_region(self.layout, self.cell, self.tech, name)
+
+    def register(self, name, region):
+        self.extractor.register(region, name)
+        self.extractor.connect(region)
+        return region
+
+    def pins(self, implant, polygon):
+        tie = db.Region(polygon)
+        for shapes, cluster in self.nets[implant]:
+            if not shapes.interacting(tie).is_empty():
+                return sorted(self.names.get(cluster, ()))
+        return []
+
+
+def judge_tie(shape, polygon, contacts, pins, dbu):
+    """Findings and details of one rectangular ring or strip."""
+    findings = [] if pins else ["no metal reaches a labelled pin"]
+    boxes = [contact.bbox() for contact in contacts.each()]
+    measured = [(largest_gap(side, axis, boxes), name) for name, side, axis in sides(polygon)]
+    gap, where = max(measured, key=lambda item: item[0])
+    place = "on the strip" if shape == "strip" else f"on the {where} side"
+    if not boxes:
+        findings.append("no contacts")
+    elif gap > round(CONTACT_GAP_UM / dbu):
+        findings.append(f"largest gap {gap * dbu:.3f} um {place} over {CONTACT_GAP_UM:.3f} um")
+    pin = "pin " + ",".join(pins) if pins else "no pin"
+    details = f"{pin}, {plural(len(boxes), 'contact')}, largest gap {gap * dbu:.3f} um"
+    if shape == "ring":
+        details += f" {place}"
+    return findings, details
+
+
+def judge(path, cell=None, rings=None, tech=None):
+    """Every ring and tie strip of the top cell (or cell) of the layout at path, with its findings."""
+    if rings is not None and rings < 0:
+        raise RingError(f"the closed rings expected, {rings}, must be 0 or more")
+    try:
+        layout, found = load(path, cell)
+    except CentroidError as error:
+        raise RingError(str(error)) from error
+    if found.bbox().empty():
+        raise RingError(f"cell {found.name} in {path} holds no shapes")
+    dbu = layout.dbu
+
+    try:
+        tech = tech or technology()
+        region = lambda name: layer_region(layout, found, tech, name)
+        activ, implant, well = region("Activ"), region("pSD"), region("NWell")
+        ties = {"P+": ((activ & implant) - well).merged(), "N+": ((activ - implant) & well).merged()}
+        contacts = region("Cont")
+        connectivity = Connectivity(layout, found, tech, ties)
+    except KitError as error:
+        raise RingError(f"cannot check {found.name}: {error}") from error
+
+    judged, closed = [], 0
+    for kind in IMPLANTS:
+        for polygon in ties[kind].each():
+            closed += polygon.holes() > 0
+            hull = polygon.bbox()
+            box = tuple(value * dbu for value in (hull.left, hull.bottom, hull.right, hull.top))
+            shape, problem = classify(polygon)
+            if problem:
+                tie = Tie(shape, kind, box, (problem,))
+            else:
+                inside = contacts.inside(db.Region(polygon))
+                findings, details = judge_tie(shape, polygon, inside, connectivity.pins(kind, polygon), dbu)
+                tie = Tie(shape, kind, box, tuple(findings), details)
+            judged.append(((hull.bottom, hull.left, hull.right, hull.top, kind), tie))
+    judged.sort(key=lambda item: item[0])
+
+    notes = []
+    if not judged:
+        notes.append("no ring and no tie strip")
+    if rings is not None and closed != rings:
+        notes.append(f"{plural(closed, 'closed ring')}, {rings} expected")
+    return Judgement(found.name, tuple(tie for _, tie in judged), closed, rings, tuple(notes))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m aldlay.ringcheck", description="Guard rings and body ties of a GDS layout.")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--rings", type=int, metavar="N", help="closed rings that the cell must hold")
+    options = parser.parse_args(arguments)
+    if options.rings is not None and options.rings < 0:
+        parser.error(f"--rings {options.rings} must be 0 or more")
+    try:
+        result = judge(options.gds, options.cell, options.rings)
+    except RingError as error:
+        print(f"ringcheck: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(result.lines()))
+    return 1 if result.findings else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

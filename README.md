@@ -22,9 +22,11 @@ mos.draw_mos(cell, "sg13_hv_nmos", width=10, length=0.45, fingers=4, straps="bot
 draw.write(layout, "build/gds/nmos_example.gds")
 ```
 
-Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits. A wide switch device is drawn the same way with `switch.draw_switch`, as the switch array design notes show. The common-centroid pair (`pair.draw_pair`) and the current mirror (`mirror.draw_mirror`) are described in the matching design notes.
+Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits. A wide switch device is drawn the same way with `switch.draw_switch`, as the switch array design notes show. The common-centroid pair (`pair.draw_pair`) and the current mirror (`mirror.draw_mirror`) are described in the matching design notes. A P+ or N-well guard ring is drawn around a box, a cell's extent or another ring with `ring.draw_ring`, as the guard-ring design notes show.
 
 `make test` also measures the two matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
+
+It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap over its limit, a tie without contacts, a tie that no metal joins to a labelled pin, or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
 
 ## Sign-off
 
@@ -45,7 +47,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 
 | Folder | Contents |
 |---|---|
-| aldlay/ | The library: kit layers and rules, drawing helpers, the primitives |
+| aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, and the centroid and ring checks |
 | cells/ | xschem schematics and symbols of the test cells |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
 | benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, and `pair` and `mirror`, the offset and error of the matched cells). benches/review holds the probes and timing runs of the design review, which run outside CI |

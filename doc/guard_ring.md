@@ -1,0 +1,79 @@
+# Guard rings
+
+`aldlay.ring.draw_ring` draws a guard ring around a box: a P+ substrate ring (kind "p") or an N-well ring (kind "nwell"). The ring is a closed Activ annulus with contacts along all four sides and Metal1 over its whole width. The P+ ring has pSD over its Activ and sits in the substrate. The N-well ring is N+ Activ inside an NWell annulus of its own. The ring's pin is the Metal1 of its bottom side, labelled with its net (VSS and VDD by default).
+
+```python
+from aldlay import draw, mos, ring
+
+layout = draw.new_layout()
+cell = layout.create_cell("guarded")
+device = mos.draw_mos(cell, "sg13_hv_nmos", width=10, length=0.45, fingers=4, labels=False)
+inner = ring.draw_ring(cell, "p", cell.dbbox(), net="VSS")
+ring.join(inner, device.terminals["B"][1])
+ring.draw_ring(cell, "nwell", inner, net="VDD")
+```
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| kind | "p" or "nwell" | anything else raises |
+| around | the enclosed box in um (left, bottom, right, top), a klayout DBox, or a Ring drawn before | on the 5 nm grid, not empty |
+| space | from the box, or from the enclosed ring's Activ, to this ring's Activ (um) | at least the clearance below, which is also the default |
+| width | Activ width of the ring (um), 0.5 by default | 0.30 to 1.32 um |
+| pitch | contact pitch along a side (um), 0.34 by default | 0.34 um up to the pitch that keeps every gap within the ring check's limit (1.16 um) |
+| net | the label on the ring's Metal1 | not empty |
+
+The narrowest ring holds one contact with its Activ enclosure (Cnt.a plus twice Cnt.c). The widest holds four rows of contacts across, because Cnt.b1 asks for a larger space in an array of more than four rows and four columns, and a guard ring gains nothing from a wider one. The pitch starts at Cnt.a plus Cnt.b. A parameter outside its limit raises ValueError that names it and the limit.
+
+## Clearance
+
+The ring's Activ keeps a space from what it encloses. Around a plain box we cannot know what lies at its edge, so the ring keeps the widest clearance that any layer there could need. Around a ring of our own only that ring's layers count, which lets the N-well ring sit close to a P+ ring.
+
+| Ring | Around | Least space | Rule that sets it |
+|---|---|---|---|
+| P+ | a box | 0.43 um | pSD.j1 (pSD to a thick-oxide NFET gate) plus the pSD enclosure of the ring (pSD.c1) |
+| N-well | a box | 2.04 um | NW.b1 (NWell to an NWell on another net) plus NW.e |
+| N-well | a P+ ring | 0.48 um | NW.f (NWell to a substrate tie) plus NW.e |
+| P+ | an N-well ring | 0.48 um | NW.f plus NW.e |
+| P+ | a P+ ring | 0.37 um | pSD.b between the two pSD annuli |
+| N-well | an N-well ring | 2.28 um | NW.b1 between the two NWell annuli |
+
+The other rules that the ring keeps (Act.b, TGO.b, M1.e, pSD.d, pSD.d1, NW.d1 and NW.f1) give smaller values.
+
+## Contacts
+
+Each corner holds a square block of contacts, as many rows and columns as fit across the width at Cnt.b. The bottom and top sides run the full length and own the corners, and the left and right sides fit between them. Along each side the contacts are placed at the given pitch and centred between the corner blocks, at least Cnt.b from them. The stretch next to a corner block is then shorter than Cnt.b plus half a pitch, which never exceeds the gap that the pitch itself leaves.
+
+We checked the placement by hand on the P+ ring of ring_p_nmos, which is 0.5 um wide around an opening of 5.16 by 5.74 um. One contact row fits across the width, 0.17 um from each edge. The bottom side is 6.16 um long and its corner contacts end 0.33 um in from each end, so the run between them, 0.18 um clear of both, is 5.14 um long. It holds 15 contacts at 0.34 um (4.92 um), and the 0.22 um left over is split, which puts the first run contact 0.29 um from the corner contact. The left side's run is 5.72 um long and holds 17 contacts with 0.24 um next to each corner. The ring then has 2 x 17 + 2 x 17 = 68 contacts and a largest gap of 0.29 um on the bottom and top sides, and the ring check reports the same (68 contacts, 0.290 um on the bottom side). `tests/test_ring.py` holds the check to these two numbers.
+
+`ring.join(ring, box)` draws Metal1 straps from a box inside the ring, such as a device's body tie, straight to the nearest side. The straps are narrower than the wide-line width of M1.e (0.3 um), so the joined tie keeps the plain M1.b space to its neighbours. There is one strap at each end of the box and more where the box is longer than 5 um.
+
+## Test cells
+
+| Cell | Contents | Pins | Area |
+|---|---|---|---|
+| ring_p_nmos | mos_nhv_nf4 (10/0.45 um, four fingers) in a P+ ring, its body tie joined to the ring | D, G, S, VSS | 42.296 um2 |
+| ring_nw_nmos | the same, and an N-well ring outside the P+ ring | D, G, S, VSS, VDD | 78.948 um2 |
+
+The N-well ring of ring_nw_nmos is on its own pin VDD, which the schematic holds as a port with no device on it. Both cells are clean in drc, lvs and pex in `signoff run signoff/primitives.toml`, which gave the areas above.
+
+## Ring check
+
+`python -m aldlay.ringcheck GDS [--cell NAME] [--rings N]` reads a layout and judges every tie in it, because neither extraction nor simulation can see a missing ring side. A body tie is one of two kinds:
+
+| Tie | Layers |
+|---|---|
+| P+ | Activ and pSD, outside NWell |
+| N+ | Activ in NWell, not under pSD |
+
+A merged tie shape with one rectangular hole in a rectangular hull is a closed ring with four sides. A plain rectangle is a tie strip, as every primitive draws below its devices. Any other shape is an open ring and is reported as not closed. Along each side of a ring, and along a strip, the largest stretch without a contact must stay within the check's contact gap limit, which its own documentation states. The contacts of a tie must also reach a labelled pin through Metal1 to Metal5 and their vias, since a tie whose metal is cut still passes DRC and LVS (the substrate is one net). `--rings N` gives the number of closed rings that the cell must hold. This catches two opposite sides missing, which leaves two strips that look like ties.
+
+The check prints one line for each ring and strip, then a summary, and exits 1 on any finding and 2 when it cannot read its input:
+
+```
+ring N+ -2.250 -3.130 5.870 5.570 um: pin VDD, 92 contacts, largest gap 0.250 um on the bottom side: ok
+ring P+ -1.270 -2.150 4.890 4.590 um: pin VSS, 68 contacts, largest gap 0.290 um on the bottom side: ok
+strip P+ 0.000 -0.880 3.620 -0.580 um: pin VSS, 10 contacts, largest gap 0.200 um: ok
+ringcheck ring_nw_nmos: 2 closed rings (2 expected), 0 open rings, 1 tie strip, 0 findings
+```
+
+`make test` runs it (as `make rings`) on every primitive test cell, with one closed ring expected in ring_p_nmos, two in ring_nw_nmos and none elsewhere. The ring_side fault of the primitives sign-off removes the left side of every P+ ring in the generator, rebuilds ring_p_nmos and expects `make rings RING_CELLS=ring_p_nmos` to fail with "not closed".
