@@ -201,3 +201,13 @@ def join(ring, box, spread=5.0, tech=None):
             span = (inner[0], box[2]) if side == "left" else (box[0], inner[2])
             straps.append(draw.rect(ring.cell, tech, "Metal1", (span[0], start, span[1], start + strap)))
     return straps
+
+
+def body_ring(cell, device, net="VSS", **options):
+    """A ring of the device's body type around everything in cell, joined to its body tie.
+
+    An NMOS gets a P+ ring and a PMOS an N-well ring; options go to draw_ring."""
+    kind = "p" if device.polarity == "nmos" else "nwell"
+    guard = draw_ring(cell, kind, cell.dbbox(), net=net, **options)
+    join(guard, device.terminals["B"][1])
+    return guard

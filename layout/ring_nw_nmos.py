@@ -11,7 +11,6 @@ for name in ("D", "G", "S"):
     draw.pin(cell, tech, *device.terminals[name], name)
 
 # the body tie joins the P+ ring (VSS), and the N-well ring outside it has its own pin
-guard = ring.draw_ring(cell, "p", cell.dbbox(), net="VSS")
-ring.join(guard, device.terminals["B"][1])
+guard = ring.body_ring(cell, device, net="VSS")
 ring.draw_ring(cell, "nwell", guard, net="VDD")
 draw.write(layout, sys.argv[2])

@@ -11,6 +11,5 @@ for name in ("D", "G", "S"):
     draw.pin(cell, tech, *device.terminals[name], name)
 
 # the body tie joins the ring, which carries the VSS pin
-guard = ring.draw_ring(cell, "p", cell.dbbox(), net="VSS")
-ring.join(guard, device.terminals["B"][1])
+ring.body_ring(cell, device, net="VSS")
 draw.write(layout, sys.argv[2])

@@ -169,3 +169,15 @@ def test_design_notes_example(tech, tmp_path):
     # the hand count of the guard-ring design notes
     [inner] = [line for line in result.lines() if line.startswith("ring P+")]
     assert "68 contacts, largest gap 0.290 um on the bottom side" in inner
+
+
+@pytest.mark.parametrize("model, kind, implant", [("sg13_hv_nmos", "p", "P+"), ("sg13_hv_pmos", "nwell", "N+")])
+def test_body_ring_follows_the_device(tech, tmp_path, model, kind, implant):
+    cell = new_cell("guarded")
+    device = mos.draw_mos(cell, model, 8, 1, 4, labels=False)
+    guard = ring.body_ring(cell, device, net="BODY")
+    assert guard.kind == kind
+    result = judge(written(cell, tmp_path), rings=1, tech=tech)
+    assert result.findings == 0, result.lines()
+    assert [line.split(" ")[:2] for line in result.lines()[:-1]] == [["ring", implant], ["strip", implant]]
+    assert all("pin BODY," in line for line in result.lines()[:-1])
