@@ -37,7 +37,8 @@ test: build
 	$(MAKE) rings
 	$(MAKE) signoff
 
-# guard rings and body ties of the built cells; RINGS_cell is the number of closed rings it holds
+# guard rings and body ties of the built cells; RINGS_cell is the number of closed rings it holds.
+# It reads the layouts and remakes none, so a fault that rebuilds one cell has it checked alone.
 RING_CELLS := $(PRIMITIVE_CELLS)
 RINGS_ring_p_nmos := 1
 RINGS_ring_nw_nmos := 2
