@@ -15,14 +15,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from .tech import KitError, technology
-
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-VIAS = tuple(f"Via{level}" for level in range(1, 5))
+from .wiring import LayoutError, Wiring, load, taps
 
 
 class CentroidError(ValueError):
@@ -52,27 +49,6 @@ class Measurement:
         return [gate.line() for gate in self.gates.values()] + [f"distance {first} {second} {self.distance:.3f} nm"]
 
 
-def load(path, cell=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CentroidError(f"no layout file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"cannot read {path}: {error}") from error
-    if cell is not None:
-        found = layout.cell(cell)
-        if found is None:
-            raise CentroidError(f"{path} has no cell {cell}")
-        return layout, found
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise CentroidError(f"{path} must have exactly one top cell or a --cell choice, it has {len(tops)} ({names})")
-    return layout, tops[0]
-
-
 def moments(polygon):
     """Twice the area and six times its first moments, in database units, holes subtracted."""
     total = [0, 0, 0]
@@ -90,39 +66,21 @@ def moments(polygon):
     return total
 
 
-class Extraction:
+class Extraction(Wiring):
     def __init__(self, layout, cell, tech):
-        self.layout, self.cell, self.tech = layout, cell, tech
-        activ, poly = self.region("Activ"), self.region("GatPoly")
-        implant, well = self.region("pSD"), self.region("NWell")
-        self.p_tap = (activ & implant) - well
-        self.n_tap = (activ - implant) & well
+        super().__init__(layout, cell, tech)
+        poly, activ = self.region("GatPoly"), self.region("Activ")
+        self.p_tap, self.n_tap = taps(layout, cell, tech)
         self.diffusion = activ - poly - self.p_tap - self.n_tap
         self.poly, self.channels = poly, activ & poly
 
-        # connectivity
-        self.extractor = db.LayoutToNetlist(cell.name, layout.dbu)
-        self.metals = [self.register(name, self.region(name)) for name in METALS]
-        vias = [self.register(name, self.region(name)) for name in VIAS]
-        contact, well = self.register("Cont", self.region("Cont")), self.register("NWell", well)
+        # diffusion and poly reach the metal through contacts, the N+ taps their well
+        well = self.register("NWell", self.region("NWell"))
         for name in ("p_tap", "n_tap", "diffusion", "poly"):
-            self.extractor.connect(self.register(name, getattr(self, name)), contact)
-        self.extractor.connect(contact, self.metals[0])
-        for lower, via, upper in zip(self.metals, vias, self.metals[1:]):
-            self.extractor.connect(lower, via)
-            self.extractor.connect(via, upper)
+            self.extractor.connect(self.register(name, getattr(self, name)), self.contact)
         self.extractor.connect(well, self.n_tap)
         self.extractor.connect_global(self.p_tap, "substrate")
-        self.extractor.extract_netlist()
-
-    def region(self, name):
-        index = self.layout.find_layer(*self.tech.layer(name))
-        return db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
-
-    def register(self, name, region):
-        self.extractor.register(region, name)
-        self.extractor.connect(region)
-        return region
+        self.extract()
 
     def shapes(self, net, region):
         return self.extractor.shapes_of_net(net, region, True)
@@ -130,15 +88,12 @@ class Extraction:
     def net(self, name):
         """The one net that the labels called name sit on."""
         found = {}
-        for metal, region in zip(METALS, self.metals):
-            index = self.layout.find_layer(*self.tech.layer(metal, "text"))
-            if index is None:
+        for label, metal, net in self.labels():
+            if label.string != name:
                 continue
-            for label in (text for text in db.Texts(self.cell.begin_shapes_rec(index)).each() if text.string == name):
-                net = self.extractor.probe_net(region, label.position())
-                if net is None:
-                    raise CentroidError(f"label {name} at {label.x * self.layout.dbu:g} {label.y * self.layout.dbu:g} um is on no {metal}")
-                found[net.cluster_id] = net
+            if net is None:
+                raise CentroidError(f"label {name} at {label.x * self.layout.dbu:g} {label.y * self.layout.dbu:g} um is on no {metal}")
+            found[net.cluster_id] = net
         if not found:
             raise CentroidError(f"no label names net {name} in {self.cell.name}")
         if len(found) > 1:
@@ -169,7 +124,10 @@ def measure(path, nets, cell=None, tech=None):
         raise CentroidError(f"two nets are measured, not {len(nets)}")
     if nets[0] == nets[1]:
         raise CentroidError(f"the two nets are both {nets[0]}")
-    layout, found = load(path, cell)
+    try:
+        layout, found = load(path, cell)
+    except LayoutError as error:
+        raise CentroidError(str(error)) from error
     try:
         extraction = Extraction(layout, found, tech or technology())
     except KitError as error:

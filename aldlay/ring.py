@@ -189,8 +189,9 @@ def join(ring, box, spread=5.0, tech=None):
     along_x = side in ("bottom", "top")
     low, high = (box[0], box[2]) if along_x else (box[1], box[3])
     strap = min(high - low, tech.nm("M1_e_w") - tech.grid)
-    count = max(1, -(-(high - low - strap) // nm(spread)) + 1) if high - low > strap else 1
-    starts = [low + tech.down((high - low - strap) * index // max(1, count - 1)) for index in range(count)]
+    slack = high - low - strap
+    steps = -(-slack // nm(spread))
+    starts = [low + tech.down(slack * index // max(steps, 1)) for index in range(steps + 1)]
 
     straps = []
     for start in starts:

@@ -17,8 +17,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .centroid import METALS, VIAS, CentroidError, load
 from .tech import KitError, technology
+from .wiring import LayoutError, Wiring, load, taps
 
 CONTACT_GAP_UM = 1.0
 IMPLANTS = ("P+", "N+")
@@ -70,11 +70,6 @@ class Judgement:
         return [tie.line() for tie in self.ties] + [summary]
 
 
-def layer_region(layout, cell, tech, name):
-    index = layout.find_layer(*tech.layer(name))
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
 def is_rectangle(points):
     contour = db.Polygon(points)
     return contour.area() == contour.bbox().area()
@@ -117,34 +112,21 @@ def largest_gap(side, axis, contacts):
     return max(largest, high - reached)
 
 
-class Connectivity:
+class Connectivity(Wiring):
     """Nets of ties, contacts, Metal1 to Metal5 and vias, with the labels on each net."""
 
     def __init__(self, layout, cell, tech, ties):
-        self.layout, self.cell, self.tech = layout, cell, tech
-        self.extractor = db.LayoutToNetlist(cell.name, layout.dbu)
-        contact = self.register("Cont", self.region("Cont"))
-        metals = [self.register(name, self.region(name)) for name in METALS]
-        vias = [self.register(name, self.region(name)) for name in VIAS]
+        super().__init__(layout, cell, tech)
         self.ties = {implant: self.register(f"tie{index}", region) for index, (implant, region) in enumerate(ties.items())}
         for region in self.ties.values():
-            self.extractor.connect(region, contact)
-        self.extractor.connect(contact, metals[0])
-        for lower, via, upper in zip(metals, vias, metals[1:]):
-            self.extractor.connect(lower, via)
-            self.extractor.connect(via, upper)
-        self.extractor.extract_netlist()
+            self.extractor.connect(region, self.contact)
+        self.extract()
 
         # pin names by net
         self.names = {}
-        for metal, region in zip(METALS, metals):
-            index = layout.find_layer(*tech.layer(metal, "text"))
-            if index is None:
-                continue
-            for label in db.Texts(cell.begin_shapes_rec(index)).each():
-                net = self.extractor.probe_net(region, label.position())
-                if net is not None:
-                    self.names.setdefault(net.cluster_id, set()).add(label.string)
+        for label, _, net in self.labels():
+            if net is not None:
+                self.names.setdefault(net.cluster_id, set()).add(label.string)
 
         # tie shapes by net
         self.nets = {implant: [] for implant in self.ties}
@@ -153,14 +135,6 @@ class Connectivity:
                 shapes = self.extractor.shapes_of_net(net, region, True)
                 if not shapes.is_empty():
                     self.nets[implant].append((shapes, net.cluster_id))
-
-    def region(self, name):
-        return layer_region(self.layout, self.cell, self.tech, name)
-
-    def register(self, name, region):
-        self.extractor.register(region, name)
-        self.extractor.connect(region)
-        return region
 
     def pins(self, implant, polygon):
         tie = db.Region(polygon)
@@ -194,7 +168,7 @@ def judge(path, cell=None, rings=None, tech=None):
         raise RingError(f"the closed rings expected, {rings}, must be 0 or more")
     try:
         layout, found = load(path, cell)
-    except CentroidError as error:
+    except LayoutError as error:
         raise RingError(str(error)) from error
     if found.bbox().empty():
         raise RingError(f"cell {found.name} in {path} holds no shapes")
@@ -202,11 +176,9 @@ def judge(path, cell=None, rings=None, tech=None):
 
     try:
         tech = tech or technology()
-        region = lambda name: layer_region(layout, found, tech, name)
-        activ, implant, well = region("Activ"), region("pSD"), region("NWell")
-        ties = {"P+": ((activ & implant) - well).merged(), "N+": ((activ - implant) & well).merged()}
-        contacts = region("Cont")
+        ties = dict(zip(IMPLANTS, (tie.merged() for tie in taps(layout, found, tech))))
         connectivity = Connectivity(layout, found, tech, ties)
+        contacts = connectivity.contact
     except KitError as error:
         raise RingError(f"cannot check {found.name}: {error}") from error
 

@@ -42,7 +42,7 @@ The other rules that the ring keeps (Act.b, TGO.b, M1.e, pSD.d, pSD.d1, NW.d1 an
 
 Each corner holds a square block of contacts, as many rows and columns as fit across the width at Cnt.b. The bottom and top sides run the full length and own the corners, and the left and right sides fit between them. Along each side the contacts are placed at the given pitch and centred between the corner blocks, at least Cnt.b from them. The stretch next to a corner block is then shorter than Cnt.b plus half a pitch, which never exceeds the gap that the pitch itself leaves.
 
-We checked the placement by hand on the P+ ring of ring_p_nmos, which is 0.5 um wide around an opening of 5.16 by 5.74 um. One contact row fits across the width, 0.17 um from each edge. The bottom side is 6.16 um long and its corner contacts end 0.33 um in from each end, so the run between them, 0.18 um clear of both, is 5.14 um long. It holds 15 contacts at 0.34 um (4.92 um), and the 0.22 um left over is split, which puts the first run contact 0.29 um from the corner contact. The left side's run is 5.72 um long and holds 17 contacts with 0.24 um next to each corner. The ring then has 2 x 17 + 2 x 17 = 68 contacts and a largest gap of 0.29 um on the bottom and top sides, and the ring check reports the same (68 contacts, 0.290 um on the bottom side). `tests/test_ring.py` holds the check to these two numbers.
+The placement can be counted out on the P+ ring of ring_p_nmos, which is 0.5 um wide around an opening of 5.16 by 5.74 um. One contact row fits across the width, 0.17 um from each edge. The bottom side is 6.16 um long and its corner contacts end 0.33 um in from each end, so the run between them, 0.18 um clear of both, is 5.14 um long. It holds 15 contacts at 0.34 um (4.92 um), and the 0.22 um left over is split, which puts the first run contact 0.29 um from the corner contact. The left side's run is 5.72 um long and holds 17 contacts with 0.24 um next to each corner. The ring then has 2 x 17 + 2 x 17 = 68 contacts and a largest gap of 0.29 um on the bottom and top sides. The ring check reports the same figures for the built cell (68 contacts, 0.290 um on the bottom side). `tests/test_ring.py` holds the check to these two numbers.
 
 `ring.body_ring(cell, device)` draws a ring of the device's body type (P+ for an NMOS, N-well for a PMOS) around everything in the cell and joins the device's body tie to it. The joining is done by `ring.join(ring, box)`, which draws Metal1 straps from a box inside the ring straight to the nearest side. The straps are narrower than the wide-line width of M1.e (0.3 um), so the joined tie keeps the plain M1.b space to its neighbours. There is one strap at each end of the box and more where the box is longer than 5 um.
 
