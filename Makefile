@@ -5,6 +5,16 @@ PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nh
 CELLS := $(PRIMITIVE_CELLS)
 BENCHES := ron pair mirror
 
+# the kit comes from the environment; stop before xschem is handed a path under /
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds the ihp-sg13g2 kit)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit (no ihp-sg13g2/libs.tech))
+endif
+endif
+
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

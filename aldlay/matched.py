@@ -31,9 +31,13 @@ def column_owners(sequence):
 
 def check(tech, model, unit_width, unit_length):
     """Raises ValueError for a unit outside its limits; returns finger width and length in nm."""
-    if model not in mos.MODELS:
-        raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(mos.MODELS)}")
+    mos.model_name(model)
     return mos.unit_range(tech, model, "unit width", unit_width, "unit length", unit_length)
+
+
+def row_length(tech, model, finger, gate, units):
+    """Length in nm of a row of units with its two dummies, before its risers and body verticals."""
+    return mos.FingerPlan(tech, model, finger, gate, units + 2, "top").activ[2]
 
 
 @dataclass
@@ -64,7 +68,7 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
     otherwise a second tie is drawn below the source line."""
     rule = tech.nm
     owners = column_owners(sequence)
-    plan = mos._Plan(tech, model, finger, gate, len(sequence) + 2, "top")
+    plan = mos.FingerPlan(tech, model, finger, gate, len(sequence) + 2, "top")
     rect = lambda name, box: draw.rect(cell, tech, name, box)
     half = Half(plan, sequence, owners)
     width = plan.strip_width

@@ -1,6 +1,7 @@
 """Current mirror: input and output units of one sg13_hv device interdigitated in one row."""
 
 from dataclasses import dataclass, field
+from fractions import Fraction
 from itertools import product
 
 from . import draw, matched, mos, netlist
@@ -65,14 +66,62 @@ def read_pattern(pattern, input_units, output_units):
     return pattern
 
 
-def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units, pattern=None, labels=True, tech=None):
-    """Draws the mirror into cell: unit sizes in um, input to output ratio in whole units."""
+def centroid_offset(row):
+    """Distance between the mean positions of the I and the O units, in unit pitches."""
+    places = {letter: [index for index, unit in enumerate(row) if unit == letter] for letter in "IO"}
+    return abs(Fraction(sum(places["I"]), len(places["I"])) - Fraction(sum(places["O"]), len(places["O"])))
+
+
+def nearest_common_centroid(input_units, output_units):
+    """The smallest multiple of the ratio that has a common-centroid row, as (input, output, row), or None."""
+    factor = 1
+    while factor * (input_units + output_units) <= LONGEST_SEARCH:
+        try:
+            row = default_pattern(factor * input_units, factor * output_units)
+        except ValueError:
+            factor += 1
+            continue
+        return factor * input_units, factor * output_units, row
+    return None
+
+
+def advice(input_units, output_units):
+    found = nearest_common_centroid(input_units, output_units)
+    if found is None:
+        return f"no multiple of {input_units} to {output_units} up to {LONGEST_SEARCH} units has one either"
+    if found[:2] == (input_units, output_units):
+        return f"the row {found[2]} of the same units is common-centroid"
+    return f"draw {found[0]} to {found[1]} instead, which has the common-centroid row {found[2]}"
+
+
+def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units, pattern=None, labels=True,
+                common_centroid=True, tech=None):
+    """Draws the mirror into cell: unit sizes in um, input to output ratio in whole units.
+
+    A pattern whose input and output centroids differ is refused unless common_centroid is False."""
     tech = tech or technology()
     finger, gate = matched.check(tech, model, unit_width, unit_length)
     mos.whole("input units", input_units)
     mos.whole("output units", output_units)
-    row = read_pattern(pattern if pattern is not None else default_pattern(input_units, output_units),
-                       input_units, output_units)
+    total = input_units + output_units
+    mos.within_reach("input and output units", total, matched.row_length(tech, model, finger, gate, total))
+    if pattern is None:
+        if total > LONGEST_SEARCH:
+            raise ValueError(f"{total} input and output units is over the {LONGEST_SEARCH} for which a default "
+                             f"pattern is searched; give a pattern")
+        try:
+            pattern = default_pattern(input_units, output_units)
+        except ValueError:
+            raise ValueError(f"no common-centroid row holds {input_units} input and {output_units} output units "
+                             f"with shared diffusion; {advice(input_units, output_units)}; to draw another row, give it "
+                             f"as pattern with common_centroid=False") from None
+    row = read_pattern(pattern, input_units, output_units)
+    offset = centroid_offset(row)
+    if common_centroid and offset:
+        pitch = mos.FingerPlan(tech, model, finger, gate, 1, "top").pitch
+        raise ValueError(f"pattern {row} puts the centroids of I and O {float(offset * pitch):g} nm apart; "
+                         f"{advice(input_units, output_units)}; to draw it anyway, pass common_centroid=False")
+
     half = matched.draw_half(cell, tech, model, finger, gate, row.translate(str.maketrans("IO", "AB")),
                              {"A": ROLES["I"], "B": ROLES["O"]}, gate_order=["IN"], drain_order=["OUT", "IN"],
                              left=["IN"], right=[])

@@ -1,5 +1,7 @@
 """Multi-finger sg13_hv MOS with shared diffusion, gate straps and its own body tie."""
 
+import math
+import numbers
 from dataclasses import dataclass, field
 
 from . import draw, netlist
@@ -7,6 +9,10 @@ from .tech import nm, technology
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 STRAPS = ("top", "bottom", "both")
+
+# No primitive is drawn longer or taller than this, which keeps every coordinate far inside
+# KLayout's range and a mistyped size from drawing for minutes.
+LARGEST_UM = 1000
 
 
 @dataclass
@@ -31,34 +37,65 @@ class Mos:
         return MODELS[self.model]
 
 
+def number(name, value, unit="um"):
+    """value as a float, or ValueError for a string, a bool, NaN or an infinity"""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} {value!r} must be a finite number in {unit}")
+    return float(value)
+
+
+def model_name(model):
+    if not isinstance(model, str) or model not in MODELS:
+        raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(MODELS)}")
+    return model
+
+
+def within_reach(name, value, extent_nm):
+    """Refuses a parameter value that makes a drawing longer or taller than LARGEST_UM."""
+    if extent_nm > nm(LARGEST_UM):
+        raise ValueError(f"{name} {value} gives a drawing {extent_nm / 1000:.10g} um across, "
+                         f"over the largest {LARGEST_UM} um that aldlay draws")
+
+
 def on_grid(tech, name, value_um):
+    value_um = number(name, value_um)
     if abs(value_um / (tech.grid * 1e-3) - round(value_um / (tech.grid * 1e-3))) > 1e-6:
         raise ValueError(f"{name} {value_um:g} um is off the {tech.grid} nm grid")
     return nm(value_um)
 
 
 def whole(name, value, least=1):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
         raise ValueError(f"{name} {value!r} must be a whole number of at least {least}")
-    return value
+    return int(value)
+
+
+def kit_range(tech, model):
+    """(least, widest) finger width and (shortest, longest) length in nm: one contact row across
+    the finger, Gat.a3 or Gat.a4, and the kit's model range (its device table)."""
+    width = (max(minimum_finger_width(tech), nm(tech.device_range(model, "minW"))), nm(tech.device_range(model, "maxW")))
+    length = (minimum_length(tech, model), nm(tech.device_range(model, "maxL")))
+    return width, length
 
 
 def unit_range(tech, model, width_name, width_um, length_name, length_um):
     """Finger width and length in nm, held to the grid, one contact row and the kit's model range."""
     finger = on_grid(tech, width_name, width_um)
     gate = on_grid(tech, length_name, length_um)
-    least = max(minimum_finger_width(tech), nm(tech.device_range(model, "minW")))
-    widest = nm(tech.device_range(model, "maxW"))
+    (least, widest), (shortest, longest) = kit_range(tech, model)
     if finger < least:
         raise ValueError(f"{width_name} {width_um:g} um is under the minimum {least / 1000:g} um")
     if finger > widest:
         raise ValueError(f"{width_name} {width_um:g} um is over the {widest / 1000:g} um of the kit's model range")
-    shortest, longest = minimum_length(tech, model), nm(tech.device_range(model, "maxL"))
-    if gate < shortest:
-        raise ValueError(f"{length_name} {length_um:g} um is under the minimum {shortest / 1000:g} um for {model}")
-    if gate > longest:
-        raise ValueError(f"{length_name} {length_um:g} um is over the {longest / 1000:g} um of the kit's model range")
+    check_length(model, length_name, length_um, gate, shortest, longest)
     return finger, gate
+
+
+def check_length(model, name, value, gate, shortest, longest):
+    if gate < shortest:
+        raise ValueError(f"{name} {value:g} um is under the minimum {shortest / 1000:g} um for {model}")
+    if gate > longest:
+        raise ValueError(f"{name} {value:g} um is over the {longest / 1000:g} um of the kit's model range")
 
 
 def minimum_finger_width(tech):
@@ -73,36 +110,40 @@ def minimum_length(tech, model):
 
 def check(tech, model, width, length, fingers, straps, bus_width=0.5):
     """Raises ValueError for a parameter outside its limit; returns finger width, length and bus width in nm."""
-    if model not in MODELS:
-        raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(MODELS)}")
-    if straps not in STRAPS:
+    model_name(model)
+    if not isinstance(straps, str) or straps not in STRAPS:
         raise ValueError(f"strap ends {straps!r} must be one of {', '.join(STRAPS)}")
     whole("fingers", fingers)
     total = on_grid(tech, "width", width)
     gate = on_grid(tech, "length", length)
-    if total % fingers:
+    bus = tech.up(nm(number("bus width", bus_width)))
+    (least, widest), (shortest, longest) = kit_range(tech, model)
+    widest = min(widest, maximum_finger_width(tech, model, straps))
+    units = f"{fingers} finger{'s' * (fingers > 1)}"
+    if total < fingers * least:
+        raise ValueError(f"width {width:g} um is under the minimum {fingers * least / 1000:g} um "
+                         f"for {units} ({least / 1000:g} um a finger)")
+    if total > fingers * widest:
+        reason = "the kit's model range" if widest == kit_range(tech, model)[0][1] else "LU.a or LU.b from the tie"
+        raise ValueError(f"width {width:g} um is over the maximum {fingers * widest / 1000:g} um "
+                         f"for {units} ({widest / 1000:g} um a finger, {reason})")
+    if total % fingers or (total // fingers) % tech.grid:
         raise ValueError(f"width {width:g} um in {fingers} fingers gives a finger width off the {tech.grid} nm grid")
-    finger = total // fingers
-    if finger % tech.grid:
-        raise ValueError(f"finger width {finger / 1000:g} um is off the {tech.grid} nm grid")
-    least = minimum_finger_width(tech)
-    if finger < least:
-        raise ValueError(f"finger width {finger / 1000:g} um is under the minimum {least / 1000:g} um")
-    shortest = minimum_length(tech, model)
-    if gate < shortest:
-        raise ValueError(f"length {length:g} um is under the minimum {shortest / 1000:g} um for {model}")
-    widest = maximum_finger_width(tech, model, straps)
-    if finger > widest:
-        raise ValueError(f"finger width {finger / 1000:g} um is over the maximum {widest / 1000:g} um "
-                         f"that keeps every diffusion within LU.{'b' if MODELS[model] == 'nmos' else 'a'} of the tie")
-    bus = tech.up(nm(bus_width))
+    check_length(model, "length", length, gate, shortest, longest)
     if bus < tech.nm("Mn_a"):
         raise ValueError(f"bus width {bus_width:g} um is under the Metal2 minimum {tech.nm('Mn_a') / 1000:g} um")
-    return finger, gate, bus
+
+    # the fingers set the length of the row, and the two buses most of its height
+    within_reach("fingers", fingers, FingerPlan(tech, model, least, gate, fingers, straps).activ[2])
+    within_reach("bus width", f"{bus_width:g} um", 2 * bus + total // fingers)
+    return total // fingers, gate, bus
 
 
-class _Plan:
-    """Coordinates in nm. The finger Activ spans y 0 to finger width, and x grows with the fingers."""
+class FingerPlan:
+    """Where draw_mos puts each part of a row of fingers, in nm.
+
+    The finger Activ spans y 0 to the finger width and x grows with the fingers. The matched rows
+    use the same plan, so their contacts, strips, gate heads and tie follow the same rules."""
 
     def __init__(self, tech, model, finger, gate, fingers, straps):
         self.tech, self.gate = tech, gate
@@ -156,9 +197,10 @@ class _Plan:
 
 
 def maximum_finger_width(tech, model, straps):
-    """The tie sits below the fingers, so LU.a or LU.b (section 7.2.2) bounds the finger width."""
+    """The tie sits below the fingers, so LU.a or LU.b (section 7.2.2) bounds the finger width.
+    The kit's model range is tighter today (10 um), and check takes the smaller of the two."""
     rule = "LU_b" if MODELS[model] == "nmos" else "LU_a"
-    probe = _Plan(tech, model, minimum_finger_width(tech) * 4, minimum_length(tech, model), 1, straps)
+    probe = FingerPlan(tech, model, minimum_finger_width(tech) * 4, minimum_length(tech, model), 1, straps)
     return tech.down(tech.nm(rule) + probe.tie_top)
 
 
@@ -166,7 +208,7 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
     """Draws the device into cell. width and length in um; bus_width is each Metal2 bus's height."""
     tech = tech or technology()
     finger, gate, bus = check(tech, model, width, length, fingers, straps, bus_width)
-    plan = _Plan(tech, model, finger, gate, fingers, straps)
+    plan = FingerPlan(tech, model, finger, gate, fingers, straps)
     rule = tech.nm
     device = Mos(cell, model, width, length, fingers, straps)
     rect = lambda name, box: draw.rect(cell, tech, name, box)

@@ -34,7 +34,12 @@ def default_pattern(units):
 
 def read_pattern(pattern, units):
     """Two rows of equal length over A and B, with units of each letter."""
-    rows = tuple(pattern.split("/")) if isinstance(pattern, str) else tuple(pattern)
+    if isinstance(pattern, str):
+        rows = tuple(pattern.split("/"))
+    elif isinstance(pattern, (tuple, list)) and all(isinstance(row, str) for row in pattern):
+        rows = tuple(pattern)
+    else:
+        raise ValueError(f"pattern {pattern!r} must be a string such as 'ABBA/BAAB' or a pair of rows")
     if len(rows) != 2:
         raise ValueError(f"pattern {pattern!r} must have two rows")
     if len(rows[0]) != len(rows[1]) or not all(rows) or set("".join(rows)) - set("AB"):
@@ -54,6 +59,7 @@ def draw_pair(cell, model, unit_width, unit_length, units, pattern=None, labels=
     tech = tech or technology()
     finger, gate = matched.check(tech, model, unit_width, unit_length)
     mos.whole("units a side", units)
+    mos.within_reach("units a side", units, matched.row_length(tech, model, finger, gate, units))
     rows = read_pattern(pattern if pattern is not None else default_pattern(units), units)
     for row in rows:
         matched.column_owners(row)

@@ -55,7 +55,7 @@ def rows_across(tech, width):
 
 def check(tech, kind, width, pitch, space, inside=None):
     """Raises ValueError for a parameter outside its limit; returns width, pitch and space in nm."""
-    if kind not in KINDS:
+    if not isinstance(kind, str) or kind not in KINDS:
         raise ValueError(f"ring kind {kind!r} is unknown; aldlay draws {', '.join(KINDS)}")
     width_nm, pitch_nm = mos.on_grid(tech, "ring width", width), mos.on_grid(tech, "contact pitch", pitch)
     contact = tech.nm("Cnt_a")
@@ -70,7 +70,9 @@ def check(tech, kind, width, pitch, space, inside=None):
     if width_nm > widest:
         raise ValueError(f"ring width {width:g} um is over the {widest / 1000:g} um that holds {most} contact rows")
 
-    closest = contact + tech.nm("Cnt_b")
+    # The run of a side ends up to Cnt.b plus half a pitch from the corner block, and the ring
+    # check takes a gap over the side's pitch for a missing contact, so the pitch is at least 2 Cnt.b.
+    closest = max(contact + tech.nm("Cnt_b"), 2 * tech.nm("Cnt_b"))
     farthest = contact + nm(CONTACT_GAP_UM)
     if pitch_nm < closest:
         raise ValueError(f"contact pitch {pitch:g} um is under the minimum {closest / 1000:g} um")
@@ -147,18 +149,22 @@ def _contacts(tech, name, side, width, pitch):
     return boxes
 
 
-def draw_ring(cell, kind, around, space=None, width=0.5, pitch=0.34, net=None, label=True, tech=None):
+def draw_ring(cell, kind, around, space=None, width=0.5, pitch=0.36, net=None, label=True, tech=None):
     """Draws a ring of kind "p" or "nwell" around a box in um (left, bottom, right, top), a DBox,
     or a Ring drawn before. space is from the box, or that ring's Activ, to this ring's Activ (um)."""
     tech = tech or technology()
     box, inside = _enclosed(tech, around)
     width_nm, pitch_nm, space_nm = check(tech, kind, width, pitch, space, inside)
     net = NETS[kind] if net is None else net
-    if not net:
-        raise ValueError("a ring needs a net name for its pin")
+    if not isinstance(net, str) or not net.strip():
+        raise ValueError(f"net {net!r} must be a name for the ring's pin")
 
     inner = draw.grow(box, space_nm)
     outer = draw.grow(inner, width_nm)
+    span = max(box[2] - box[0], box[3] - box[1])
+    mos.within_reach("enclosed box", around, span + 2 * (least_space(tech, kind, inside) + width_nm))
+    if space is not None:
+        mos.within_reach("space", f"{space:g} um", span + 2 * (space_nm + width_nm))
     ring = Ring(cell, kind, net, outer, inner, width_nm, pitch_nm, space_nm, sides=_sides(outer, inner))
     implant, enclosure = ("pSD", tech.nm("pSD_c1")) if kind == "p" else ("NWell", tech.nm("NW_e"))
     for name, side in ring.sides.items():
@@ -181,6 +187,8 @@ def join(ring, box, spread=5.0, tech=None):
     Each strap stays under the wide-line width of M1.e, so the box keeps the plain M1.b space to
     its neighbours. Straps are placed at both ends of the box and at most spread um apart."""
     tech = tech or technology()
+    if not mos.number("spread", spread) > 0:
+        raise ValueError(f"spread {spread!r} um must be above 0")
     inner = ring.inner
     if not (inner[0] <= box[0] and box[2] <= inner[2] and inner[1] <= box[1] and box[3] <= inner[3]):
         raise ValueError(f"box {box} is not inside the ring's opening {inner}")

@@ -4,15 +4,25 @@ No extraction or simulation sees a missing ring side, or a tie that has lost its
 metal, so we read every tie of the flattened cell: the P+ ties ((Activ AND pSD) NOT NWell) and the
 N+ ties ((Activ NOT pSD) AND NWell). A tie with one rectangular hole in a rectangular hull is a
 closed ring of four sides, a rectangle is a strip with one side along its length, any other shape
-without a hole is an open ring, and other shapes with holes are not judged. Along every side, no
-stretch longer than CONTACT_GAP_UM (1.0 um) may lack a contact, and the tie must reach a labelled
-pin on Metal1 to Metal5 through contacts, metal and vias alone.
+without a hole is an open ring, and other shapes with holes are not judged.
+
+The largest gap of a side is the longest stretch along it, its two ends included, that no contact
+centred in the side covers. It must stay within CONTACT_GAP_UM (1.0 um) and within the side's
+contact pitch, because one lost contact at a dense pitch leaves a gap well under 1 um. The pitch is
+the most frequent step between the distinct contact starts along the side between its corners,
+and the smaller step where two are equally frequent. The corners are left out because the contact
+rows of the adjoining sides cross them at their own spacing. A side with fewer than two distinct
+starts there has no pitch, so only the fixed limit applies to it. A gap equal to a limit passes. A side over either limit gives one
+finding, against the smaller of its limits (the fixed one when the two are equal).
+
+The tie must also reach a labelled pin on Metal1 to Metal5 through contacts, metal and vias alone.
 
     python -m aldlay.ringcheck GDS [--cell NAME] [--rings N]
 """
 
 import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -86,30 +96,45 @@ def classify(polygon):
 
 
 def sides(polygon):
-    """(name, box, axis) of each side of a rectangular ring or strip; sides overlap at the corners."""
+    """(name, box, axis, own) of each side of a rectangular ring or strip. The sides overlap at the
+    corners, and own is the stretch of the side between the corners, which no other side shares."""
     hull = polygon.bbox()
     if polygon.holes() == 0:
-        return [("strip", hull, "x" if hull.width() >= hull.height() else "y")]
+        return [("strip", hull, "x" if hull.width() >= hull.height() else "y", hull)]
     hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
-    return [("bottom", db.Box(hull.left, hull.bottom, hull.right, hole.bottom), "x"),
-            ("top", db.Box(hull.left, hole.top, hull.right, hull.top), "x"),
-            ("left", db.Box(hull.left, hull.bottom, hole.left, hull.top), "y"),
-            ("right", db.Box(hole.right, hull.bottom, hull.right, hull.top), "y")]
+    return [("bottom", db.Box(hull.left, hull.bottom, hull.right, hole.bottom), "x", db.Box(hole.left, hull.bottom, hole.right, hole.bottom)),
+            ("top", db.Box(hull.left, hole.top, hull.right, hull.top), "x", db.Box(hole.left, hole.top, hole.right, hull.top)),
+            ("left", db.Box(hull.left, hull.bottom, hole.left, hull.top), "y", db.Box(hull.left, hole.bottom, hole.left, hole.top)),
+            ("right", db.Box(hole.right, hull.bottom, hull.right, hull.top), "y", db.Box(hole.right, hole.bottom, hull.right, hole.top))]
 
 
-def largest_gap(side, axis, contacts):
-    """Longest stretch of side along axis that no contact centred in side covers, in database units."""
-    spans = []
+def spans(side, axis, contacts):
+    """(start, end) along axis of every contact centred in side, in database units."""
+    found = []
     for box in contacts:
         # doubled centres stay whole for odd contact sizes
         if 2 * side.left <= box.left + box.right <= 2 * side.right and 2 * side.bottom <= box.bottom + box.top <= 2 * side.top:
-            spans.append((box.left, box.right) if axis == "x" else (box.bottom, box.top))
+            found.append((box.left, box.right) if axis == "x" else (box.bottom, box.top))
+    return sorted(found)
+
+
+def largest_gap(side, axis, covered):
+    """Longest stretch of side along axis that the spans in covered leave open."""
     low, high = (side.left, side.right) if axis == "x" else (side.bottom, side.top)
     largest, reached = 0, low
-    for start, end in sorted(spans):
+    for start, end in covered:
         largest = max(largest, start - reached)
         reached = max(reached, end)
     return max(largest, high - reached)
+
+
+def pitch(covered):
+    """Most frequent step between distinct starts, the smaller on a tie, or None under two starts."""
+    starts = sorted({start for start, _ in covered})
+    steps = Counter(after - before for before, after in zip(starts, starts[1:]))
+    if not steps:
+        return None
+    return min(steps, key=lambda step: (-steps[step], step))
 
 
 class Connectivity(Wiring):
@@ -148,17 +173,31 @@ def judge_tie(shape, polygon, contacts, pins, dbu):
     """Findings and details of one rectangular ring or strip."""
     findings = [] if pins else ["no metal reaches a labelled pin"]
     boxes = [contact.bbox() for contact in contacts.each()]
-    measured = [(largest_gap(side, axis, boxes), name) for name, side, axis in sides(polygon)]
-    gap, where = max(measured, key=lambda item: item[0])
-    place = "on the strip" if shape == "strip" else f"on the {where} side"
+    limit = round(CONTACT_GAP_UM / dbu)
+    measured = []
+    for name, side, axis, own in sides(polygon):
+        measured.append((largest_gap(side, axis, spans(side, axis, boxes)), pitch(spans(own, axis, boxes)), name))
+
+    def place(name):
+        return "on the strip" if shape == "strip" else f"on the {name} side"
+
+    # gap limits, the smaller one first
     if not boxes:
         findings.append("no contacts")
-    elif gap > round(CONTACT_GAP_UM / dbu):
-        findings.append(f"largest gap {gap * dbu:.3f} um {place} over {CONTACT_GAP_UM:.3f} um")
+    else:
+        for gap, step, name in measured:
+            if step is not None and step < limit and gap > step:
+                findings.append(f"largest gap {gap * dbu:.3f} um {place(name)} over its {step * dbu:.3f} um pitch")
+            elif gap > limit:
+                findings.append(f"largest gap {gap * dbu:.3f} um {place(name)} over {CONTACT_GAP_UM:.3f} um")
+
+    gap, step, name = max(measured, key=lambda item: item[0])
     pin = "pin " + ",".join(pins) if pins else "no pin"
     details = f"{pin}, {plural(len(boxes), 'contact')}, largest gap {gap * dbu:.3f} um"
     if shape == "ring":
-        details += f" {place}"
+        details += f" {place(name)}"
+    if step is not None:
+        details += f", pitch {step * dbu:.3f} um"
     return findings, details
 
 

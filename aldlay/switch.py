@@ -1,5 +1,6 @@
 """Switch arrays: a wide sg13_hv device as stacked rows of multi-finger units under a Metal3 comb."""
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -38,22 +39,31 @@ class Switch:
     bar_height: int = 0
     straps: dict = field(default_factory=dict)
     cuts: dict = field(default_factory=dict)
+    capacity: float = math.inf  # mA that the straps and cuts of either terminal carry
     terminals: dict = field(default_factory=dict)
     row: object = None
 
 
 def check(tech, model, width, length, finger_width, rows, peak_current):
     """Raises ValueError for a parameter outside its limit; returns the fingers in each row."""
-    if model not in mos.MODELS:
-        raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(mos.MODELS)}")
+    mos.model_name(model)
     mos.whole("rows", rows)
-    if not peak_current > 0:
+    if not mos.number("peak current", peak_current, "mA") > 0:
         raise ValueError(f"peak current {peak_current!r} mA must be above 0")
     total = mos.on_grid(tech, "width", width)
     finger, gate = mos.unit_range(tech, model, "finger width", finger_width, "length", length)
+    if total < finger * rows:
+        raise ValueError(f"width {width:g} um is under the minimum {finger * rows / 1000:g} um, "
+                         f"one {finger_width:g} um finger in each of {rows} rows")
     if total % (finger * rows):
         raise ValueError(f"width {width:g} um is not a whole number of {finger_width:g} um fingers in each of {rows} rows")
-    return total // (finger * rows)
+    fingers = total // (finger * rows)
+
+    # the fingers of a row set the array's width, the rows its height (each row at least a finger high)
+    row = mos.FingerPlan(tech, model, finger, gate, fingers, "both")
+    mos.within_reach("width", f"{width:g} um in {rows} rows", row.activ[2])
+    mos.within_reach("rows", rows, rows * finger)
+    return fingers
 
 
 def _extent(cell, tech, name):
@@ -90,6 +100,7 @@ def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.
     row = layout.create_cell(f"{cell.name}_row")
     unit = mos.draw_mos(row, model, fingers * finger_width, length, fingers, "both", labels=False, tech=tech)
     pitch = row_pitch(row, tech)
+    mos.within_reach("rows", rows, rows * pitch)
     for index in range(rows):
         cell.insert(db.CellInstArray(row.cell_index(), db.Trans(0, index * pitch)))
     switch = Switch(cell, model, width, length, finger_width, rows, fingers, pitch, row=unit)
@@ -103,6 +114,7 @@ def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.
     strap -= strap % (2 * tech.grid)
     for terminal, count in (("D", len(unit.columns) // 2), ("S", (len(unit.columns) + 1) // 2)):
         carried = count * strap / 1000 * LINE_MA_PER_UM["Metal3"]
+        switch.capacity = min(switch.capacity, carried)
         if peak_current > carried:
             raise ValueError(f"peak current {peak_current:g} mA is over the {carried:g} mA "
                              f"that the {count} Metal3 straps of {terminal} carry")
@@ -140,6 +152,7 @@ def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.
                   "Via2": _count(cell, tech, "Via2", via_boxes[terminal])}
         switch.cuts[terminal] = counts
         for name, count in counts.items():
+            switch.capacity = min(switch.capacity, count * CUT_MA[name])
             if count * CUT_MA[name] < peak_current:
                 raise ValueError(f"peak current {peak_current:g} mA is over the {count * CUT_MA[name]:g} mA that the "
                                  f"{count} {name} cuts of {terminal} carry")
@@ -170,6 +183,15 @@ def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.
         for name, (metal, box) in switch.terminals.items():
             draw.pin(cell, tech, metal, box, name)
     return switch
+
+
+def peak_capacity(model, width, length, finger_width, rows, tech=None):
+    """The largest peak current in mA that draw_switch accepts for these sizes. The straps and cuts
+    do not depend on the peak current, so one drawing at a small current finds it."""
+    layout = draw.new_layout()
+    array = draw_switch(layout.create_cell("capacity"), model, width, length, finger_width, rows,
+                        peak_current=1e-3, labels=False, tech=tech)
+    return array.capacity
 
 
 def from_netlist(path, cell_name, instance, rows, **options):

@@ -78,12 +78,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The specification asks for our own measurement of LU.b and the wide-line spacing rules and for this table, and no step of the plan built either.
      - medium
      - Step 5 of the order of work builds the two-rule script with its planted cases. The review table is kept here, with a severity for each finding.
-     - ``tests/test_design_review.py`` reads this table. The script is ``unbuilt:check:guard_rings:kit_rules``.
+     - ``tests/test_design_review.py`` reads this table. The script is ``unbuilt:check:kit_rules``.
    * - R14. comparator_trip could pass a comparator whose trip point is negative
      - With its sinks exchanged the comparator trips at -2.1 mV (sigma 0.49 mV). Printed as a magnitude, mean minus 3 sigma is +0.63 mV and the row passes, while the piezo source then gives 2.41 % reverse charge with VOUT still falling.
      - high
      - Only a figure held by a lone maximum is printed as a magnitude, so trip_mv keeps its sign. The offset_sign fault exchanges the sinks and must fail comparator_trip, and piezo_reverse is a binding project row.
-     - ``rectifier:spec:comparator_trip``, ``unbuilt:rectifier:comparator:fault_offset_sign`` and ``rectifier:spec:piezo_reverse``.
+     - ``rectifier:spec:comparator_trip``, ``unbuilt:fault:offset_sign`` and ``rectifier:spec:piezo_reverse``.
    * - R15. The comparator bench's figures had no second computation
      - ngspice reports a source's delivered current as negative, so a ``max`` over it returns the smallest draw. On a sweep with 0.25 uA static and a 10 uA peak it read -0.25 uA, which passes as a magnitude. A rising edge taken for the falling one would give a wrong trip point.
      - high
@@ -98,12 +98,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The kit's deck flags an N+ area only when no part of it is within 20 um of a tie. A 41 by 41 um area in a closed ring at 0.5 um passes it with its centre 21 um from the ring, and a script that looks only at vertices and edge points reports 0.5 um.
      - medium
      - The script takes the worst point of the whole area. Its tests add ringed squares whose centre is 20.01 and 19.99 um from the ring and a three-tie case whose worst point is inside.
-     - ``unbuilt:check:guard_rings:kit_rules``.
+     - ``unbuilt:check:kit_rules``.
    * - R18. Buses sized from RMS current left no peak for the cuts
      - The sizing output gave only average and RMS currents, while ``draw_switch`` has one ``peak_current`` for bars, straps and cuts. A cold start at 3.0 V drives about 9 mA through the storage capacitor at 100 Hz and up to about 26 mA through fast 400/1 and 200/1 devices at the crest or at 10 kHz. With that peak a 400/1 array of 20 fingers a row is refused (22.8 mA on ten 1.14 um straps), and with the RMS figure its cuts are checked at only about 1 mA.
      - high
      - The sizing output also gives each large device's largest drain current over cold starts from 0 V at 3.0 V, 100 Hz and 10 kHz at the fast corner. The switch generator will take the RMS current for bars and straps and the peak current for contacts and vias.
-     - ``unbuilt:rectifier:sizing``. ``draw_switch`` still takes one ``peak_current`` for all three, which the test arrays leave at its default of 15 mA (switch array design notes).
+     - ``unbuilt:rectifier:sizing``. ``draw_switch`` still takes one ``peak_current`` for all three, which the test arrays leave at its default of 15 mA. ``switch.peak_capacity`` gives the largest peak current that an array accepts before it is drawn, and ``tests/test_switch.py`` holds it for the 400/2 arrays at 42.8 mA in two rows, with 42.81 mA refused.
    * - R19. The switch_width fault could not be built once the layout follows it
      - The patch cuts MS twentyfold in the schematic, and the layout script then draws 20 um of switch with the clean design's peak current. The generator refuses 6 mA on 20 drain contacts, so the fault's build fails and counts as no catch.
      - high
@@ -117,8 +117,8 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
    * - R21. The tie-contact check missed a tie whose metal is cut
      - In switch_nhv_400 each row's tie reaches the body bus through one Metal1 stub. Without it the contacts keep their pitch, LU.b still counts the tie and LVS sees one substrate net, so the row's body hangs on the substrate.
      - medium
-     - The ring check also judges every tie strip and reports one whose metal reaches no labelled pin.
-     - ``tests/test_ringcheck.py`` removes the stub of each row of switch_nhv_400 in turn and expects exactly that strip to be reported. ``make rings`` runs the check on every primitive test cell.
+     - The ring check judges every tie strip as it judges a ring side. It reports a strip without contacts, a largest contact gap over the strip's own pitch (one lost contact) or over 1 um, and a strip whose metal reaches no labelled pin.
+     - ``tests/test_ringcheck.py`` removes the stub of each row of switch_nhv_400 in turn, and every contact of each body tie of pair_nhv_cc in turn, and expects exactly that strip to be reported. It also draws two strips with unequal gaps in both orders, a gap at the pitch and 5 nm over it, and a lost contact on each side of a ring. ``make rings`` runs the check on every primitive test cell, and all of them pass.
    * - R22. Two drafted items were days of work
      - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
      - low

@@ -1,3 +1,5 @@
+from fractions import Fraction
+
 import klayout.db as db
 import pytest
 
@@ -194,3 +196,33 @@ def test_from_netlist_refuses_unlike_devices(tmp_path):
         pair.from_netlist(path, "unlike", "MM1", "MM3")
     with pytest.raises(netlist.NetlistError, match=r"MM1 and MM2 .* do not share one unit"):
         mirror.from_netlist(path, "unlike", "MM1", "MM2")
+
+
+@pytest.mark.parametrize("row, offset", [("IOOI", 0), ("IOOO", 2), ("OOOI", 2), ("IIOO", 2), ("OOIOOIOO", 0), ("IOOIIO", Fraction(1, 3))])
+def test_centroid_offset(row, offset):
+    assert mirror.centroid_offset(row) == offset
+
+
+def test_mirror_refuses_a_row_off_the_centroid():
+    message = r"pattern IOOO puts the centroids of I and O 4760 nm apart; draw 2 to 6 instead, which has the " \
+              r"common-centroid row OOOIIOOO; to draw it anyway, pass common_centroid=False"
+    with pytest.raises(ValueError, match=message):
+        mirror.draw_mirror(new_cell(), NMOS, 1, 2, 1, 3, "IOOO")
+    with pytest.raises(ValueError, match=r"pattern OOOI puts the centroids of I and O 4760 nm apart"):
+        mirror.draw_mirror(new_cell(), NMOS, 1, 2, 1, 3, "OOOI")
+    with pytest.raises(ValueError, match=r"pattern IIOO puts .* the row IOOI of the same units is common-centroid"):
+        mirror.draw_mirror(new_cell(), NMOS, 1, 2, 2, 2, "IIOO")
+    assert mirror.draw_mirror(new_cell(), NMOS, 1, 2, 1, 3, "IOOO", common_centroid=False).pattern == "IOOO"
+    assert mirror.draw_mirror(new_cell(), NMOS, 1, 2, 2, 6).pattern == "OOOIIOOO"
+
+
+@pytest.mark.parametrize("input_units, output_units, advice", [
+    (1, 3, "draw 2 to 6 instead, which has the common-centroid row OOOIIOOO"),
+    (1, 2, "draw 2 to 4 instead, which has the common-centroid row OOIIOO"),
+    (3, 5, "draw 6 to 10 instead"),
+    (1, 23, "no multiple of 1 to 23 up to 24 units has one either"),
+])
+def test_mirror_without_a_default_row(input_units, output_units, advice):
+    with pytest.raises(ValueError, match=rf"^no common-centroid row holds {input_units} input and {output_units} output "
+                                         rf"units with shared diffusion; {advice}"):
+        mirror.draw_mirror(new_cell(), NMOS, 1, 2, input_units, output_units)

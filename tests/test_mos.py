@@ -57,8 +57,10 @@ def test_strap_ends(cell, tech, straps, bars):
 
 # Each limit: just inside builds, just past raises with the parameter and the limit in the message.
 LIMITS = {
-    "finger width": ((NMOS, 0.30, 0.45, 1), (NMOS, 0.295, 0.45, 1), r"finger width 0.295 um is under the minimum 0.3 um"),
-    "pmos finger width": ((PMOS, 0.60, 0.40, 2), (PMOS, 0.59, 0.40, 2), r"finger width 0.295 um is under the minimum 0.3 um"),
+    "finger width": ((NMOS, 0.30, 0.45, 1), (NMOS, 0.295, 0.45, 1), r"width 0.295 um is under the minimum 0.3 um for 1 finger \(0.3 um a finger\)"),
+    "pmos finger width": ((PMOS, 0.60, 0.40, 2), (PMOS, 0.59, 0.40, 2), r"width 0.59 um is under the minimum 0.6 um for 2 fingers"),
+    "widest finger": ((NMOS, 20, 0.45, 2), (NMOS, 20.01, 0.45, 2), r"width 20.01 um is over the maximum 20 um for 2 fingers"),
+    "longest": ((PMOS, 1, 10, 1), (PMOS, 1, 10.005, 1), r"length 10.005 um is over the 10 um of the kit's model range"),
     "nmos length": ((NMOS, 1, 0.45, 1), (NMOS, 1, 0.445, 1), r"length 0.445 um is under the minimum 0.45 um for sg13_hv_nmos"),
     "pmos length": ((PMOS, 1, 0.40, 1), (PMOS, 1, 0.395, 1), r"length 0.395 um is under the minimum 0.4 um for sg13_hv_pmos"),
     "length grid": ((NMOS, 1, 0.455, 1), (NMOS, 1, 0.452, 1), r"length 0.452 um is off the 5 nm grid"),
@@ -75,15 +77,10 @@ def test_limit(cell, inside, past, message):
         mos.draw_mos(cell, *past)
 
 
-def test_finger_width_maximum(cell, tech):
-    widest = mos.maximum_finger_width(tech, NMOS, "both")
-    mos.draw_mos(cell, NMOS, widest / 1000, 0.45, 1, "both")
-    with pytest.raises(ValueError, match=rf"finger width {(widest + 5) / 1000:g} um is over the maximum {widest / 1000:g} um .*LU.b"):
-        mos.draw_mos(cell, NMOS, (widest + 5) / 1000, 0.45, 1, "both")
-    widest = mos.maximum_finger_width(tech, PMOS, "top")
-    mos.draw_mos(cell, PMOS, widest / 1000, 0.40, 1, "top")
-    with pytest.raises(ValueError, match=r"over the maximum .*LU.a"):
-        mos.draw_mos(cell, PMOS, (widest + 5) / 1000, 0.40, 1, "top")
+def test_tie_distance_is_looser_than_the_model_range(tech):
+    """LU.a and LU.b would allow fingers of about 19.4 um, so the kit's 10 um model range binds."""
+    for model, straps in ((NMOS, "both"), (PMOS, "top"), (NMOS, "bottom")):
+        assert mos.maximum_finger_width(tech, model, straps) > mos.kit_range(tech, model)[0][1] == 10000
 
 
 def test_fingers_must_be_whole(cell):

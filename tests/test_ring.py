@@ -45,17 +45,18 @@ def test_least_space(tech, kind, inside, least):
     ({"width": 0.295}, "ring width 0.295 um is under the minimum 0.3 um"),
     ({"width": 1.325}, "ring width 1.325 um is over the 1.32 um that holds 4 contact rows"),
     ({"width": 0.5025}, "off the 5 nm grid"),
-    ({"pitch": 0.335}, "contact pitch 0.335 um is under the minimum 0.34 um"),
+    ({"pitch": 0.355}, "contact pitch 0.355 um is under the minimum 0.36 um"),
     ({"pitch": 1.165}, "contact pitch 1.165 um leaves gaps over the ring check's 1 um"),
     ({"space": 0.425}, "space 0.425 um is under the 0.43 um"),
-    ({"net": ""}, "needs a net name"),
+    ({"net": ""}, "net '' must be a name for the ring's pin"),
+    ({"net": 7}, "net 7 must be a name for the ring's pin"),
 ])
 def test_bad_parameters(cell, options, message):
     with pytest.raises(ValueError, match=message):
         ring.draw_ring(cell, "p", BOX, **options)
 
 
-@pytest.mark.parametrize("options", [{"width": 0.3}, {"width": 1.32}, {"pitch": 0.34}, {"pitch": 1.16}, {"space": 0.43}])
+@pytest.mark.parametrize("options", [{"width": 0.3}, {"width": 1.32}, {"pitch": 0.36}, {"pitch": 1.16}, {"space": 0.43}])
 def test_parameters_at_their_limits(cell, options):
     ring.draw_ring(cell, "p", BOX, **options)
 
@@ -81,7 +82,7 @@ def test_bad_box_or_kind(cell, kind, around, message):
 
 # geometry
 @pytest.mark.parametrize("kind", ["p", "nwell"])
-@pytest.mark.parametrize("width, pitch", [(0.3, 0.34), (0.5, 0.34), (0.83, 0.6), (1.32, 1.16), (0.3, 1.16)])
+@pytest.mark.parametrize("width, pitch", [(0.3, 0.36), (0.5, 0.36), (0.83, 0.6), (1.32, 1.16), (0.3, 1.16)])
 def test_ring_is_closed_and_legal(tech, tmp_path, kind, width, pitch):
     cell = new_cell(f"ring_{kind}")
     drawn = ring.draw_ring(cell, kind, (0, 0, 7.3, 3.15), width=width, pitch=pitch)
@@ -99,7 +100,7 @@ def test_ring_is_closed_and_legal(tech, tmp_path, kind, width, pitch):
     result = judge(written(cell, tmp_path), rings=1, tech=tech)
     assert result.findings == 0, result.lines()
     gap = int(result.ties[0].details.split("largest gap ")[1].split()[0].replace(".", ""))
-    assert gap <= max(round(pitch * 1000) - tech.nm("Cnt_a"), tech.nm("Cnt_b") + round(pitch * 500))
+    assert gap <= round(pitch * 1000)
 
 
 def test_ring_around_a_ring(tech, tmp_path):
@@ -168,7 +169,7 @@ def test_design_notes_example(tech, tmp_path):
 
     # the hand count of the guard-ring design notes
     [inner] = [line for line in result.lines() if line.startswith("ring P+")]
-    assert "68 contacts, largest gap 0.290 um on the bottom side" in inner
+    assert "64 contacts, largest gap 0.330 um on the bottom side, pitch 0.360 um: ok" in inner
 
 
 @pytest.mark.parametrize("model, kind, implant", [("sg13_hv_nmos", "p", "P+"), ("sg13_hv_pmos", "nwell", "N+")])
@@ -181,3 +182,28 @@ def test_body_ring_follows_the_device(tech, tmp_path, model, kind, implant):
     assert result.findings == 0, result.lines()
     assert [line.split(" ")[:2] for line in result.lines()[:-1]] == [["ring", implant], ["strip", implant]]
     assert all("pin BODY," in line for line in result.lines()[:-1])
+
+
+def test_wide_ring_loses_one_contact(tech, tmp_path):
+    """Four contact rows cross each corner at 0.34 um, so the check counts the pitch between the corners."""
+    cell = new_cell("wide")
+    drawn = ring.draw_ring(cell, "p", (0, 0, 7.3, 3.15), width=1.32, pitch=0.5)
+    # 4 rows of 2 x (4 + 16 + 4) on the bottom and top and of 2 x 8 on the left and right
+    result = judge(written(cell, tmp_path), rings=1, tech=tech)
+    assert lines_of(result) == ["ring P+ -1.750 -1.750 9.050 4.900 um: pin VSS, 256 contacts, largest gap 0.340 um on the bottom side, pitch 0.500 um: ok"]
+
+    # one contact of the top side's run, away from the corners, and its three neighbours across
+    top = db.Box(*drawn.sides["top"])
+    contacts = cell.shapes(draw.layer_index(cell.layout(), tech, "Cont"))
+    on_top = [shape for shape in contacts.each() if top.contains(shape.box.center())]
+    middle = min(on_top, key=lambda shape: abs(shape.box.center().x - top.center().x)).box.center().x
+    column = [shape for shape in on_top if shape.box.center().x == middle]
+    assert len(column) == 4
+    for shape in column:
+        contacts.erase(shape)
+    [line] = lines_of(judge(written(cell, tmp_path), rings=1, tech=tech))
+    assert line.endswith("um: largest gap 0.840 um on the top side over its 0.500 um pitch")
+
+
+def lines_of(result):
+    return result.lines()[:-1]

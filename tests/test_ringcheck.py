@@ -9,13 +9,22 @@ import klayout.db as db
 import pytest
 
 from aldlay import draw, mirror, mos, pair, switch
-from aldlay.ringcheck import RingError, judge, main
+from aldlay.ringcheck import CONTACT_GAP_UM, RingError, judge, main
+from aldlay.wiring import region
 
 ROOT = Path(__file__).parent.parent
 SIZE, SPACE, EDGE = 160, 180, 170  # nm: contact, space between contacts, first contact from the end
+SPARSE = 1000  # space at a 1.16 um pitch, where only the fixed gap limit can fail
 BAND = 500
-HULL = (0, 0, 20000, 15000)
-CLEAN = "pin VSS, 198 contacts, largest gap 0.400 um on the left side: ok"
+
+# Both sides of the hull are 0.5 um plus a whole number of 0.34 um pitches, and the contacts of
+# a side at 1.16 um still end within 1 um of its corners.
+HULL = (0, 0, 19200, 15120)
+CLEAN = "pin VSS, 196 contacts, largest gap 0.180 um on the bottom side, pitch 0.340 um: ok"
+
+
+def um(box):
+    return " ".join(f"{value / 1000:.3f}" for value in box)
 
 
 class Sketch:
@@ -55,22 +64,22 @@ class Sketch:
         return path
 
 
-def walk(low, high, gaps=None, first=EDGE):
-    """Contact starts from low + first at the regular pitch, with gaps[i] nm after contact i."""
+def walk(low, high, gaps=None, first=EDGE, space=SPACE):
+    """Contact starts from low + first, space apart, with gaps[i] nm after contact i instead."""
     gaps = gaps or {}
     starts, start = [], low + first
     while start + SIZE <= high - EDGE:
         starts.append(start)
-        start += SIZE + gaps.get(len(starts) - 1, SPACE)
+        start += SIZE + gaps.get(len(starts) - 1, space)
     return starts
 
 
-def ring(sketch, hull=HULL, implant="P+", drop=(), gaps=None, first=None, label="VSS", metal="Metal1"):
+def ring(sketch, hull=HULL, implant="P+", drop=(), gaps=None, first=None, space=None, label="VSS", metal="Metal1"):
     """A ring of four sides of width BAND with a contact line along the middle of each side.
 
-    gaps and first map a side to its gaps and first offset for walk. Rows run along the whole
-    bottom and top sides; columns hold only the contacts between them."""
-    gaps, first = gaps or {}, first or {}
+    gaps, first and space map a side to its arguments for walk. Rows run along the whole bottom
+    and top sides, so they hold the corner contacts, and columns hold only those between them."""
+    gaps, first, space = gaps or {}, first or {}, space or {}
     left, bottom, right, top = hull
     sides = {"bottom": (left, bottom, right, bottom + BAND), "top": (left, top - BAND, right, top),
              "left": (left, bottom + BAND, left + BAND, top - BAND), "right": (right - BAND, bottom + BAND, right, top - BAND)}
@@ -81,24 +90,36 @@ def ring(sketch, hull=HULL, implant="P+", drop=(), gaps=None, first=None, label=
         sketch.box("Metal1", box)
         if label:
             sketch.pin(box, label, metal)
+        steps = (gaps.get(side), first.get(side, EDGE), space.get(side, SPACE))
         if side in ("bottom", "top"):
-            for x in walk(left, right, gaps.get(side), first.get(side, EDGE)):
+            for x in walk(left, right, *steps):
                 sketch.contact(x, (box[1] + 170, box[1] + 330), "x")
         else:
-            for y in walk(bottom, top, gaps.get(side), first.get(side, EDGE)):
+            for y in walk(bottom, top, *steps):
                 if box[1] <= y and y + SIZE <= box[3]:
                     sketch.contact(y, (box[0] + 170, box[0] + 330), "y")
     return sketch
 
 
-def strip(sketch, box=(0, 0, 20000, 500), implant="P+", gaps=None, first=EDGE, contacts=True, label="VSS"):
+def strip(sketch, box=(0, 0, HULL[2], BAND), implant="P+", gaps=None, first=EDGE, space=SPACE, contacts=True, label="VSS"):
     sketch.tie(box, implant)
     sketch.box("Metal1", box)
     if label:
         sketch.pin(box, label, "Metal1")
     if contacts:
-        for x in walk(box[0], box[2], gaps, first):
+        for x in walk(box[0], box[2], gaps, first, space):
             sketch.contact(x, (box[1] + 170, box[1] + 330), "x")
+    return sketch
+
+
+def spaced(sketch, spaces, left=0, bottom=0):
+    """A strip along x that ends EDGE past its contacts, with spaces[i] nm after contact i."""
+    starts = [left + EDGE]
+    for space in spaces:
+        starts.append(starts[-1] + SIZE + space)
+    strip(sketch, (left, bottom, starts[-1] + SIZE + EDGE, bottom + BAND), contacts=False)
+    for x in starts:
+        sketch.contact(x, (bottom + 170, bottom + 330), "x")
     return sketch
 
 
@@ -126,15 +147,15 @@ def run(*arguments):
 def test_closed_ring(tech, tmp_path, implant):
     path = ring(Sketch(tech), implant=implant).write(tmp_path / "ring.gds")
     result = judge(path, rings=1)
-    assert result.lines() == [f"ring {implant} 0.000 0.000 20.000 15.000 um: {CLEAN}",
+    assert result.lines() == [f"ring {implant} {um(HULL)} um: {CLEAN}",
                               "ringcheck rings: 1 closed ring (1 expected), 0 open rings, 0 tie strips, 0 findings"]
     done = run(path, "--rings", 1)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == result.lines()
 
 
-@pytest.mark.parametrize("side, box", [("bottom", "0.000 0.500 20.000 15.000"), ("top", "0.000 0.000 20.000 14.500"),
-                                       ("left", "0.000 0.000 20.000 15.000"), ("right", "0.000 0.000 20.000 15.000")])
+@pytest.mark.parametrize("side, box", [("bottom", "0.000 0.500 19.200 15.120"), ("top", "0.000 0.000 19.200 14.620"),
+                                       ("left", "0.000 0.000 19.200 15.120"), ("right", "0.000 0.000 19.200 15.120")])
 def test_side_dropped(tech, tmp_path, side, box):
     result = check(tech, tmp_path, lambda sketch: ring(sketch, drop=(side,)))
     assert lines(result) == [f"ring P+ {box} um: not closed"]
@@ -153,13 +174,22 @@ def test_ring_count(tech, tmp_path, drop, rings, summary):
     assert all(line.endswith(": ok") for line in lines(result))
 
 
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_missing_contact(tech, tmp_path, side):
+    """One contact left out of a side at 0.34 um gives a gap of 0.52 um, within the fixed limit."""
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={side: {20: SIZE + 2 * SPACE}}))
+    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 0.520 um on the {side} side over its 0.340 um pitch"]
+    assert result.findings == 1
+    assert SIZE + 2 * SPACE < CONTACT_GAP_UM * 1000
+
+
 @pytest.mark.parametrize("gap", [1000, 1005])
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
 def test_gap_on_a_side(tech, tmp_path, side, gap):
-    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={side: {20: gap}}))
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={side: {5: gap}}, space={side: SPARSE}))
     [line] = lines(result)
     if gap == 1000:
-        assert line.endswith(f"largest gap 1.000 um on the {side} side: ok")
+        assert line.endswith(f"largest gap 1.000 um on the {side} side, pitch 1.160 um: ok")
     else:
         assert line.endswith(f"um: largest gap 1.005 um on the {side} side over 1.000 um")
     assert result.findings == (gap > 1000)
@@ -167,36 +197,69 @@ def test_gap_on_a_side(tech, tmp_path, side, gap):
 
 @pytest.mark.parametrize("gap", [1000, 1005])
 def test_gap_at_the_corner(tech, tmp_path, gap):
-    result = check(tech, tmp_path, lambda sketch: ring(sketch, first={"bottom": gap}))
+    """With the bottom row starting gap in from the corner, neither the left nor the right side
+    holds a bottom corner contact, so their columns start 1 um up to stay within the fixed limit."""
+    sparse = dict.fromkeys(("bottom", "top", "left", "right"), SPARSE)
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, first={"bottom": gap, "left": 1000, "right": 1000}, space=sparse))
     [line] = lines(result)
-    expected = "largest gap 1.005 um on the bottom side over 1.000 um" if gap > 1000 else "largest gap 1.000 um on the bottom side: ok"
+    expected = "um: largest gap 1.005 um on the bottom side over 1.000 um" if gap > 1000 else "largest gap 1.000 um on the bottom side, pitch 1.160 um: ok"
     assert line.endswith(expected)
 
 
-@pytest.mark.parametrize("gaps", [{10: 800, 30: 1200}, {10: 1200, 30: 800}])
-def test_largest_of_two_gaps(tech, tmp_path, gaps):
-    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"top": gaps}))
-    assert lines(result) == ["ring P+ 0.000 0.000 20.000 15.000 um: largest gap 1.200 um on the top side over 1.000 um"]
+@pytest.mark.parametrize("space, gaps, finding", [
+    (SPACE, {10: 520, 30: 860}, "largest gap 0.860 um on the top side over its 0.340 um pitch"),
+    (SPACE, {10: 860, 30: 520}, "largest gap 0.860 um on the top side over its 0.340 um pitch"),
+    (SPARSE, {3: 1005, 10: 1100}, "largest gap 1.100 um on the top side over 1.000 um"),
+    (SPARSE, {3: 1100, 10: 1005}, "largest gap 1.100 um on the top side over 1.000 um"),
+])
+def test_largest_of_two_gaps(tech, tmp_path, space, gaps, finding):
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"top": gaps}, space={"top": space}))
+    assert lines(result) == [f"ring P+ {um(HULL)} um: {finding}"]
 
 
-SIDE_BY_SIDE = [(0, 0, 20000, 15000), (25000, 0, 45000, 15000)]
-NESTED = [(0, 0, 30200, 25200), (5100, 5100, 25100, 20100)]
+def test_gap_over_both_limits(tech, tmp_path):
+    """Reported once, against the pitch, which is the smaller limit."""
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"left": {20: 1200}}))
+    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 1.200 um on the left side over its 0.340 um pitch"]
+    assert result.findings == 1
+
+
+@pytest.mark.parametrize("regular, gap, finding", [
+    (840, 1005, "largest gap 1.005 um on the strip over 1.000 um"),
+    (1100, 1300, "largest gap 1.300 um on the strip over 1.000 um"),
+], ids=["pitch at the limit", "pitch over the limit"])
+def test_fixed_limit_the_smaller(tech, tmp_path, regular, gap, finding):
+    result = check(tech, tmp_path, lambda sketch: spaced(sketch, [regular] * 10 + [gap] + [regular] * 10))
+    [line] = lines(result)
+    assert line.endswith(f"um: {finding}")
+    assert result.findings == 1
+
+
+def test_two_sides_over_their_pitch(tech, tmp_path):
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"right": {20: 520}, "bottom": {30: 860}}))
+    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 0.860 um on the bottom side over its 0.340 um pitch; "
+                             "largest gap 0.520 um on the right side over its 0.340 um pitch"]
+    assert result.findings == 2
+
+
+SIDE_BY_SIDE = [HULL, (25000, 0, 44200, 15120)]
+NESTED = [(0, 0, 29400, 25320), (5100, 5100, 24300, 20220)]
 
 
 @pytest.mark.parametrize("hulls", [SIDE_BY_SIDE, NESTED], ids=["side by side", "nested"])
-@pytest.mark.parametrize("big", [0, 1])
-def test_each_ring_its_own_gap(tech, tmp_path, hulls, big):
-    sizes = [500, 500]
-    sizes[big] = 1200
-    drawers = [lambda sketch, hull=hull, size=size: ring(sketch, hull, gaps={"bottom": {20: size}}) for hull, size in zip(hulls, sizes)]
+@pytest.mark.parametrize("bad", [0, 1])
+def test_each_ring_its_own_gap(tech, tmp_path, hulls, bad):
+    spaces = [SPACE, SPACE]
+    spaces[bad] = 520
+    drawers = [lambda sketch, hull=hull, space=space: ring(sketch, hull, gaps={"bottom": {20: space}}) for hull, space in zip(hulls, spaces)]
     result = check(tech, tmp_path, *drawers, rings=2)
     assert result.findings == 1
     for index, (line, hull) in enumerate(zip(lines(result), hulls)):
-        assert line.startswith("ring P+ " + " ".join(f"{value / 1000:.3f}" for value in hull) + " um: ")
-        if index == big:
-            assert line.endswith(": largest gap 1.200 um on the bottom side over 1.000 um")
+        assert line.startswith(f"ring P+ {um(hull)} um: ")
+        if index == bad:
+            assert line.endswith(": largest gap 0.520 um on the bottom side over its 0.340 um pitch")
         else:
-            assert line.endswith("largest gap 0.500 um on the bottom side: ok")
+            assert line.endswith("largest gap 0.180 um on the bottom side, pitch 0.340 um: ok")
 
 
 # Tie strips
@@ -205,11 +268,85 @@ def test_each_ring_its_own_gap(tech, tmp_path, hulls, big):
 @pytest.mark.parametrize("where", ["middle", "end"])
 @pytest.mark.parametrize("gap", [1000, 1005])
 def test_strip_gap(tech, tmp_path, where, gap):
-    options = {"gaps": {20: gap}} if where == "middle" else {"first": gap}
-    result = check(tech, tmp_path, lambda sketch: strip(sketch, **options))
+    options = {"gaps": {5: gap}} if where == "middle" else {"first": gap}
+    result = check(tech, tmp_path, lambda sketch: strip(sketch, space=SPARSE, **options))
     [line] = lines(result)
-    assert line.startswith("strip P+ 0.000 0.000 20.000 0.500 um: ")
-    assert line.endswith("largest gap 1.005 um on the strip over 1.000 um" if gap > 1000 else "largest gap 1.000 um: ok")
+    assert line.startswith("strip P+ 0.000 0.000 19.200 0.500 um: ")
+    assert line.endswith("um: largest gap 1.005 um on the strip over 1.000 um" if gap > 1000 else "largest gap 1.000 um, pitch 1.160 um: ok")
+
+
+@pytest.mark.parametrize("gap", [340, 345])
+def test_gap_at_the_pitch(tech, tmp_path, gap):
+    [line] = lines(check(tech, tmp_path, lambda sketch: spaced(sketch, [SPACE] * 20 + [gap] + [SPACE] * 20)))
+    assert line.endswith("um: largest gap 0.345 um on the strip over its 0.340 um pitch" if gap > 340 else "largest gap 0.340 um, pitch 0.340 um: ok")
+
+
+@pytest.mark.parametrize("spaces, verdict", [
+    ([SPACE] * 20 + [500] + [SPACE] * 20, "um: largest gap 0.500 um on the strip over its 0.340 um pitch"),
+    ([500] * 41, "largest gap 0.500 um, pitch 0.660 um: ok"),
+], ids=["one long step", "regular long steps"])
+def test_most_frequent_step(tech, tmp_path, spaces, verdict):
+    [line] = lines(check(tech, tmp_path, lambda sketch: spaced(sketch, spaces)))
+    assert line.endswith(verdict)
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+@pytest.mark.parametrize("large, verdict", [
+    (500, "um: largest gap 0.500 um on the strip over its 0.340 um pitch"),
+    (340, "largest gap 0.340 um, pitch 0.340 um: ok"),
+])
+def test_equally_frequent_steps(tech, tmp_path, small_first, large, verdict):
+    halves = [[SPACE] * 10, [large] * 10]
+    if not small_first:
+        halves.reverse()
+    [line] = lines(check(tech, tmp_path, lambda sketch: spaced(sketch, halves[0] + halves[1])))
+    assert line.endswith(verdict)
+
+
+@pytest.mark.parametrize("offset", [(0, 2000), (10000, 0)], ids=["stacked", "in a row"])
+@pytest.mark.parametrize("bad", [0, 1])
+def test_each_strip_its_own_gap(tech, tmp_path, offset, bad):
+    spaces = [300, 300]
+    spaces[bad] = 520
+    drawers = [lambda sketch, index=index, space=space: spaced(sketch, [SPACE] * 10 + [space] + [SPACE] * 10, offset[0] * index, offset[1] * index)
+               for index, space in enumerate(spaces)]
+    result = check(tech, tmp_path, *drawers)
+    assert result.findings == 1
+    for index, line in enumerate(lines(result)):
+        assert line.startswith(f"strip P+ {offset[0] * index / 1000:.3f} {offset[1] * index / 1000:.3f} ")
+        if index == bad:
+            assert line.endswith("um: largest gap 0.520 um on the strip over its 0.340 um pitch")
+        else:
+            assert line.endswith("largest gap 0.300 um, pitch 0.340 um: ok")
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("length", [1300, 2160, 2170])
+def test_strip_of_one_contact(tech, tmp_path, length, rows):
+    """A single contact gives no pitch, and so does a column of them across the strip."""
+    width = 500 if rows == 1 else 840
+    middle = (length - SIZE) // 2
+
+    def single(sketch):
+        strip(sketch, (0, 0, length, width), contacts=False)
+        for row in range(rows):
+            sketch.contact(middle, (170 + 340 * row, 330 + 340 * row), "x")
+
+    [line] = lines(check(tech, tmp_path, single))
+    count = "1 contact" if rows == 1 else "2 contacts"
+    expected = f"um: largest gap {middle / 1000:.3f} um on the strip over 1.000 um" if middle > 1000 else f"{count}, largest gap {middle / 1000:.3f} um: ok"
+    assert line.endswith(expected)
+
+
+def test_rows_share_their_starts(tech, tmp_path):
+    def double(sketch):
+        strip(sketch, (0, 0, HULL[2], 840), contacts=False)
+        for x in walk(0, HULL[2]):
+            sketch.contact(x, (170, 330), "x")
+            sketch.contact(x, (510, 670), "x")
+
+    [line] = lines(check(tech, tmp_path, double))
+    assert line.endswith("pin VSS, 112 contacts, largest gap 0.180 um, pitch 0.340 um: ok")
 
 
 def test_strip_along_y(tech, tmp_path):
@@ -217,15 +354,15 @@ def test_strip_along_y(tech, tmp_path):
         sketch.tie((0, 0, 500, 5000), "N+")
         sketch.box("Metal1", (0, 0, 500, 5000))
         sketch.pin((0, 0, 500, 5000), "B", "Metal1")
-        for y in walk(0, 5000, {5: 1005}):
+        for y in walk(0, 5000, {5: 520}):
             sketch.contact(y, (170, 330), "y")
 
-    assert lines(check(tech, tmp_path, upright)) == ["strip N+ 0.000 0.000 0.500 5.000 um: largest gap 1.005 um on the strip over 1.000 um"]
+    assert lines(check(tech, tmp_path, upright)) == ["strip N+ 0.000 0.000 0.500 5.000 um: largest gap 0.520 um on the strip over its 0.340 um pitch"]
 
 
 def test_strip_without_contacts(tech, tmp_path):
     result = check(tech, tmp_path, lambda sketch: strip(sketch, contacts=False))
-    assert lines(result) == ["strip P+ 0.000 0.000 20.000 0.500 um: no metal reaches a labelled pin; no contacts"]
+    assert lines(result) == ["strip P+ 0.000 0.000 19.200 0.500 um: no metal reaches a labelled pin; no contacts"]
     assert result.findings == 2
 
 
@@ -233,14 +370,14 @@ def test_strip_without_contacts(tech, tmp_path):
 def test_strip_cut_from_its_bus(tech, tmp_path, stub):
     """R21: the contacts keep their pitch, but only the Metal1 stub wires the tie to the body bus."""
     def bus(sketch):
-        strip(sketch, label=None)
+        strip(sketch, (0, 0, 20000, BAND), label=None)
         sketch.box("Metal1", (20500, -2000, 21500, 2500))
         sketch.pin((20500, -2000, 21500, 2500), "B", "Metal1")
         if stub:
             sketch.box("Metal1", (19800, 0, 20500, 500))
 
     [line] = lines(check(tech, tmp_path, bus))
-    assert line.endswith("pin B, 58 contacts, largest gap 0.290 um: ok" if stub else "um: no metal reaches a labelled pin")
+    assert line.endswith("pin B, 58 contacts, largest gap 0.290 um, pitch 0.340 um: ok" if stub else "um: no metal reaches a labelled pin")
 
 
 @pytest.mark.parametrize("row", [0, 1])
@@ -261,7 +398,35 @@ def test_switch_row_cut_from_the_body_bus(tech, tmp_path, row):
     assert result.findings == 1
     for index, line in enumerate(lines(result)):
         assert line.startswith("strip P+ ")
-        assert line.endswith("um: no metal reaches a labelled pin" if index == row else "pin B, 141 contacts, largest gap 0.180 um: ok")
+        assert line.endswith("um: no metal reaches a labelled pin" if index == row else "pin B, 141 contacts, largest gap 0.180 um, pitch 0.340 um: ok")
+
+
+@pytest.mark.parametrize("tie", [0, 1])
+def test_pair_tie_without_contacts(tech, tmp_path, tie):
+    """R21 on pair_nhv_cc: with one body tie bare, its row reaches the other tie only through
+    the substrate, which neither DRC nor LVS sees."""
+    layout = draw.new_layout()
+    cell = layout.create_cell("pair_nhv_cc")
+    pair.draw_pair(cell, "sg13_hv_nmos", 2, 2, 4, pattern="ABBA/BAAB")
+    cell.flatten(True)
+
+    # P+ strips from the bottom up
+    activ, implant = (region(layout, cell, tech, name) for name in ("Activ", "pSD"))
+    strips = sorted((activ & implant).merged().each(), key=lambda polygon: polygon.bbox().bottom)
+    assert len(strips) == 2
+    contacts = cell.shapes(draw.layer_index(layout, tech, "Cont"))
+    bare = db.Region(strips[tie])
+    erased = [shape for shape in contacts.each() if not db.Region(shape.polygon).inside(bare).is_empty()]
+    assert erased
+    for shape in erased:
+        contacts.erase(shape)
+    path = tmp_path / "pair_nhv_cc.gds"
+    draw.write(layout, path)
+
+    result = judge(path)
+    assert [len(judged.findings) for judged in result.ties] == [2 if index == tie else 0 for index in range(2)]
+    assert result.ties[tie].findings == ("no metal reaches a labelled pin", "no contacts")
+    assert lines(result)[1 - tie].endswith("um: pin B, 52 contacts, largest gap 0.180 um, pitch 0.340 um: ok")
 
 
 # Pins
@@ -269,7 +434,7 @@ def test_switch_row_cut_from_the_body_bus(tech, tmp_path, row):
 
 def test_ring_without_label(tech, tmp_path):
     result = check(tech, tmp_path, lambda sketch: ring(sketch, label=None))
-    assert lines(result) == ["ring P+ 0.000 0.000 20.000 15.000 um: no metal reaches a labelled pin"]
+    assert lines(result) == [f"ring P+ {um(HULL)} um: no metal reaches a labelled pin"]
 
 
 @pytest.mark.parametrize("via", [True, False])
@@ -284,7 +449,7 @@ def test_label_on_metal2(tech, tmp_path, via):
 def test_two_pins_on_one_net(tech, tmp_path):
     def joined(sketch):
         ring(sketch)
-        sketch.pin((0, 0, 20000, BAND), "GND", "Metal2")
+        sketch.pin((0, 0, HULL[2], BAND), "GND", "Metal2")
 
     [line] = lines(check(tech, tmp_path, joined))
     assert line.endswith(CLEAN.replace("pin VSS", "pin GND,VSS"))
@@ -299,13 +464,13 @@ def diffusion(sketch):
 
 
 def substrate(sketch):
-    strip(sketch, (0, -2000, 20000, -1500))
+    strip(sketch, (0, -2000, HULL[2], -1500))
 
 
 @pytest.mark.parametrize("neighbour", [diffusion, substrate], ids=["diffusion", "substrate"])
 def test_no_path_but_metal(tech, tmp_path, neighbour):
     result = check(tech, tmp_path, lambda sketch: ring(sketch, label=None), neighbour)
-    assert lines(result)[-1] == "ring P+ 0.000 0.000 20.000 15.000 um: no metal reaches a labelled pin"
+    assert lines(result)[-1] == f"ring P+ {um(HULL)} um: no metal reaches a labelled pin"
     assert result.findings == 1
 
 
@@ -315,19 +480,19 @@ def test_no_path_but_metal(tech, tmp_path, neighbour):
 def test_crossbar(tech, tmp_path):
     def crossbar(sketch):
         ring(sketch)
-        sketch.tie((9750, BAND, 10250, 15000 - BAND), "P+")
+        sketch.tie((9350, BAND, 9850, HULL[3] - BAND), "P+")
 
     result = check(tech, tmp_path, crossbar, rings=1)
-    assert result.lines() == ["ring P+ 0.000 0.000 20.000 15.000 um: not a rectangular ring",
+    assert result.lines() == [f"ring P+ {um(HULL)} um: not a rectangular ring",
                               "ringcheck rings: 1 closed ring (1 expected), 0 open rings, 0 tie strips, 1 finding"]
 
 
 def test_hull_not_a_rectangle(tech, tmp_path):
     def notched(sketch):
         ring(sketch)
-        sketch.tie((20000, 0, 22000, BAND), "P+")
+        sketch.tie((HULL[2], 0, HULL[2] + 2000, BAND), "P+")
 
-    assert lines(check(tech, tmp_path, notched)) == ["ring P+ 0.000 0.000 22.000 15.000 um: not a rectangular ring"]
+    assert lines(check(tech, tmp_path, notched)) == ["ring P+ 0.000 0.000 21.200 15.120 um: not a rectangular ring"]
 
 
 def test_no_tie(tech, tmp_path):
@@ -385,7 +550,7 @@ def test_broken_input(tech, tmp_path, capsys, make, cell, message):
 
 def test_cell_picks_one_of_two(tech, tmp_path):
     result = judge(two_cells(tech, tmp_path), "rings")
-    assert lines(result) == [f"ring P+ 0.000 0.000 20.000 15.000 um: {CLEAN}"]
+    assert lines(result) == [f"ring P+ {um(HULL)} um: {CLEAN}"]
 
 
 def test_layer_missing_from_the_map(tech, tmp_path):

@@ -142,3 +142,13 @@ def test_bar_is_sized_for_the_peak_current():
     array = small(NMOS, 80, 2, 5, 2, peak_current=9)
     assert array.bar_height == 4500
     assert array.terminals["D"][1][3] - array.terminals["D"][1][1] == 4500
+
+
+def test_peak_capacity_of_the_test_cells():
+    """Ten 2.14 um drain straps at 2 mA/um carry 42.8 mA, far less than the 580 drain contacts (174 mA)."""
+    capacity = switch.peak_capacity(NMOS, 400, 2, 10, 2)
+    assert capacity == pytest.approx(10 * 2.14 * 2)
+    switch.draw_switch(new_cell(), NMOS, 400, 2, 10, 2, peak_current=capacity)
+    with pytest.raises(ValueError, match=r"peak current 42.81 mA is over the 42.8 mA that the 10 Metal3 straps of D carry"):
+        switch.draw_switch(new_cell(), NMOS, 400, 2, 10, 2, peak_current=capacity + 0.01)
+    assert switch.peak_capacity(NMOS, 400, 2, 10, 4) == pytest.approx(capacity / 2)

@@ -15,8 +15,9 @@ CASES = {
     "p_min": ("sg13_hv_pmos", 0.3, 0.4, 1, "both"),
     "n_top": ("sg13_hv_nmos", 0.6, 0.45, 2, "top"),
     "p_bottom": ("sg13_hv_pmos", 3.0, 0.4, 3, "bottom"),
-    "n_wide": ("sg13_hv_nmos", mos.maximum_finger_width(tech, "sg13_hv_nmos", "both") / 1000, 0.45, 1, "both"),
-    "p_wide": ("sg13_hv_pmos", mos.maximum_finger_width(tech, "sg13_hv_pmos", "top") / 1000, 0.4, 1, "top"),
+    "n_wide": ("sg13_hv_nmos", mos.kit_range(tech, "sg13_hv_nmos")[0][1] / 1000, 0.45, 1, "both"),
+    "p_wide": ("sg13_hv_pmos", mos.kit_range(tech, "sg13_hv_pmos")[0][1] / 1000, 0.4, 1, "top"),
+    "n_long": ("sg13_hv_nmos", 2.0, mos.kit_range(tech, "sg13_hv_nmos")[1][1] / 1000, 2, "bottom"),
     "n_many": ("sg13_hv_nmos", 20.0, 2.0, 20, "both"),
     "p_odd": ("sg13_hv_pmos", 1.05, 0.65, 3, "both"),
 }

@@ -22,11 +22,28 @@ mos.draw_mos(cell, "sg13_hv_nmos", width=10, length=0.45, fingers=4, straps="bot
 draw.write(layout, "build/gds/nmos_example.gds")
 ```
 
-Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. The multi-finger MOS design notes give the parameters and their limits. A wide switch device is drawn the same way with `switch.draw_switch`, as the switch array design notes show. The common-centroid pair (`pair.draw_pair`) and the current mirror (`mirror.draw_mirror`) are described in the matching design notes. A P+ or N-well guard ring is drawn around a box, a cell's extent or another ring with `ring.draw_ring`, as the guard-ring design notes show.
+Run it with the project's interpreter from the repository root, for example `PYTHONPATH=. .venv/bin/python example.py`. The cell holds the device with its gate straps, its P+ body tie and the labelled terminals D, G, S and B. A parameter outside its limit, or a string, NaN or infinity in place of a number, raises ValueError that names the parameter and the limit.
+
+| Primitive | Function | Design notes |
+|---|---|---|
+| Multi-finger MOS | `mos.draw_mos` | doc/mos.md |
+| Switch array | `switch.draw_switch` | doc/switch_array.md |
+| Common-centroid pair and current mirror | `pair.draw_pair`, `mirror.draw_mirror` | doc/matching.md |
+| P+ and N-well guard ring | `ring.draw_ring`, `ring.body_ring` | doc/guard_ring.md |
+
+## Adding a cell
+
+A cell has three parts, and its name is the same in all of them:
+
+1. Its schematic, `cells/CELL.sch`, drawn in xschem with the kit's symbols. `make build/netlist/CELL.spice` netlists it for LVS with `set lvs_netlist 1; set top_subckt 1`, so the netlist is one `.subckt CELL` whose ports are the schematic's pins. Give a multi-finger device its finger count as `ng` and leave `m` at 1. LVS merges parallel fingers and compares their summed width within 1 %, and ngspice can drop an `m` on a subcircuit of our own, which is repeated as instances instead.
+2. Its layout script, `layout/CELL.py`, run as `python layout/CELL.py NETLIST GDS`. It reads every size from the netlist (each primitive has a `from_netlist`), draws with aldlay and writes the GDS with `draw.write`. The labels must carry the schematic's pin names. `make build/gds/CELL.gds` builds it.
+3. Its entry in `signoff/primitives.toml`: the name in `cells` of `[library]`, and a `[[cell]]` table only where it needs more than the defaults, for example `parasitics = "rc"`. Add the name to `PRIMITIVE_CELLS` in the Makefile too, so that `make build` and `make rings` include it, and give it `RINGS_CELL` there if it holds closed guard rings.
+
+`make build` then `signoff run signoff/primitives.toml` judge the new cell in drc, lvs and pex together with the others.
 
 `make test` also measures the two matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
 
-It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap over its limit, a tie without contacts, a tie that no metal joins to a labelled pin, or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
+It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the side's own contact pitch or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
 
 ## Sign-off
 

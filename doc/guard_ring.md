@@ -18,10 +18,10 @@ ring.draw_ring(cell, "nwell", inner, net="VDD")
 | around | the enclosed box in um (left, bottom, right, top), a klayout DBox, or a Ring drawn before | on the 5 nm grid, not empty |
 | space | from the box, or from the enclosed ring's Activ, to this ring's Activ (um) | at least the clearance below, which is also the default |
 | width | Activ width of the ring (um), 0.5 by default | 0.30 to 1.32 um |
-| pitch | contact pitch along a side (um), 0.34 by default | 0.34 um up to the pitch that keeps every gap within the ring check's limit (1.16 um) |
-| net | the label on the ring's Metal1 | not empty |
+| pitch | contact pitch along a side (um), 0.36 by default | 0.36 um (twice Cnt.b) up to the pitch that keeps every gap within the ring check's 1 um (1.16 um) |
+| net | the label on the ring's Metal1 | a name, not empty |
 
-The narrowest ring holds one contact with its Activ enclosure (Cnt.a plus twice Cnt.c). The widest holds four rows of contacts across, because Cnt.b1 asks for a larger space in an array of more than four rows and four columns, and a guard ring gains nothing from a wider one. The pitch starts at Cnt.a plus Cnt.b. A parameter outside its limit raises ValueError that names it and the limit.
+The narrowest ring holds one contact with its Activ enclosure (Cnt.a plus twice Cnt.c). The widest holds four rows of contacts across, because Cnt.b1 asks for a larger space in an array of more than four rows and four columns, and a guard ring gains nothing from a wider one. A parameter outside its limit, or a string, NaN or infinity in place of a number, raises ValueError that names it and the limit. No ring is drawn wider or taller than 1000 um.
 
 ## Clearance
 
@@ -40,9 +40,9 @@ The other rules that the ring keeps (Act.b, TGO.b, M1.e, pSD.d, pSD.d1, NW.d1 an
 
 ## Contacts
 
-Each corner holds a square block of contacts, as many rows and columns as fit across the width at Cnt.b. The bottom and top sides run the full length and own the corners, and the left and right sides fit between them. Along each side the contacts are placed at the given pitch and centred between the corner blocks, at least Cnt.b from them. The stretch next to a corner block is then shorter than Cnt.b plus half a pitch, which never exceeds the gap that the pitch itself leaves.
+Each corner holds a square block of contacts, as many rows and columns as fit across the width at Cnt.b. The bottom and top sides run the full length and own the corners, and the left and right sides fit between them. Along each side the contacts are placed at the given pitch and centred between the corner blocks, at least Cnt.b from them. The stretch next to a corner block is then at most Cnt.b plus half a pitch. The ring check takes a gap longer than the pitch for a lost contact, so the pitch starts at twice Cnt.b (0.36 um) rather than at Cnt.a plus Cnt.b (0.34 um), where that end stretch could reach 0.35 um.
 
-The placement can be counted out on the P+ ring of ring_p_nmos, which is 0.5 um wide around an opening of 5.16 by 5.74 um. One contact row fits across the width, 0.17 um from each edge. The bottom side is 6.16 um long and its corner contacts end 0.33 um in from each end, so the run between them, 0.18 um clear of both, is 5.14 um long. It holds 15 contacts at 0.34 um (4.92 um), and the 0.22 um left over is split, which puts the first run contact 0.29 um from the corner contact. The left side's run is 5.72 um long and holds 17 contacts with 0.24 um next to each corner. The ring then has 2 x 17 + 2 x 17 = 68 contacts and a largest gap of 0.29 um on the bottom and top sides. The ring check reports the same figures for the built cell (68 contacts, 0.290 um on the bottom side). `tests/test_ring.py` holds the check to these two numbers.
+The placement can be counted out on the P+ ring of ring_p_nmos, which is 0.5 um wide around an opening of 5.16 by 5.74 um. One contact row fits across the width, 0.17 um from each edge. The bottom side is 6.16 um long and its corner contacts end 0.33 um in from each end, so the run between them, 0.18 um clear of both, is 5.14 um long. It holds 14 contacts at 0.36 um (4.84 um), and the 0.30 um left over is split, which puts the first run contact 0.33 um from the corner contact. The left side's run is 5.72 um long and holds 16 contacts with 0.26 um next to each corner. The ring then has 2 x 16 + 2 x 16 = 64 contacts and a largest gap of 0.33 um on the bottom and top sides, under its 0.36 um pitch. The ring check reports the same figures for the built cell (64 contacts, 0.330 um on the bottom side). `tests/test_ring.py` holds the check to these numbers.
 
 `ring.body_ring(cell, device)` draws a ring of the device's body type (P+ for an NMOS, N-well for a PMOS) around everything in the cell and joins the device's body tie to it. The joining is done by `ring.join(ring, box)`, which draws Metal1 straps from a box inside the ring straight to the nearest side. The straps are narrower than the wide-line width of M1.e (0.3 um), so the joined tie keeps the plain M1.b space to its neighbours. There is one strap at each end of the box and more where the box is longer than 5 um.
 
@@ -64,15 +64,19 @@ The N-well ring of ring_nw_nmos is on its own pin VDD, which the schematic holds
 | P+ | Activ and pSD, outside NWell |
 | N+ | Activ in NWell, not under pSD |
 
-A merged tie shape with one rectangular hole in a rectangular hull is a closed ring with four sides. A plain rectangle is a tie strip, as every primitive draws below its devices. Any other shape is an open ring and is reported as not closed. Along each side of a ring, and along a strip, the largest stretch without a contact must stay within the check's contact gap limit, which its own documentation states. The contacts of a tie must also reach a labelled pin through Metal1 to Metal5 and their vias, since a tie whose metal is cut still passes DRC and LVS (the substrate is one net). `--rings N` gives the number of closed rings that the cell must hold. This catches two opposite sides missing, which leaves two strips that look like ties.
+A merged tie shape with one rectangular hole in a rectangular hull is a closed ring with four sides. A plain rectangle is a tie strip, as every primitive draws below its devices. Any other shape is an open ring and is reported as not closed.
+
+Along each side of a ring, and along a strip, the largest stretch without a contact must stay within two limits. The first is the side's own contact pitch, so that one lost contact is seen. The check finds the pitch as the most frequent step between the contacts of the side, counted between its corners, because the rows of the adjoining sides cross the corners at their own spacing. The second is a fixed 1 um, which holds where the pitch itself is sparse or a side has too few contacts to give one. A tie without contacts is reported too. The contacts of a tie must also reach a labelled pin through Metal1 to Metal5 and their vias, since a tie whose metal is cut still passes DRC and LVS (the substrate is one net). `--rings N` gives the number of closed rings that the cell must hold. This catches two opposite sides missing, which leaves two strips that look like ties.
 
 The check prints one line for each ring and strip, then a summary, and exits 1 on any finding and 2 when it cannot read its input:
 
 ```
-ring N+ -2.250 -3.130 5.870 5.570 um: pin VDD, 92 contacts, largest gap 0.250 um on the bottom side: ok
-ring P+ -1.270 -2.150 4.890 4.590 um: pin VSS, 68 contacts, largest gap 0.290 um on the bottom side: ok
-strip P+ 0.000 -0.880 3.620 -0.580 um: pin VSS, 10 contacts, largest gap 0.200 um: ok
+ring N+ -2.250 -3.130 5.870 5.570 um: pin VDD, 86 contacts, largest gap 0.340 um on the left side, pitch 0.360 um: ok
+ring P+ -1.270 -2.150 4.890 4.590 um: pin VSS, 64 contacts, largest gap 0.330 um on the bottom side, pitch 0.360 um: ok
+strip P+ 0.000 -0.880 3.620 -0.580 um: pin VSS, 10 contacts, largest gap 0.200 um, pitch 0.340 um: ok
 ringcheck ring_nw_nmos: 2 closed rings (2 expected), 0 open rings, 1 tie strip, 0 findings
 ```
+
+A lost contact reads, for example, "largest gap 0.520 um on the top side over its 0.340 um pitch".
 
 `make test` runs it (as `make rings`) on every primitive test cell, with one closed ring expected in ring_p_nmos, two in ring_nw_nmos and none elsewhere. The ring_side fault of the primitives sign-off removes the left side of every P+ ring in the generator, rebuilds ring_p_nmos and expects `make rings RING_CELLS=ring_p_nmos` to fail with "not closed".

@@ -5,13 +5,15 @@
 | Parameter | Meaning | Limit |
 |---|---|---|
 | model | sg13_hv_nmos or sg13_hv_pmos | anything else raises |
-| width | total W in um | on the 5 nm grid, and W over fingers on the grid too |
-| length | L in um | at least Gat.a3 (0.45 um, NFET) or Gat.a4 (0.40 um, PFET), on the grid |
-| fingers | number of gates | a whole number of at least 1 |
+| width | total W in um | 0.30 um up to 10 um a finger, the kit's model range; on the 5 nm grid, and W over fingers on the grid too |
+| length | L in um | at least Gat.a3 (0.45 um, NFET) or Gat.a4 (0.40 um, PFET), at most 10 um (the kit's model range), on the grid |
+| fingers | number of gates | a whole number of at least 1, and no more than keep the device within 1000 um |
 | straps | gate strap at the top, bottom or both ends | top, bottom, both |
 | bus_width | height of the Metal2 source and drain buses | at least Mn.a |
 
-The finger width must hold one contact with its Activ enclosure (Cnt.a plus twice Cnt.c, 0.30 um), and must not be so wide that the far end of the finger lies farther from the body tie than LU.a or LU.b allow. That maximum is 19.42 um with a bottom strap and 19.57 um without. A parameter outside its limit raises ValueError, and the message names the parameter and the limit.
+The finger width must hold one contact with its Activ enclosure (Cnt.a plus twice Cnt.c, 0.30 um). Its upper limit is the kit's model range for both devices (nmosHV_maxW and pmosHV_maxW in the kit's device table, 10 um), the same limit that the switch arrays and the matched units keep. LU.a and LU.b would allow more, because the tie below the fingers keeps even a 19.42 um finger (19.57 um without a bottom strap) within reach. The length has the same 10 um ceiling (maxL).
+
+A parameter outside its limit raises ValueError, and the message names the parameter as the caller gave it and the limit (for example "width 60 um is over the maximum 40 um for 4 fingers (10 um a finger, the kit's model range)"). A string, NaN or an infinity in place of a number raises in the same way. No primitive is drawn longer or taller than 1000 um (`mos.LARGEST_UM`), which keeps a mistyped size from drawing for minutes or overrunning KLayout's coordinates. For draw_mos that bounds the finger count, about 1200 fingers at the shortest NMOS length and 96 at L = 10 um.
 
 ## Structure
 
@@ -61,4 +63,4 @@ The layout scripts read W, L and the finger count from the xschem netlist of the
 
 ## Limit probe
 
-tests/cases/limit_devices.py draws eight devices at the edges of the parameter ranges: one-finger devices of 0.30 um width at the shortest length of each type, the widest finger of each type, 20 fingers of 1 um at L 2 um, odd finger counts and each strap choice. It writes them as a scratch sign-off project. Run once with `signoff run signoff/primitives.toml --only drc,lvs` in that folder, all eight passed DRC and LVS. The first run of the probe found Metal1 area errors (M1.d) on one-contact strips and strap bars, which the generator now grows to the minimum area. The probe is not part of CI, and its lock check was not run.
+tests/cases/limit_devices.py draws nine devices at the edges of the parameter ranges: one-finger devices of 0.30 um width at the shortest length of each type, a 10 um finger of each type (the top of the model range), two fingers at L 10 um, 20 fingers of 1 um at L 2 um, odd finger counts and each strap choice. It writes them as a scratch sign-off project. Run with `signoff run signoff/primitives.toml --only drc,lvs` in that folder, all nine passed DRC and LVS for this version. An earlier version of the probe found Metal1 area errors (M1.d) on one-contact strips and strap bars, which the generator now grows to the minimum area. The probe is not part of CI, and its lock check was not run.

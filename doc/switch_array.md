@@ -26,7 +26,23 @@ The layout scripts take W, L and the finger count from the schematic netlist (`s
 | rows | number of rows | a whole number of at least 1 |
 | peak_current | current in mA that the buses are sized for | above 0, and no more than the straps and cuts carry |
 
-A parameter outside its limit raises ValueError with the parameter and the limit in the message. The model range is tighter than LU.a and LU.b here, which would allow fingers of 19.4 um.
+A parameter outside its limit raises ValueError with the parameter and the limit in the message, and so does a string, NaN or an infinity in place of a number. The finger width is held to the kit's model range of 10 um, as in `mos.draw_mos` and the matched units, which is tighter than LU.a and LU.b (about 19.4 um). No array is drawn longer or taller than 1000 um (`mos.LARGEST_UM`). A width whose fingers make one row longer than that is refused by name, and so is a row count that stacks higher.
+
+## Choosing the size
+
+The on-resistance of a switch scales as 1/W at a given L, so the resistance-width product of the 400/2 test cells gives the width for any target. The products below are the schematic figures of the `ron` testbench (|VGS| 2.0 V, |VDS| 50 mV) times 400 um, at L = 2 um and 27 C, the temperature of every corner in the primitives' sign-off.
+
+| Corner | PMOS (kohm um) | NMOS (kohm um) |
+|---|---|---|
+| typical | 39.99 | 9.78 |
+| slow | 43.49 | 10.71 |
+| fast | 37.10 | 8.86 |
+
+For example, a PMOS of 50 ohm at the slow corner needs 43.49 kohm um / 50 ohm = 870 um, drawn as 880 um in 88 fingers of 10 um. Extraction adds the wiring, 0.33 ohm for the 400/2 arrays (see below), which grows slowly with the array. The temperature extremes are not in these figures, and an array that must hold its resistance hot needs its own run.
+
+The rows set the shape of the array. Each row of 10 um fingers is 12.86 um high, and its length is about L plus 0.38 um a finger, so 400/2 in 2 rows of 20 fingers comes out at 50.34 by 39.02 um. More rows make a squarer array, but every strap spans all rows, so more rows also mean fewer straps per terminal and a lower peak current.
+
+The peak current that an array accepts is set by its straps or its cuts, whichever carry less. `switch.peak_capacity(model, width, length, finger_width, rows)` gives it in mA before `draw_switch` is called. For the 400/2 test cells it is 42.8 mA in 2 rows (ten 2.14 um drain straps at 2 mA/um), 85.6 mA in 1 row and 21.4 mA in 4 rows, while their 580 drain contacts would carry 174 mA.
 
 ## Current density
 
