@@ -44,9 +44,9 @@ A parameter outside its limit, or a string, NaN or infinity in place of a number
 
 ## Current mirror
 
-The mirror is one row with the input units (I) and output units (O) of any whole-number ratio. Without a pattern, the generator takes the palindromic row with the shortest runs of one device, so the two gate centroids coincide: IOOI for 2 to 2, OOIIOO for 2 to 4, IIOOII for 4 to 2 and OOOIIOOO for 2 to 6. A ratio with no palindromic row that shares diffusion (1 to 2 or 1 to 3, for example) raises ValueError, and the search stops at 24 units.
+The mirror is one row with the input units (I) and output units (O) of any whole-number ratio. Without a pattern, the generator takes the palindromic row with the shortest runs of one device, so the two gate centroids coincide: IOOI for 2 to 2, OOIIOO for 2 to 4, IIOOII for 4 to 2 and OOOIIOOO for 2 to 6. A ratio with no palindromic row that shares diffusion (1 to 2 or 1 to 3, for example) raises ValueError, and the search stops at 24 units. One gate line (IN) runs above the row, and the OUT, IN and S lines run below it. A Metal3 riser on the left joins the gate line to the IN drain line, which makes the input device a diode. A second tie strip lies below the source line.
 
-A given pattern must be common-centroid too. The generator compares the mean positions of the I and the O units and refuses a row where they differ, so a 1 to 3 mirror drawn as IOOO (centroids 4760 nm apart at L = 2 um) is refused. The message names the nearest common-centroid choice, which is the smallest multiple of the ratio that has a palindromic row: 2 to 6 (OOOIIOOO) for 1 to 3, 2 to 4 (OOIIOO) for 1 to 2, and the default row where the counts themselves have one (IOOI for IIOO). A mirror of 1 to 3 is therefore drawn as 2 to 6 units of half the width. A row whose offset is wanted, for a probe or an experiment, is drawn with `common_centroid=False`. One gate line (IN) runs above the row, and the OUT, IN and S lines run below it. A Metal3 riser on the left joins the gate line to the IN drain line, which makes the input device a diode. A second tie strip lies below the source line.
+A given pattern must be common-centroid too. The generator compares the mean positions of the I and the O units and refuses a row where they differ, so a 1 to 3 mirror drawn as IOOO (centroids 4760 nm apart at L = 2 um) is refused. The message names the nearest common-centroid choice, which is the smallest multiple of the ratio that has a palindromic row: 2 to 6 (OOOIIOOO) for 1 to 3, 2 to 4 (OOIIOO) for 1 to 2, and the default row where the counts themselves have one (IOOI for IIOO). A mirror of 1 to 3 is therefore drawn as 2 to 6 units of half the width. A row whose offset is wanted, for a probe or an experiment, is drawn with `common_centroid=False`.
 
 The mirror takes the same model, unit_width and unit_length as the pair, with input_units and output_units (whole numbers of at least 1), a one-row pattern over I and O and the common_centroid flag (True by default). Its terminals are IN (Metal3 riser), OUT and S (Metal2 lines) and B (Metal1 body vertical).
 
