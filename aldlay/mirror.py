@@ -33,12 +33,10 @@ def _longest_run(sequence):
     return longest
 
 
-def default_pattern(input_units, output_units):
-    """The palindromic row (common centroid) with the shortest runs of one device, first in order."""
+def palindrome(input_units, output_units):
+    """The palindromic row (common centroid) with the shortest runs of one device, first in order,
+    or None where no such row shares diffusion."""
     total = input_units + output_units
-    if total > LONGEST_SEARCH:
-        raise ValueError(f"{total} units is over the {LONGEST_SEARCH} for which a default pattern is searched; "
-                         f"give a pattern")
     found = []
     for head in product("IO", repeat=total // 2):
         for middle in (("I", "O") if total % 2 else ("",)):
@@ -50,10 +48,20 @@ def default_pattern(input_units, output_units):
             except ValueError:
                 continue
             found.append((_longest_run(row), row))
-    if not found:
+    return min(found)[1] if found else None
+
+
+def default_pattern(input_units, output_units):
+    total = input_units + output_units
+    if total > LONGEST_SEARCH:
+        raise ValueError(f"{total} units is over the {LONGEST_SEARCH} for which a default pattern is searched; "
+                         f"give a pattern")
+    row = palindrome(input_units, output_units)
+    if row is None:
         raise ValueError(f"no common-centroid row holds {input_units} input and {output_units} output units "
-                         f"with shared diffusion; give a pattern")
-    return min(found)[1]
+                         f"with shared diffusion; {advice(input_units, output_units)}; to draw another row, give it "
+                         f"as pattern with common_centroid=False")
+    return row
 
 
 def read_pattern(pattern, input_units, output_units):
@@ -76,12 +84,10 @@ def nearest_common_centroid(input_units, output_units):
     """The smallest multiple of the ratio that has a common-centroid row, as (input, output, row), or None."""
     factor = 1
     while factor * (input_units + output_units) <= LONGEST_SEARCH:
-        try:
-            row = default_pattern(factor * input_units, factor * output_units)
-        except ValueError:
-            factor += 1
-            continue
-        return factor * input_units, factor * output_units, row
+        row = palindrome(factor * input_units, factor * output_units)
+        if row is not None:
+            return factor * input_units, factor * output_units, row
+        factor += 1
     return None
 
 
@@ -106,15 +112,7 @@ def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units,
     total = input_units + output_units
     mos.within_reach("input and output units", total, matched.row_length(tech, model, finger, gate, total))
     if pattern is None:
-        if total > LONGEST_SEARCH:
-            raise ValueError(f"{total} input and output units is over the {LONGEST_SEARCH} for which a default "
-                             f"pattern is searched; give a pattern")
-        try:
-            pattern = default_pattern(input_units, output_units)
-        except ValueError:
-            raise ValueError(f"no common-centroid row holds {input_units} input and {output_units} output units "
-                             f"with shared diffusion; {advice(input_units, output_units)}; to draw another row, give it "
-                             f"as pattern with common_centroid=False") from None
+        pattern = default_pattern(input_units, output_units)
     row = read_pattern(pattern, input_units, output_units)
     offset = centroid_offset(row)
     if common_centroid and offset:

@@ -117,14 +117,14 @@ def check(tech, model, width, length, fingers, straps, bus_width=0.5):
     total = on_grid(tech, "width", width)
     gate = on_grid(tech, "length", length)
     bus = tech.up(nm(number("bus width", bus_width)))
-    (least, widest), (shortest, longest) = kit_range(tech, model)
-    widest = min(widest, maximum_finger_width(tech, model, straps))
+    (least, kit_widest), (shortest, longest) = kit_range(tech, model)
+    widest = min(kit_widest, maximum_finger_width(tech, model, straps))
     units = f"{fingers} finger{'s' * (fingers > 1)}"
     if total < fingers * least:
         raise ValueError(f"width {width:g} um is under the minimum {fingers * least / 1000:g} um "
                          f"for {units} ({least / 1000:g} um a finger)")
     if total > fingers * widest:
-        reason = "the kit's model range" if widest == kit_range(tech, model)[0][1] else "LU.a or LU.b from the tie"
+        reason = "the kit's model range" if widest == kit_widest else "LU.a or LU.b from the tie"
         raise ValueError(f"width {width:g} um is over the maximum {fingers * widest / 1000:g} um "
                          f"for {units} ({widest / 1000:g} um a finger, {reason})")
     if total % fingers or (total // fingers) % tech.grid:

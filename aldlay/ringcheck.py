@@ -12,8 +12,9 @@ contact pitch, because one lost contact at a dense pitch leaves a gap well under
 the most frequent step between the distinct contact starts along the side between its corners,
 and the smaller step where two are equally frequent. The corners are left out because the contact
 rows of the adjoining sides cross them at their own spacing. A side with fewer than two distinct
-starts there has no pitch, so only the fixed limit applies to it. A gap equal to a limit passes. A side over either limit gives one
-finding, against the smaller of its limits (the fixed one when the two are equal).
+starts there has no pitch, so only the fixed limit applies to it. A gap equal to a limit passes.
+A side over either limit gives one finding, against the smaller of its limits (the fixed one when
+the two are equal).
 
 The tie must also reach a labelled pin on Metal1 to Metal5 through contacts, metal and vias alone.
 

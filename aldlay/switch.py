@@ -59,10 +59,9 @@ def check(tech, model, width, length, finger_width, rows, peak_current):
         raise ValueError(f"width {width:g} um is not a whole number of {finger_width:g} um fingers in each of {rows} rows")
     fingers = total // (finger * rows)
 
-    # the fingers of a row set the array's width, the rows its height (each row at least a finger high)
+    # the fingers of a row set the array's width; the rows are held to the row pitch once it is drawn
     row = mos.FingerPlan(tech, model, finger, gate, fingers, "both")
     mos.within_reach("width", f"{width:g} um in {rows} rows", row.activ[2])
-    mos.within_reach("rows", rows, rows * finger)
     return fingers
 
 

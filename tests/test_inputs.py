@@ -139,7 +139,7 @@ def test_within_reach():
         mos.within_reach("rows", 3, LARGEST + 1)
 
 
-def most_units(tech, extent):
+def most_units(extent):
     """The largest count whose extent(count) in nm stays within LARGEST"""
     count = 1
     while extent(count + 1) <= LARGEST:
@@ -150,7 +150,7 @@ def most_units(tech, extent):
 
 def test_most_fingers(tech):
     plan = lambda count: mos.FingerPlan(tech, NMOS, 300, 10000, count, "both").activ[2]
-    fingers = most_units(tech, plan)
+    fingers = most_units(plan)
     call("draw_mos", width=0.3 * fingers, length=10, fingers=fingers, labels=False)
     with pytest.raises(ValueError, match=rf"^fingers {fingers + 1} gives a drawing .* um across, over the largest 1000 um"):
         call("draw_mos", width=0.3 * (fingers + 1), length=10, fingers=fingers + 1)
@@ -166,7 +166,7 @@ def test_widest_bus():
 
 def test_widest_switch(tech):
     plan = lambda count: mos.FingerPlan(tech, NMOS, 300, 10000, count, "both").activ[2]
-    fingers = most_units(tech, plan)
+    fingers = most_units(plan)
     call("draw_switch", width=0.3 * fingers, length=10, finger_width=0.3, peak_current=0.01, labels=False)
     with pytest.raises(ValueError, match=rf"^width {0.3 * (fingers + 1):g} um in 1 rows gives a drawing"):
         call("draw_switch", width=0.3 * (fingers + 1), length=10, finger_width=0.3)
@@ -183,7 +183,7 @@ def test_most_rows():
 
 
 def test_most_pair_units(tech):
-    units = most_units(tech, lambda count: mos.FingerPlan(tech, NMOS, 300, 10000, count + 2, "top").activ[2])
+    units = most_units(lambda count: mos.FingerPlan(tech, NMOS, 300, 10000, count + 2, "top").activ[2])
     call("draw_pair", unit_width=0.3, unit_length=10, units=units, pattern=("A" * units, "B" * units), labels=False)
     with pytest.raises(ValueError, match=rf"^units a side {units + 1} gives a drawing"):
         call("draw_pair", unit_width=0.3, unit_length=10, units=units + 1, pattern=("A" * (units + 1), "B" * (units + 1)))
@@ -192,7 +192,7 @@ def test_most_pair_units(tech):
 
 
 def test_most_mirror_units(tech):
-    total = most_units(tech, lambda count: mos.FingerPlan(tech, NMOS, 300, 10000, count + 2, "top").activ[2])
+    total = most_units(lambda count: mos.FingerPlan(tech, NMOS, 300, 10000, count + 2, "top").activ[2])
     inputs = total // 2
     row = "I" * inputs + "O" * (total - inputs)
     call("draw_mirror", unit_width=0.3, unit_length=10, input_units=inputs, output_units=total - inputs,
