@@ -27,7 +27,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all build signoff test rings clean
+.PHONY: all build signoff test rings kitrules clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -45,6 +45,7 @@ test: build
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/pair_nhv_cc.gds D1 D2
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/mirror_phv.gds IN OUT
 	$(MAKE) rings
+	$(MAKE) kitrules
 	$(MAKE) signoff
 
 # guard rings and body ties of the built cells; RINGS_cell is the number of closed rings it holds.
@@ -54,6 +55,10 @@ RINGS_ring_p_nmos := 1
 RINGS_ring_nw_nmos := 2
 rings: $(VENV)/installed
 	@status=0; $(foreach cell,$(RING_CELLS),$(PYTHON) -m aldlay.ringcheck build/gds/$(cell).gds --rings $(or $(RINGS_$(cell)),0) || status=1;) exit $$status
+
+# our own LU.b and wide-line spacing figures of every built layout; the kit's deck still runs in signoff
+kitrules: $(VENV)/installed
+	$(PYTHON) -m aldlay.rules $(LAYOUTS)
 
 $(VENV)/installed: pyproject.toml
 	test -x $(PYTHON) || python3 -m venv $(VENV)

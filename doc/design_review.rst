@@ -78,7 +78,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The specification asks for our own measurement of LU.b and the wide-line spacing rules and for this table, and no step of the plan built either.
      - medium
      - Step 5 of the order of work builds the two-rule script with its planted cases. The review table is kept here, with a severity for each finding.
-     - ``tests/test_design_review.py`` reads this table. The script is ``unbuilt:check:kit_rules``.
+     - ``tests/test_design_review.py`` reads this table. The script is ``aldlay/rules.py``, which ``make kitrules`` runs on every built layout in CI. ``tests/test_rules.py`` draws its planted cases and holds the rule values read from the kit's table to the specification's.
    * - R14. comparator_trip could pass a comparator whose trip point is negative
      - With its sinks exchanged the comparator trips at -2.1 mV (sigma 0.49 mV). Printed as a magnitude, mean minus 3 sigma is +0.63 mV and the row passes, while the piezo source then gives 2.41 % reverse charge with VOUT still falling.
      - high
@@ -98,7 +98,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The kit's deck flags an N+ area only when no part of it is within 20 um of a tie. A 41 by 41 um area in a closed ring at 0.5 um passes it with its centre 21 um from the ring, and a script that looks only at vertices and edge points reports 0.5 um.
      - medium
      - The script takes the worst point of the whole area. Its tests add ringed squares whose centre is 20.01 and 19.99 um from the ring and a three-tie case whose worst point is inside.
-     - ``unbuilt:check:kit_rules``.
+     - ``tests/test_rules.py``: the ringed squares at 20.01 and 19.99 um, the three-tie case with its worst point at the centre, 15 um from each tie, the worst point halfway between two ties, and a comparison with a 40 nm grid. The kit's deck passed the 20.01 um ringed square while our script fails it (doc/kit_rules.md).
    * - R18. Buses sized from RMS current left no peak for the cuts
      - The sizing output gave only average and RMS currents, while ``draw_switch`` has one ``peak_current`` for bars, straps and cuts. A cold start at 3.0 V drives about 9 mA through the storage capacitor at 100 Hz and up to about 26 mA through fast 400/1 and 200/1 devices at the crest or at 10 kHz. With that peak a 400/1 array of 20 fingers a row is refused (22.8 mA on ten 1.14 um straps), and with the RMS figure its cuts are checked at only about 1 mA.
      - high

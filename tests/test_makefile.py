@@ -38,3 +38,12 @@ def test_make_stops_on_a_folder_without_the_kit(tmp_path):
 def test_clean_needs_no_kit():
     done = make(None, "clean")
     assert done.returncode == 0 and done.stdout.strip() == "rm -rf build"
+
+
+def test_kitrules_reads_every_layout_that_build_makes():
+    done = make(os.environ["PDK_ROOT"], "kitrules")
+    assert done.returncode == 0
+    [command] = [line for line in done.stdout.splitlines() if "-m aldlay.rules" in line]
+    built = {f"build/gds/{script.stem}.gds" for script in (ROOT / "layout").glob("*.py")}
+    assert built and built <= set(command.split())
+    assert "-m aldlay.rules" in make(os.environ["PDK_ROOT"], "test").stdout

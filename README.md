@@ -45,6 +45,8 @@ A cell has three parts, and its name is the same in all of them:
 
 It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the side's own contact pitch or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
 
+After the rings it runs `make kitrules`, our own measurement of two kit rules on every built layout, `python -m aldlay.rules GDS...`. For each cell it prints the worst distance from the N+ area outside NWell to a contacted P+ tie (LU.b, at most 20 um) and the least space beside a wide line on each metal (M1.e and M1.f, M2.e to M5.f, TM2.bR), each with its rule value and margin, and it fails on a violation or on a layout that it cannot read. doc/kit_rules.md gives the method. The kit's own deck still runs these rules in sign-off.
+
 ## Sign-off
 
 The sign-off is the `signoff` command, a required tool that must be on the PATH. `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/rectifier.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
@@ -64,7 +66,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 
 | Folder | Contents |
 |---|---|
-| aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, and the centroid and ring checks |
+| aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, the centroid and ring checks and the kit-rule measurement |
 | cells/ | xschem schematics and symbols of the test cells |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
 | benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, and `pair` and `mirror`, the offset and error of the matched cells). benches/review holds the probes and timing runs of the design review, which run outside CI |

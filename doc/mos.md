@@ -61,6 +61,17 @@ The kit's table has no value for Mn.c1 (Metal(n) endcap enclosure of Via(n-1), 0
 
 The layout scripts read W, L and the finger count from the xschem netlist of the cell, so the schematic is the one source of the sizes. The areas are the bounding boxes that `signoff run signoff/primitives.toml` reported for this version. Both cells pass the kit's DRC deck, Magic and netgen LVS, and extraction in that run.
 
+## Latch-up and wide lines
+
+An NMOS has its P+ body tie below the fingers only, so its worst N+ point for LU.b lies on the far edge of the fingers. `make kitrules` (doc/kit_rules.md) gave these figures for the test cells of this version:
+
+| Cell | LU.b worst point | Least space beside a wide line |
+|---|---|---|
+| mos_nhv_nf4 | 3.080 um from the tie, margin 16.920 um (fingers 2.5 um wide, tie 0.58 um away) | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
+| mos_phv_nf8 | no N+ area outside NWell | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
+
+One finger of the largest 10 um width, drawn by draw_mos with straps at both ends and run through the same script outside CI, reached 10.580 um (10.430 um with the top strap only), well inside the 20 um of LU.b.
+
 ## Limit probe
 
 tests/cases/limit_devices.py draws nine devices at the edges of the parameter ranges: one-finger devices of 0.30 um width at the shortest length of each type, a 10 um finger of each type (the top of the model range), two fingers at L 10 um, 20 fingers of 1 um at L 2 um, odd finger counts and each strap choice. It writes them as a scratch sign-off project. Run with `signoff run signoff/primitives.toml --only drc,lvs` in that folder, all nine passed DRC and LVS for this version. An earlier version of the probe found Metal1 area errors (M1.d) on one-contact strips and strap bars, which the generator now grows to the minimum area. The probe is not part of CI, and its lock check was not run.
