@@ -277,3 +277,16 @@ def test_a_chosen_cell(tmp_path):
     assert measure(path, cell="inner")[0].text.startswith("no N+ area")
     with pytest.raises(RulesError, match="has no cell absent"):
         measure(path, cell="absent")
+
+
+def test_a_slanted_area(tmp_path):
+    """A triangle of N+ with 45 degree sides between two ties 1 um beyond its base corners; its
+    worst points lie on the line x = 10 um, 11 um from both."""
+    sketch = cases.Sketch("triangle")
+    sketch.cell.shapes(draw.layer_index(sketch.layout, sketch.tech, "Activ")).insert(
+        db.Polygon([db.Point(0, 0), db.Point(20000, 0), db.Point(10000, 10000)]))
+    sketch.tie((-1000 - cases.TIE, 0, -1000, 10000))
+    sketch.tie((21000, 0, 21000 + cases.TIE, 10000))
+    distance, x, _ = tie_distance(findings(sketch, tmp_path)["LU.b"])
+    assert distance == pytest.approx(11.0, abs=0.001)
+    assert x == pytest.approx(10.0, abs=0.01)

@@ -41,6 +41,7 @@ The wide part of a metal is found as the deck finds it: the drawn metal is shrun
 | Three ties 15 um from a point inside the N+ area, edge within about 14.3 um | 15.000 um at the centre |
 | N+ strip 38.02 um long between two ties at 1 um | 20.01 um halfway, fails |
 | Two N+ areas at 12 um and 17 um, both orders | 17 um |
+| N+ triangle with 45 degree sides, ties 1 um beyond its base corners | 11 um on the line halfway |
 | An uncontacted tie alone, then with a contacted tie 12 um further | fails, then 17 um |
 | N+ and P+ inside NWell only | no N+ area |
 | Metal1 0.31 um wide, gaps 0.215 um and 0.225 um | fails, passes |
