@@ -16,10 +16,11 @@ from dataclasses import dataclass
 import klayout.db as db
 import numpy as np
 
-from .tech import KitError, technology
+from .tech import DBU, KitError, technology
 from .wiring import LayoutError, load, region
 
 TOLERANCE_NM = 1.0
+FLOOR_NM = 0.01
 PIECE_LIMIT = 4_000_000
 SEARCH_FACTOR = 2  # spaces are measured up to twice the rule value
 CHUNK = 4_000_000  # point and segment pairs in one numpy block
@@ -116,72 +117,128 @@ def bounds(pieces, edges):
     found = np.empty(count)
     where = np.empty((count, 2))
     upper = np.empty(count)
-    step = max(1, CHUNK // (5 * len(edges)))
-    for first in range(0, count, step):
-        block = points[first:first + step]
-        table = distances(block.reshape(-1, 2), edges).reshape(len(block), 5, len(edges))
-        nearest = table.min(axis=2)
-        best = nearest.argmax(axis=1)
-        rows = np.arange(len(block))
-        found[first:first + step] = nearest[rows, best]
-        where[first:first + step] = block[rows, best]
+    for group in tiles(points):
+        near = nearby(points[group], edges)
+        step = max(1, CHUNK // (5 * len(near)))
+        for first in range(0, len(group), step):
+            rows = group[first:first + step]
+            block = points[rows]
+            table = distances(block.reshape(-1, 2), near).reshape(len(block), 5, len(near))
+            nearest = table.min(axis=2)
+            best = nearest.argmax(axis=1)
+            index = np.arange(len(block))
+            found[rows] = nearest[index, best]
+            where[rows] = block[index, best]
 
-        # the distance to one edge is convex, so its largest value over a piece is at a corner
-        convex = table[:, :4, :].max(axis=1).min(axis=1)
-        radius = np.sqrt(((block[:, :4, :] - block[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
-        upper[first:first + step] = np.minimum(convex, nearest[:, 4] + radius)
+            # the distance to one edge is convex, so its largest value over a piece is at a corner
+            convex = table[:, :4, :].max(axis=1).min(axis=1)
+            radius = np.sqrt(((block[:, :4, :] - block[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
+            upper[rows] = np.minimum(convex, nearest[:, 4] + radius)
     return found, where, upper
 
 
-def split(pieces):
-    """Halve each piece across its longer side, keeping the top and bottom edges horizontal."""
+def tiles(points):
+    """The pieces grouped by square tiles of their centres, eight median piece radii a side."""
+    centres = points[:, 4, :]
+    radius = np.sqrt(((points[:, :4, :] - points[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
+    size = max(8 * float(np.median(radius)), 1.0)
+    keys = np.floor((centres - centres.min(axis=0)) / size).astype(np.int64)
+    order = np.lexsort((keys[:, 1], keys[:, 0]))
+    keys = keys[order]
+    starts = np.flatnonzero(np.r_[True, (keys[1:] != keys[:-1]).any(axis=1)])
+    return np.split(order, starts[1:])
+
+
+def nearby(points, edges):
+    """The edges that can be nearest to some point in the bounding box of points.
+
+    No point of the box is farther from the ties than the bound below, so an edge whose distance
+    from the box centre is more than that bound plus the box's half diagonal is never nearest."""
+    low, high = points.reshape(-1, 2).min(axis=0), points.reshape(-1, 2).max(axis=0)
+    centre, half = (low + high) / 2, float(np.hypot(*(high - low))) / 2
+    box = np.array([[low[0], low[1]], [high[0], low[1]], [low[0], high[1]], [high[0], high[1]], centre])
+    table = distances(box, edges)
+    bound = table[:4].max(axis=0).min()
+    return edges[table[4] <= bound + half]
+
+
+def halves(pieces, across):
+    """Each piece cut in two, across its width (a line from the middle of its bottom edge to the
+    middle of its top edge) or across its height; the first halves of all pieces come first."""
     low, high, left0, right0, left1, right1 = pieces.T
-    wide = np.maximum(right0 - left0, right1 - left1) > high - low
-    across, down = pieces[wide], pieces[~wide]
-
-    low, high, left0, right0, left1, right1 = across.T
-    middle0, middle1 = (left0 + right0) / 2, (left1 + right1) / 2
-    halves = [
-        np.stack([low, high, left0, middle0, left1, middle1], axis=1),
-        np.stack([low, high, middle0, right0, middle1, right1], axis=1),
-    ]
-
-    low, high, left0, right0, left1, right1 = down.T
+    if across:
+        middle0, middle1 = (left0 + right0) / 2, (left1 + right1) / 2
+        return np.concatenate([
+            np.stack([low, high, left0, middle0, left1, middle1], axis=1),
+            np.stack([low, high, middle0, right0, middle1, right1], axis=1),
+        ])
     middle, left, right = (low + high) / 2, (left0 + left1) / 2, (right0 + right1) / 2
-    halves += [
+    return np.concatenate([
         np.stack([low, middle, left0, right0, left, right], axis=1),
         np.stack([middle, high, left, right, left1, right1], axis=1),
-    ]
-    return np.concatenate(halves)
+    ])
 
 
-def farthest(area, ties, tolerance=TOLERANCE_NM, piece_limit=PIECE_LIMIT):
+def reach(pieces):
+    """The distance from the centre of each piece to its farthest corner."""
+    points = corners(pieces)
+    return np.sqrt(((points[:, :4, :] - points[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
+
+
+def farthest(area, ties, limit=None, tolerance=TOLERANCE_NM, floor=FLOOR_NM, piece_limit=None):
     """The largest distance in nm from a point of area to ties, and that point.
 
-    No point of the area lies more than tolerance farther than the value returned."""
+    No point of the area lies more than tolerance farther than the value returned. Given a limit,
+    the search goes on where a piece could still lie beyond it, until the piece is within floor of
+    its centre, so a verdict against the limit is good to floor."""
+    piece_limit = piece_limit or PIECE_LIMIT
     edges = segments(ties)
     pieces = trapezoids(area)
     if not len(edges):
         raise RulesError("no tie edges to measure from")
-    best, best_point, seen = -1.0, None, 0
-    while len(pieces):
-        seen += len(pieces)
-        if seen > piece_limit:
-            raise RulesError(f"the worst point was not bounded within {tolerance:g} nm in {piece_limit} pieces")
-        found, where, upper = bounds(pieces, edges)
+    found, where, upper = bounds(pieces, edges)
+    best, seen = -1.0, len(pieces)
+    while True:
         top = int(found.argmax())
         if found[top] > best:
             best, best_point = float(found[top]), tuple(float(value) for value in where[top])
-        pieces = pieces[upper > best + tolerance]
-        if len(pieces):
-            pieces = split(pieces)
-    return best, best_point
+        keep = upper > best + tolerance
+        if limit is not None and best <= limit:
+            keep |= (upper > limit) & (reach(pieces) > floor)
+        pieces, upper = pieces[keep], upper[keep]
+        if not len(pieces):
+            return best, best_point
+
+        # Cut each piece both ways and keep the cut whose halves have the lower bounds. Between
+        # two parallel ties only a cut along them tightens the bound, so a piece may stay long.
+        seen += 4 * len(pieces)
+        if seen > piece_limit:
+            raise RulesError(f"the worst point was not bounded within {tolerance:g} nm in {piece_limit} pieces")
+        count = len(pieces)
+        cuts = [halves(pieces, across) for across in (True, False)]
+        results = [bounds(cut, edges) for cut in cuts]
+        worse = [np.maximum(result[2][:count], result[2][count:]) for result in results]
+        better = [np.minimum(result[2][:count], result[2][count:]) for result in results]
+        low, high, left0, right0, left1, right1 = pieces.T
+        wide = np.maximum(right0 - left0, right1 - left1) > high - low
+        same = worse[0] == worse[1]
+        across = (worse[0] < worse[1]) | (same & (better[0] < better[1])) | (same & (better[0] == better[1]) & wide)
+
+        take = np.concatenate([across, across])
+        pieces = np.where(take[:, None], cuts[0], cuts[1])
+        found = np.where(take, results[0][0], results[1][0])
+        where = np.where(take[:, None], results[0][1], results[1][1])
+        upper = np.where(take, results[0][2], results[1][2])
 
 
 def tie_rule(layout, cell, tech):
     activ, implant, well, contact = (region(layout, cell, tech, name) for name in ("Activ", "pSD", "NWell", "Cont"))
-    n_plus = (activ - implant) - well
-    ties = (activ & implant) - well
+    blocks = [region(layout, cell, tech, name, "block") for name in ("nSD", "PWell")]
+
+    # as in the kit's deck, Activ under nSD.block is not N+ and PWell.block holds no substrate
+    no_substrate = well + blocks[1]
+    n_plus = activ - implant - blocks[0] - no_substrate
+    ties = (activ & implant) - no_substrate
     contacted = ties.interacting(contact & ties)
     rule = tech.rule(TIE_RULE)
 
@@ -189,7 +246,7 @@ def tie_rule(layout, cell, tech):
         return Finding(cell.name, "LU.b", f"no N+ area outside NWell, rule at most {limit(rule)}", False)
     if contacted.is_empty():
         return Finding(cell.name, "LU.b", f"N+ area outside NWell and no contacted P+ tie, rule at most {limit(rule)}", True)
-    distance, (x, y) = farthest(n_plus, contacted.merged())
+    distance, (x, y) = farthest(n_plus, contacted.merged(), limit=rule * 1000)
     margin = rule * 1000 - distance
     text = (f"worst N+ point at ({um(x)}, {um(y)}) is {um(distance)} um from a contacted P+ tie, "
             f"rule at most {limit(rule)}, margin {um(margin)} um")
@@ -208,9 +265,11 @@ def wide_rule(layout, cell, tech, rule):
     if wide.is_empty():
         return Finding(cell.name, rule.name, f"no {what}, rule at least {limit(space)}", False)
 
-    # the kit's deck counts a run from one database unit over the rule's length
+    # The kit's deck counts a run from one database unit over the rule's length. Its check is
+    # shielded, which drops every pair whose far side is wide too (two wide lines, or a notch in
+    # one), so we measure unshielded.
     search = SEARCH_FACTOR * tech.nm(rule.table)
-    pairs = metal.separation_check(wide, search, min_projection=tech.nm(rule.table + "_cr") + 1)
+    pairs = metal.separation_check(wide, search, min_projection=tech.nm(rule.table + "_cr") + 1, shielded=False)
     if pairs.is_empty():
         text = (f"no space under {um(search)} um beside a {what} along a run above {limit(run)}, "
                 f"rule at least {limit(space)}, margin over {um(search - tech.nm(rule.table))} um")
@@ -239,8 +298,11 @@ def measure(path, tech=None, cell=None):
         layout, cell = load(path, cell)
     except LayoutError as error:
         raise RulesError(str(error)) from error
-    if cell.bbox().empty():
-        raise RulesError(f"{path}: top cell {cell.name} is empty")
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise RulesError(f"{path}: database unit {layout.dbu:g} um, not the kit's {DBU:g} um")
+    shapes = (item.shape() for index in layout.layer_indexes() for item in cell.begin_shapes_rec(index).each())
+    if all(shape.is_text() for shape in shapes):
+        raise RulesError(f"{path}: top cell {cell.name} holds no shapes")
     known_layers(layout, tech)
     return [tie_rule(layout, cell, tech)] + [wide_rule(layout, cell, tech, rule) for rule in WIDE_RULES]
 

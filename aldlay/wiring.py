@@ -33,8 +33,8 @@ def load(path, cell=None):
     return layout, tops[0]
 
 
-def region(layout, cell, tech, name):
-    index = layout.find_layer(*tech.layer(name))
+def region(layout, cell, tech, name, purpose="drawing"):
+    index = layout.find_layer(*tech.layer(name, purpose))
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
 

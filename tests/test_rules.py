@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from aldlay import draw
-from aldlay.rules import RulesError, distances, farthest, main, measure, segments
+from aldlay import rules
+from aldlay.rules import RulesError, farthest, main, measure
 
 ROOT = Path(__file__).parent.parent
 spec = importlib.util.spec_from_file_location("kit_rule_layouts", ROOT / "tests/cases/kit_rule_layouts.py")
@@ -85,11 +86,26 @@ def test_two_areas_report_the_larger(tmp_path, first, second):
     assert (y > 20) is (second > first)
 
 
-@pytest.mark.parametrize("make", [lambda: cases.ringed_square(38980), cases.three_ties, lambda: cases.between_ties(30000)],
-                         ids=["ringed_square", "three_ties", "between_ties"])
+def l_shape():
+    """An L of N+ in the corner of an L-shaped tie, so part of the grid's box lies outside it."""
+    sketch = cases.Sketch("l_shape")
+    sketch.n_plus((0, 0, 30000, 6000))
+    sketch.n_plus((0, 6000, 6000, 25000))
+    sketch.tie((-1000 - cases.TIE, -1000 - cases.TIE, 31000, -1000))
+    sketch.tie((-1000 - cases.TIE, -1000, -1000, 26000))
+    return sketch
+
+
+def boxes(region):
+    return np.array([[piece.bbox().left, piece.bbox().bottom, piece.bbox().right, piece.bbox().top]
+                     for polygon in region.each() for piece in polygon.decompose_convex()], dtype=float)
+
+
+@pytest.mark.parametrize("make", [lambda: cases.ringed_square(38980), cases.three_ties, lambda: cases.between_ties(30000), l_shape],
+                         ids=["ringed_square", "three_ties", "between_ties", "l_shape"])
 def test_agrees_with_a_dense_grid(make):
-    """A second computation: the distance at every point of a 40 nm grid over the area, which lies
-    within 28.3 nm of every point of it."""
+    """A second computation: the distance to the nearest tie rectangle at every point of a 40 nm
+    grid that lies in the area. The grid comes within 28.3 nm of every point of the area."""
     sketch = make()
     layout, cell, tech = sketch.layout, sketch.cell, sketch.tech
     activ, implant = (db.Region(cell.begin_shapes_rec(draw.layer_index(layout, tech, name))) for name in ("Activ", "pSD"))
@@ -98,12 +114,15 @@ def test_agrees_with_a_dense_grid(make):
 
     box = area.bbox()
     xs, ys = np.meshgrid(np.arange(box.left, box.right + 1, 40), np.arange(box.bottom, box.top + 1, 40))
-    points = np.stack([xs.ravel(), ys.ravel()], axis=1).astype(float)
-    edges = segments(ties.merged())
-    grid = max(distances(points[first:first + 20000], edges).min(axis=1).max() for first in range(0, len(points), 20000))
-    # each of these areas is a rectangle, so every grid point lies in it
-    assert found == pytest.approx(grid, abs=28.3)
-    assert found >= grid - 1
+    x, y = xs.ravel()[:, None].astype(float), ys.ravel()[:, None].astype(float)
+    pieces = boxes(area)
+    inside = ((x >= pieces[:, 0]) & (x <= pieces[:, 2]) & (y >= pieces[:, 1]) & (y <= pieces[:, 3])).any(axis=1)
+    x, y = x[inside], y[inside]
+    rectangles = boxes(ties)
+    across = np.maximum(np.maximum(rectangles[:, 0] - x, x - rectangles[:, 2]), 0)
+    along = np.maximum(np.maximum(rectangles[:, 1] - y, y - rectangles[:, 3]), 0)
+    grid = np.hypot(across, along).min(axis=1).max()
+    assert grid - 1 <= found <= grid + 28.3
 
 
 def test_only_a_contacted_tie_counts(tmp_path):
@@ -137,6 +156,49 @@ def test_a_piece_limit_fails_rather_than_passes():
         farthest(activ - implant, activ & implant, piece_limit=50)
 
 
+@pytest.mark.parametrize("side, violation", [(39000, False), (39001, True)])
+def test_verdict_at_the_limit(tmp_path, side, violation):
+    """Centres exactly 20 um and 20.0005 um from the ring; the second is over by half a nanometre."""
+    finding = findings(cases.ringed_square(side), tmp_path)["LU.b"]
+    assert finding.violation is violation
+    assert tie_distance(finding)[0] == pytest.approx(20.0, abs=0.001)
+
+
+def test_search_goes_on_past_the_tolerance_where_the_verdict_is_open():
+    """N+ between two ties whose halfway line is 20.0005 um from both. A coarse tolerance stops the
+    figure short of the limit, and the search against the limit still finds a point over it."""
+    area = db.Region(db.Box(0, 1000, 4000, 38668))
+    ties = db.Region(db.Box(0, -500, 4000, 0)) + db.Region(db.Box(0, 40001, 4000, 40501))
+    assert farthest(area, ties, tolerance=500)[0] < 20000
+    assert 20000 < farthest(area, ties, limit=20000, tolerance=500)[0] <= 20000.5
+
+
+def test_block_layers(tmp_path):
+    """Activ under nSD.block is not N+, and a tie under PWell.block is no substrate tie."""
+    sketch = cases.tie_strip(10000, "blocks")
+    sketch.box("nSD", (5000, -1000, 11000, 5000), "block")
+    distance, _, _ = tie_distance(findings(sketch, tmp_path)["LU.b"])
+    assert distance == pytest.approx(5.0, abs=0.001)
+
+    sketch.tie((-20000 - cases.TIE, 0, -20000, 4000))
+    sketch.box("PWell", (-1000, -1000, 300, 5000), "block")
+    distance, _, _ = tie_distance(findings(sketch, tmp_path)["LU.b"])
+    assert distance == pytest.approx(25.0, abs=0.001)
+
+
+def test_hierarchy(tmp_path):
+    """The strip of 15 um placed rotated by 90 degrees and again mirrored, in a top cell of its own."""
+    strip = cases.tie_strip(15000, "strip")
+    top = strip.layout.create_cell("top")
+    top.insert(db.CellInstArray(strip.cell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    top.insert(db.CellInstArray(strip.cell.cell_index(), db.Trans(db.Trans.M0, 0, -50000)))
+    path = tmp_path / "top.gds"
+    draw.write(strip.layout, path)
+    [finding] = [finding for finding in measure(path) if finding.rule == "LU.b"]
+    assert finding.cell == "top"
+    assert tie_distance(finding)[0] == pytest.approx(15.0, abs=0.001)
+
+
 # wide lines
 
 @pytest.mark.parametrize("gap, violation", [(215, True), (225, False)])
@@ -146,11 +208,16 @@ def test_metal1_space_beside_a_wide_line(tmp_path, gap, violation):
     assert finding.violation is violation
 
 
-@pytest.mark.parametrize("run, violation", [(990, False), (1010, True)])
-def test_metal1_run(tmp_path, run, violation):
-    finding = findings(cases.wide_line("Metal1", 310, 215, run, length=5000), tmp_path)["M1.e"]
+@pytest.mark.parametrize("metal, rule, width, gap, run, length, violation", [
+    ("Metal1", "M1.e", 310, 215, 990, 5000, False),
+    ("Metal1", "M1.e", 310, 215, 1010, 5000, True),
+    ("TopMetal2", "TM2.bR", 5010, 4990, 49990, 100020, False),
+    ("TopMetal2", "TM2.bR", 5010, 4990, 50010, 100020, True),
+])
+def test_run_limit(tmp_path, metal, rule, width, gap, run, length, violation):
+    finding = findings(cases.wide_line(metal, width, gap, run, length=length), tmp_path)[rule]
     assert finding.violation is violation
-    assert ("least space 0.215 um" in finding.text) is violation
+    assert (f"least space {gap / 1000:.3f} um" in finding.text) is violation
 
 
 def test_a_line_of_the_width_limit_is_not_wide(tmp_path):
@@ -182,13 +249,6 @@ def test_upper_metal_wide_line(tmp_path, level, width, gap, violation, says):
     assert says in finding.text
 
 
-@pytest.mark.parametrize("run, violation", [(50010, True), (49990, False)])
-def test_topmetal2_wide_line(tmp_path, run, violation):
-    finding = findings(cases.wide_line("TopMetal2", 5010, 4990, run, length=100020), tmp_path)["TM2.bR"]
-    assert finding.violation is violation
-    assert ("least space 4.990 um" in finding.text) is violation
-
-
 def test_topmetal2_inductor_is_left_out(tmp_path):
     sketch = cases.wide_line("TopMetal2", 5010, 4990, 50010, length=100020)
     sketch.box("IND", (-1000, -1000, 101000, 6000))
@@ -199,6 +259,33 @@ def test_topmetal2_inductor_is_left_out(tmp_path):
 @pytest.mark.parametrize("first, second", [(230, 250), (250, 230)])
 def test_two_gaps_report_the_least(tmp_path, first, second):
     assert least_space(findings(cases.two_gaps(first, second), tmp_path)["M1.e"]) == pytest.approx(0.23)
+
+
+@pytest.mark.parametrize("gap, violation", [(215, True), (225, False)])
+def test_two_wide_lines_facing(tmp_path, gap, violation):
+    """Both lines are wide, which the kit's shielded check does not see."""
+    finding = findings(cases.wide_line("Metal1", 310, gap, 2000, neighbour=400), tmp_path)["M1.e"]
+    assert least_space(finding) == pytest.approx(gap / 1000)
+    assert finding.violation is violation
+
+
+def test_notch_in_one_wide_polygon(tmp_path):
+    sketch = cases.Sketch("notch")
+    sketch.box("Metal3", (0, 0, 400, 2000))
+    sketch.box("Metal3", (635, 0, 1035, 2000))
+    sketch.box("Metal3", (0, -400, 1035, 0))
+    finding = findings(sketch, tmp_path)["M3.e"]
+    assert least_space(finding) == pytest.approx(0.235) and finding.violation
+
+
+@pytest.mark.parametrize("run, violation", [(1000, False), (1001, True)])
+def test_run_counts_from_one_nanometre_over(tmp_path, run, violation):
+    assert findings(cases.wide_line("Metal1", 310, 215, run, length=5000), tmp_path)["M1.e"].violation is violation
+
+
+def test_a_line_one_nanometre_over_the_width_limit_is_wide(tmp_path):
+    finding = findings(cases.wide_line("Metal1", 302, 215, 2000), tmp_path)["M1.e"]
+    assert least_space(finding) == pytest.approx(0.215) and finding.violation
 
 
 # files
@@ -228,7 +315,7 @@ def test_empty_top_cell(tmp_path):
     layout.create_cell("blank")
     path = tmp_path / "blank.gds"
     layout.write(str(path))
-    with pytest.raises(RulesError, match="is empty"):
+    with pytest.raises(RulesError, match="holds no shapes"):
         measure(path)
 
 
@@ -238,6 +325,26 @@ def test_layer_outside_the_layer_map(tmp_path, tech):
     sketch.cell.shapes(sketch.layout.layer(1023, 7)).insert(db.Box(0, 0, 100, 100))
     with pytest.raises(RulesError, match="1023/7 are not in the kit's layer map"):
         measure(sketch.write(tmp_path / "odd.gds"))
+
+
+@pytest.mark.parametrize("unit", [0.01, 0.0005])
+def test_other_database_unit(tmp_path, unit):
+    options = db.SaveLayoutOptions()
+    options.dbu = unit
+    path = tmp_path / "scaled.gds"
+    cases.tie_strip(15000).layout.write(str(path), options)
+    with pytest.raises(RulesError, match=f"database unit {unit:g} um"):
+        measure(path)
+
+
+def test_labels_only(tmp_path):
+    layout = draw.new_layout()
+    cell = layout.create_cell("labels")
+    cell.shapes(draw.layer_index(layout, cases.technology(), "Metal1", "text")).insert(db.Text("VSS", 0, 0))
+    path = tmp_path / "labels.gds"
+    layout.write(str(path))
+    with pytest.raises(RulesError, match="holds no shapes"):
+        measure(path)
 
 
 # command
@@ -290,3 +397,9 @@ def test_a_slanted_area(tmp_path):
     distance, x, _ = tie_distance(findings(sketch, tmp_path)["LU.b"])
     assert distance == pytest.approx(11.0, abs=0.001)
     assert x == pytest.approx(10.0, abs=0.01)
+
+
+def test_command_fails_when_the_search_is_cut_short(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(rules, "PIECE_LIMIT", 50)
+    assert main([str(cases.three_ties().write(tmp_path / "three.gds"))]) == 2
+    assert "not bounded within 1 nm in 50 pieces" in capsys.readouterr().err

@@ -129,6 +129,7 @@ SCRATCH = {
     "lub_apart": lambda: tie_strip(22010, "lub_apart", near=20010),
     "m1e_narrow": lambda: wide_line("Metal1", 310, 215, 2000, name="m1e_narrow"),
     "m1e_wide": lambda: wide_line("Metal1", 310, 225, 2000, name="m1e_wide"),
+    "m1e_two_wide": lambda: wide_line("Metal1", 310, 215, 2000, neighbour=400, name="m1e_two_wide"),
 }
 
 
