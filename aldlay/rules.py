@@ -109,6 +109,11 @@ def corners(pieces):
     return np.concatenate([points, centre], axis=1)
 
 
+def reach(points):
+    """The distance from the centre of each piece to its farthest corner, from corners()."""
+    return np.sqrt(((points[:, :4, :] - points[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
+
+
 def bounds(pieces, edges):
     """For each piece, the largest distance at its corners and centre (a point that really lies
     that far), where that point is, and an upper bound of the distance over the whole piece."""
@@ -132,16 +137,14 @@ def bounds(pieces, edges):
 
             # the distance to one edge is convex, so its largest value over a piece is at a corner
             convex = table[:, :4, :].max(axis=1).min(axis=1)
-            radius = np.sqrt(((block[:, :4, :] - block[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
-            upper[rows] = np.minimum(convex, nearest[:, 4] + radius)
+            upper[rows] = np.minimum(convex, nearest[:, 4] + reach(block))
     return found, where, upper
 
 
 def tiles(points):
     """The pieces grouped by square tiles of their centres, eight median piece radii a side."""
     centres = points[:, 4, :]
-    radius = np.sqrt(((points[:, :4, :] - points[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
-    size = max(8 * float(np.median(radius)), 1.0)
+    size = max(8 * float(np.median(reach(points))), 1.0)
     keys = np.floor((centres - centres.min(axis=0)) / size).astype(np.int64)
     order = np.lexsort((keys[:, 1], keys[:, 0]))
     keys = keys[order]
@@ -179,12 +182,6 @@ def halves(pieces, across):
     ])
 
 
-def reach(pieces):
-    """The distance from the centre of each piece to its farthest corner."""
-    points = corners(pieces)
-    return np.sqrt(((points[:, :4, :] - points[:, 4:, :]) ** 2).sum(axis=2)).max(axis=1)
-
-
 def farthest(area, ties, limit=None, tolerance=TOLERANCE_NM, floor=FLOOR_NM, piece_limit=None):
     """The largest distance in nm from a point of area to ties, and that point.
 
@@ -204,7 +201,7 @@ def farthest(area, ties, limit=None, tolerance=TOLERANCE_NM, floor=FLOOR_NM, pie
             best, best_point = float(found[top]), tuple(float(value) for value in where[top])
         keep = upper > best + tolerance
         if limit is not None and best <= limit:
-            keep |= (upper > limit) & (reach(pieces) > floor)
+            keep |= (upper > limit) & (reach(corners(pieces)) > floor)
         pieces, upper = pieces[keep], upper[keep]
         if not len(pieces):
             return best, best_point

@@ -24,7 +24,7 @@ The farthest point of an area can lie in the middle of an edge between two ties,
 
 A piece whose upper bound is within 1 nm of the current figure is dropped. Every other piece is cut in two both ways, along its height and along its width, and we keep the cut whose halves have the lower bounds. Between two parallel ties only a cut along them tightens the bound, so pieces stay long there and a 400 um row costs no more than a short one. The printed point is a point of the area at the printed distance, and no point of the area lies more than 1 nm farther. Where a piece could still hold a point beyond 20 um while the figure is not, the search goes on until the piece is within 0.01 nm of its centre, so the verdict is good to 0.01 nm. Each group of nearby pieces is measured only against the tie edges that can be nearest to it.
 
-The search stops with an error after 4,000,000 pieces rather than print a figure it has not bounded. Every built cell takes well under a second. Outside CI, 24 rows of 400 by 10 um N+ between shared tie rails (400 by 308 um) took 0.1 s, and a 300 by 300 um N+ area holding 900 ties took 84 s. Many equal worst points, each refined to 1 nm, are the costly case.
+The search stops with an error after 4,000,000 pieces rather than print a figure it has not bounded. Every built cell takes well under a second. Outside CI, 24 rows of 400 by 10 um N+ between shared tie rails (400 by 308 um) took 0.1 s, and a 300 by 300 um N+ area holding 900 ties took 88 s. Many equal worst points, each refined to 1 nm, are the costly case.
 
 The kit's deck grows the ties by 20 um in 0.5 um octagon steps and flags an N+ area that the grown ties do not touch. An area with any part within 20 um of a tie passes it, so our script is the only check that every part of the area is within 20 um. The deck also counts a P+ tie without contacts, which our script does not.
 
