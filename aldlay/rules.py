@@ -118,11 +118,12 @@ def bounds(pieces, edges):
     """For each piece, the largest distance at its corners and centre (a point that really lies
     that far), where that point is, and an upper bound of the distance over the whole piece."""
     points = corners(pieces)
+    radius = reach(points)
     count = len(pieces)
     found = np.empty(count)
     where = np.empty((count, 2))
     upper = np.empty(count)
-    for group in tiles(points):
+    for group in tiles(points, radius):
         near = nearby(points[group], edges)
         step = max(1, CHUNK // (5 * len(near)))
         for first in range(0, len(group), step):
@@ -137,14 +138,14 @@ def bounds(pieces, edges):
 
             # the distance to one edge is convex, so its largest value over a piece is at a corner
             convex = table[:, :4, :].max(axis=1).min(axis=1)
-            upper[rows] = np.minimum(convex, nearest[:, 4] + reach(block))
+            upper[rows] = np.minimum(convex, nearest[:, 4] + radius[rows])
     return found, where, upper
 
 
-def tiles(points):
+def tiles(points, radius):
     """The pieces grouped by square tiles of their centres, eight median piece radii a side."""
     centres = points[:, 4, :]
-    size = max(8 * float(np.median(reach(points))), 1.0)
+    size = max(8 * float(np.median(radius)), 1.0)
     keys = np.floor((centres - centres.min(axis=0)) / size).astype(np.int64)
     order = np.lexsort((keys[:, 1], keys[:, 0]))
     keys = keys[order]
@@ -254,6 +255,7 @@ def tie_rule(layout, cell, tech):
 
 def wide_rule(layout, cell, tech, rule):
     space, width, run = (tech.rule(rule.table + suffix) for suffix in ("", "_w", "_cr"))
+    space_nm = tech.nm(rule.table)
     metal = region(layout, cell, tech, rule.metal)
     base = metal - region(layout, cell, tech, rule.exclude) if rule.exclude else metal
     half = tech.nm(rule.table + "_w") // 2
@@ -265,14 +267,14 @@ def wide_rule(layout, cell, tech, rule):
     # The kit's deck counts a run from one database unit over the rule's length. Its check is
     # shielded, which drops every pair whose far side is wide too (two wide lines, or a notch in
     # one), so we measure unshielded.
-    search = SEARCH_FACTOR * tech.nm(rule.table)
+    search = SEARCH_FACTOR * space_nm
     pairs = metal.separation_check(wide, search, min_projection=tech.nm(rule.table + "_cr") + 1, shielded=False)
     if pairs.is_empty():
         text = (f"no space under {um(search)} um beside a {what} along a run above {limit(run)}, "
-                f"rule at least {limit(space)}, margin over {um(search - tech.nm(rule.table))} um")
+                f"rule at least {limit(space)}, margin over {um(search - space_nm)} um")
         return Finding(cell.name, rule.name, text, False)
     least = min(pair.distance() for pair in pairs.each())
-    margin = least - tech.nm(rule.table)
+    margin = least - space_nm
     text = (f"least space {um(least)} um beside a {what} along a run above {limit(run)}, "
             f"rule at least {limit(space)}, margin {um(margin)} um")
     return Finding(cell.name, rule.name, text, margin < 0)

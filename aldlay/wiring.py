@@ -1,4 +1,4 @@
-"""Contacts, metals and labels of a flattened layout cell, for the centroid and ring checks."""
+"""Loading, layers, contacts, metals and labels of a flattened layout cell, for our layout checks."""
 
 from pathlib import Path
 
