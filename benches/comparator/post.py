@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Recomputes the comparator bench's peak draw and falling trip point from comparator.raw with NumPy."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# signoff may start us with a python3 that does not have the project installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from aldlay.raw import RawError, read  # noqa: E402
+
+VECTORS = ("v(anode)", "v(cathode)", "v(out)", "i(vcathode)", "i(vanode)")
+RELATIVE = 1e-4
+FLOOR = {"peak_draw_a": 1e-9, "trip_v": 1e-6}  # A, V
+
+
+class PostError(Exception):
+    pass
+
+
+def printed(text, name):
+    """The last number that the deck printed as 'name = number'"""
+    lines = re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", text, re.MULTILINE)
+    if not lines:
+        raise PostError(f"the deck did not print {name}")
+    try:
+        value = float(lines[-1])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise PostError(f"the deck did not print a number for {name}: {lines[-1].strip()!r}")
+    return value
+
+
+def load(path):
+    plots = read(path)
+    if len(plots) != 4:
+        raise PostError(f"{path}: expected 4 plots (coarse up, fine up, fine down, coarse down), found {len(plots)}")
+    for plot in plots:
+        for name in VECTORS:
+            if not np.all(np.isfinite(plot.vector(name))):
+                raise PostError(f"{path}: plot {plot.index} holds a value of {name} that is not finite")
+    return plots
+
+
+def peak_draw(plots):
+    """Largest current drawn by the comparator over every point, in A"""
+    return max(float(np.max(-plot.vector("i(vcathode)") - plot.vector("i(vanode)"))) for plot in plots)
+
+
+def falling_trip(plot):
+    """Anode minus cathode where v(out) first rises through half of v(cathode), in V"""
+    anode, cathode, out = (plot.vector(name) for name in ("v(anode)", "v(cathode)", "v(out)"))
+    half = cathode[:-1] / 2
+    crossings = np.flatnonzero((out[:-1] < half) & (half <= out[1:]))
+    if not len(crossings):
+        raise PostError(f"{plot.path}: v(out) never rises through half of v(cathode) in plot {plot.index}")
+    k = crossings[0]
+    fraction = (half[k] - out[k]) / (out[k + 1] - out[k])
+    return float(anode[k] + fraction * (anode[k + 1] - anode[k]) - cathode[k])
+
+
+def gap(name, numpy_value, printed_value):
+    """Difference in tolerances"""
+    return abs(numpy_value - printed_value) / (RELATIVE * abs(numpy_value) + FLOOR[name])
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--raw", type=Path, help="default $SIGNOFF_DIR/comparator.raw")
+    parser.add_argument("--log", type=Path, help="default $SIGNOFF_DIR/run.log")
+    options = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    for name, default in (("raw", "comparator.raw"), ("log", "run.log")):
+        if getattr(options, name) is None:
+            if not folder:
+                raise PostError(f"SIGNOFF_DIR is not set and --{name} is not given")
+            setattr(options, name, Path(folder) / default)
+    return options
+
+
+def main(argv=None):
+    try:
+        options = arguments(argv)
+        try:
+            text = options.log.read_text(errors="replace")
+        except OSError as error:
+            raise PostError(f"{options.log}: cannot read the log ({error.strerror})") from None
+        deck = {name: printed(text, name) for name in FLOOR}
+
+        plots = load(options.raw)
+        numpy = {"peak_draw_a": peak_draw(plots), "trip_v": falling_trip(plots[2])}
+    except (PostError, RawError) as error:
+        print(f"post.py: {error}", file=sys.stderr)
+        return 1
+
+    gaps = {name: gap(name, numpy[name], deck[name]) for name in FLOOR}
+    for name in FLOOR:
+        print(f"numpy_{name} = {numpy[name]:.10e}")
+    for name in FLOOR:
+        print(f"gap_{name} = {gaps[name]:.6g}")
+    print(f"meas_gap = {max(gaps.values()):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

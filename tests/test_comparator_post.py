@@ -1,0 +1,222 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aldlay.raw import Plot, read
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+POST = ROOT / "benches/comparator/post.py"
+RAW, ASCII, LOG = CASES / "comparator_sweep.raw", CASES / "comparator_sweep_ascii.raw", CASES / "comparator_sweep.log"
+
+specification = importlib.util.spec_from_file_location("comparator_post", POST)
+post = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(post)
+
+
+def run(raw=RAW, log=LOG, environment=None):
+    command = [sys.executable, str(POST)]
+    command += ["--raw", str(raw)] if raw else []
+    command += ["--log", str(log)] if log else []
+    return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def refused(result, message):
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def log_with(tmp_path, **values):
+    """The case log with the given figures printed in place of the deck's"""
+    text = LOG.read_text()
+    for name, value in values.items():
+        text = re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.MULTILINE)
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+def write_raw(path, plots):
+    with open(path, "wb") as file:
+        for plot in plots:
+            rows = "".join(f"\t{row}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}\n"
+                           for row, name in enumerate(plot.names))
+            file.write(f"Title: {plot.title}\nPlotname: {plot.name}\nFlags: real\nNo. Variables: {len(plot.names)}\n"
+                       f"No. Points: {plot.points}\nVariables:\n{rows}Binary:\n".encode())
+            file.write(np.column_stack([plot.vectors[name] for name in plot.names]).astype("<f8").tobytes())
+    return path
+
+
+def draws(plots):
+    return [-plot.vector("i(vcathode)") - plot.vector("i(vanode)") for plot in plots]
+
+
+def test_case_agrees_with_the_deck():
+    for raw in (RAW, ASCII):
+        result = figures(run(raw))
+        assert result["meas_gap"] <= 1.0
+        assert result["meas_gap"] == max(result["gap_peak_draw_a"], result["gap_trip_v"])
+
+
+def test_case_answers_are_known_by_construction():
+    plots = read(RAW)
+    # 200 nA and 10 nA/V static, 500 nA Gaussian (2 mV) sampled 0.1 mV off its centre at 3.306 V
+    assert post.peak_draw(plots) == pytest.approx(200e-9 + 10e-9 * 3.306 + 500e-9 * math.exp(-0.0025), rel=1e-9)
+    assert post.falling_trip(plots[2]) == pytest.approx(2.2e-3, abs=1e-7)
+    with pytest.raises(post.PostError, match="never rises through half of v\\(cathode\\) in plot 2"):
+        post.falling_trip(plots[1])
+
+
+def test_case_catches_a_deck_that_reads_part_of_the_sweep(tmp_path):
+    plots = read(RAW)
+    partial = [float(np.max(draw)) for draw in draws(plots)[:1] + draws(plots)[2:]]
+    partial.append(float(np.max(-np.concatenate([plot.vector("i(vcathode)") for plot in plots]))))
+    for value in partial:
+        assert figures(run(log=log_with(tmp_path, peak_draw_a=repr(value))))["meas_gap"] > 1.0
+
+
+@pytest.mark.parametrize("bug", ["signed_max", "rising_edge", "halved_current"])
+def test_deck_bug_gives_a_gap_above_one(tmp_path, bug):
+    text = LOG.read_text()
+    printed_peak = post.printed(text, "peak_draw_a")
+    changed = {
+        "signed_max": {"peak_draw_a": repr(-max(float(np.max(-draw)) for draw in draws(read(RAW))))},
+        "rising_edge": {"trip_v": repr(post.printed(text, "trip_rise_v"))},
+        "halved_current": {"peak_draw_a": repr(printed_peak / 2)},
+    }[bug]
+    assert figures(run(log=log_with(tmp_path, **changed)))["meas_gap"] > 1.0
+
+
+@pytest.mark.parametrize("name", ["peak_draw_a", "trip_v"])
+@pytest.mark.parametrize("tolerances, above", [(1.01, True), (-1.01, True), (0.99, False), (-0.99, False)])
+def test_gap_just_past_the_tolerance(tmp_path, name, tolerances, above):
+    plots = read(RAW)
+    numpy = {"peak_draw_a": post.peak_draw(plots), "trip_v": post.falling_trip(plots[2])}
+    values = {key: repr(value) for key, value in numpy.items()}
+    values[name] = repr(numpy[name] + tolerances * (1e-4 * abs(numpy[name]) + post.FLOOR[name]))
+    assert (figures(run(log=log_with(tmp_path, **values)))["meas_gap"] > 1.0) == above
+
+
+@pytest.mark.parametrize("plot", [0, 3])
+def test_largest_draw_counts_in_an_early_and_a_late_plot(tmp_path, plot):
+    plots = read(RAW)
+    plots[plot].vectors["i(vanode)"][5] -= 1e-6
+    raw = write_raw(tmp_path / "moved.raw", plots)
+    peak = float(np.max(draws(plots)[plot]))
+    assert peak > 1.5 * post.peak_draw(read(RAW))
+    assert figures(run(raw, log_with(tmp_path, peak_draw_a=repr(peak))))["meas_gap"] <= 1.0
+    assert figures(run(raw))["meas_gap"] > 1.0
+
+
+def plot_of(anode, out):
+    anode = np.array(anode, dtype=float)
+    vectors = {"v(anode)": anode, "v(cathode)": np.full(len(anode), 2.0), "v(out)": np.array(out, dtype=float)}
+    return Plot(Path("made.raw"), 3, "", "DC transfer characteristic", "real", tuple(vectors), vectors)
+
+
+@pytest.mark.parametrize("anode, trip", [([2.0, 2.1, 2.2, 2.3, 2.4, 2.5], 0.15), ([2.5, 2.4, 2.3, 2.2, 2.1, 2.0], 0.35)])
+def test_first_rising_crossing_in_point_order_is_taken(anode, trip):
+    # rises through 1 V between points 1 and 2, falls, then rises again between points 3 and 4
+    assert post.falling_trip(plot_of(anode, [0, 0.5, 1.5, 0.5, 1.5, 2])) == pytest.approx(trip)
+
+
+def test_crossing_ends_where_out_first_reaches_half():
+    assert post.falling_trip(plot_of([2.0, 2.1, 2.2, 2.3], [0, 1, 1, 2])) == pytest.approx(0.1)
+
+
+def test_last_printed_value_is_taken(tmp_path):
+    text = LOG.read_text()
+    good = f"trip_v = {post.printed(text, 'trip_v')!r}\n"
+    bad = "trip_v = 6.1e-03\n"
+    for extra, passes in ((good + bad, False), (bad + good, True)):
+        (tmp_path / "run.log").write_text(text + extra)
+        assert (figures(run(log=tmp_path / "run.log"))["meas_gap"] <= 1.0) == passes
+
+
+def test_signoff_folder_is_the_default(tmp_path):
+    shutil.copy(RAW, tmp_path / "comparator.raw")
+    shutil.copy(LOG, tmp_path / "run.log")
+    result = run(None, None, dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert figures(result)["meas_gap"] <= 1.0
+
+
+def test_no_signoff_folder_and_no_options_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    refused(run(None, None, environment), "SIGNOFF_DIR is not set")
+
+
+def test_missing_raw_fails(tmp_path):
+    refused(run(tmp_path / "comparator.raw"), "comparator.raw: cannot read the raw file")
+
+
+def test_truncated_raw_fails(tmp_path):
+    (tmp_path / "cut.raw").write_bytes(RAW.read_bytes()[:-8])
+    refused(run(tmp_path / "cut.raw"), "plot 4: data cut short")
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "garbled.raw").write_bytes(RAW.read_bytes().replace(b"No. Points: 121", b"No. Points: many", 1))
+    refused(run(tmp_path / "garbled.raw"), "plot 2: 'No. Points' is not a positive integer")
+
+
+def test_three_plots_fail(tmp_path):
+    refused(run(write_raw(tmp_path / "three.raw", read(RAW)[:3])), "expected 4 plots")
+
+
+def test_plot_without_anode_current_fails(tmp_path):
+    plots = read(RAW)
+    plots[3].names = plots[3].names[:-1]
+    refused(run(write_raw(tmp_path / "short.raw", plots)), "plot 4 (DC transfer characteristic) holds no vector i(vanode)")
+
+
+def test_value_that_is_not_finite_fails(tmp_path):
+    plots = read(RAW)
+    plots[1].vectors["i(vcathode)"][7] = np.nan
+    refused(run(write_raw(tmp_path / "nan.raw", plots)), "plot 2 holds a value of i(vcathode) that is not finite")
+
+
+def test_fine_sweep_down_without_crossing_fails(tmp_path):
+    plots = read(RAW)
+    plots[2].vectors["v(out)"][:] = 3.3
+    refused(run(write_raw(tmp_path / "flat.raw", plots)), "never rises through half of v(cathode) in plot 3")
+
+
+@pytest.mark.parametrize("name", ["peak_draw_a", "trip_v"])
+def test_log_without_a_figure_fails(tmp_path, name):
+    (tmp_path / "run.log").write_text(re.sub(rf"^{name} = .*$", "", LOG.read_text(), flags=re.MULTILINE))
+    refused(run(log=tmp_path / "run.log"), f"the deck did not print {name}")
+
+
+@pytest.mark.parametrize("value", ["7.3e-07x", "nan", ""])
+def test_log_with_a_garbled_figure_fails(tmp_path, value):
+    refused(run(log=log_with(tmp_path, peak_draw_a=value)), "the deck did not print a number for peak_draw_a")
+
+
+def test_missing_log_fails(tmp_path):
+    refused(run(log=tmp_path / "run.log"), "run.log: cannot read the log")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_generator_reproduces_the_case(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "comparator_raw.py"), str(tmp_path)], check=True)
+    for name in ("comparator_sweep.raw", "comparator_sweep_ascii.raw"):
+        for made, committed in zip(read(tmp_path / name), read(CASES / name), strict=True):
+            assert made.names == committed.names
+            for vector in made.names:
+                assert np.array_equal(made.vector(vector), committed.vector(vector))
+    for figure in ("peak_draw_a", "trip_v", "trip_rise_v"):
+        assert post.printed((tmp_path / "comparator_sweep.log").read_text(), figure) == post.printed(LOG.read_text(), figure)
