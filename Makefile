@@ -3,7 +3,9 @@
 PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv \
 	ring_p_nmos ring_nw_nmos
 CELLS := $(PRIMITIVE_CELLS)
-BENCHES := ron pair mirror
+# cells with a schematic and no layout yet
+SCHEMATIC_CELLS := comparator
+BENCHES := ron pair mirror comparator
 
 # the kit comes from the environment; stop before xschem is handed a path under /
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
@@ -23,7 +25,7 @@ LIBRARY := $(wildcard aldlay/*.py)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 

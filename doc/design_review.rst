@@ -68,12 +68,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - On the piezo model an on MS of about 50 ohm drops at most 7 mV, so a comparator that releases only 8 mV below VOUT never releases at the current reversal. The schematic probe gave 104 % reverse charge and VOUT fell from 1.89 to 1.56 V, while the sine source with the same offset gave 1.0 %, which reverse_charge_mc passes.
      - high
      - The trip point for a falling anode, referred to anode minus cathode, must be positive at mean minus 3 sigma over 40 samples at every corner. The piezo bench runs mismatch samples and a source that stops.
-     - The probe ``benches/review/comparator_offset/run`` (decks piezo_offset_pos and bench_offset_pos, typical corner). ``rectifier:spec:comparator_trip``, ``rectifier:spec:piezo_reverse`` and ``unbuilt:bench:piezo:offset_samples`` hold the fix open.
+     - The probe ``benches/review/comparator_offset/run`` (decks piezo_offset_pos and bench_offset_pos, typical corner). The comparator's sinks give a built-in offset (doc/comparator.md). ``signoff sim signoff/rectifier.toml comparator --schematic`` with 40 samples at each corner gave a falling trip of 2.15 mV or more at mean minus 3 sigma, and ``tests/test_comparator.py`` holds the hand trip point to a simulation of the schematic within a fifth. ``rectifier:spec:comparator_trip`` (no layout yet), ``rectifier:spec:piezo_reverse`` and ``unbuilt:bench:piezo:offset_samples`` hold the fix open.
    * - R12. The comparator current bench missed the worst static state and the cathode pin
      - A common-gate input stage of 0.5 uA read 0.5 uA at the three planned input states but drew 5.1 to 74 uA about 1 mV above balance, where its inverter sits at its trip point. Its bias came through the cathode pin, not the supply pin.
      - high
      - The bench sweeps the anode through balance in steps of 0.1 mV or finer and prints the largest sum of the supply and cathode pin currents.
-     - The probe ``benches/review/comparator_current/run`` (tt, ss and ff). ``rectifier:spec:comparator_current`` and ``unbuilt:bench:comparator:anode_sweep`` hold the fix open.
+     - The probe ``benches/review/comparator_current/run`` (tt, ss and ff). The comparator bench ``benches/comparator/comparator.sch`` sweeps the anode coarsely from 0 V to the supply plus 100 mV and in 0.1 mV steps from 20 mV below to 30 mV above balance, up and down. On the schematic its worst static current was 0.462 to 0.583 uA over tt, ss and ff and at most 0.607 uA over 40 samples (``signoff sim signoff/rectifier.toml comparator --schematic``). ``rectifier:spec:comparator_current`` holds the row open until the comparator's layout exists.
    * - R13. The kit-rule measurement and the review table were missing from the plan
      - The specification asks for our own measurement of LU.b and the wide-line spacing rules and for this table, and no step of the plan built either.
      - medium
@@ -83,17 +83,17 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - With its sinks exchanged the comparator trips at -2.1 mV (sigma 0.49 mV). Printed as a magnitude, mean minus 3 sigma is +0.63 mV and the row passes, while the piezo source then gives 2.41 % reverse charge with VOUT still falling.
      - high
      - Only a figure held by a lone maximum is printed as a magnitude, so trip_mv keeps its sign. The offset_sign fault exchanges the sinks and must fail comparator_trip, and piezo_reverse is a binding project row.
-     - ``rectifier:spec:comparator_trip``, ``unbuilt:fault:offset_sign`` and ``rectifier:spec:piezo_reverse``.
+     - The bench prints trip_mv with its sign. The offset_sign fault (``tests/faults/offset_sign.patch``) exchanges the sinks in the schematic, and in ``signoff run signoff/rectifier.toml`` comparator_trip failed on the faulted schematic, so the fault was caught. ``tests/test_comparator.py`` shows that the exchanged sinks turn the hand falling trip negative. ``rectifier:spec:piezo_reverse`` is still open.
    * - R15. The comparator bench's figures had no second computation
      - ngspice reports a source's delivered current as negative, so a ``max`` over it returns the smallest draw. On a sweep with 0.25 uA static and a 10 uA peak it read -0.25 uA, which passes as a magnitude. A rising edge taken for the falling one would give a wrong trip point.
      - high
      - The bench writes its raw vectors, and a NumPy post script recomputes the largest current magnitude and the falling crossing and prints meas_gap. Its tests plant a signed max, a swapped edge and a halved current.
-     - ``unbuilt:bench:comparator`` and ``rectifier:spec:numpy_agreement_comparator``.
+     - ``benches/comparator/post.py`` with our raw reader ``aldlay/raw.py``. ``tests/test_comparator_post.py`` plants a signed max, the rising edge, a halved current and a left-out anode current in the printed figures and expects a gap above 1, and fails on missing, truncated and garbled raw files. On the schematic the largest gap was 0.012 over 123 runs. ``rectifier:spec:numpy_agreement_comparator`` holds the row open until the comparator's layout exists.
    * - R16. The main-run budget could not be estimated as planned
      - Without a maximum step ngspice caps the step at the print step. Three periods of a 160-finger schematic took 0.94 s at a 100 us step and 35 s at 1 us, and a gate held low gives only about 470 time points, far fewer than the comparator's edges make. A uniform 0.1 mV sweep took 8.6 s, about 35 core-minutes over 123 runs.
      - medium
      - Every transient deck states its step and maximum step and shows once that a ten times finer step moves its figures by less than a tenth of their margin. Step 6 times three periods of the rectifier schematic with the real comparator and split switches. The comparator sweep is coarse with a fine window around balance, budgeted at 5 core-minutes.
-     - ``unbuilt:rectifier:comparator`` (its timing run), ``unbuilt:bench:comparator`` and ``unbuilt:bench:main``.
+     - ``benches/review/rectifier_timing/run`` times three periods of the rectifier schematic with this comparator and all 160 switch fingers as devices on one core (typical, 2.0 V, ``tran 1u 30m 0 10u``, gear, rshunt 1e12, cshunt 10 fF): 15.7 s and 3338 time points, over the 12 s of the budget, with 13.3 s of the 14.7 s analysis in evaluating the finger devices. A ten times finer maximum step moved the efficiency by less than 0.001 points, the drop by 0.02 mV and reverse_pct by 0.0001 points (doc/comparator.md). The comparator bench's 123 runs took 5.4 core-minutes of user time on a shared machine, over the 5 budgeted. ``unbuilt:bench:main`` holds the main run's budget open.
    * - R17. The LU.b measurement could miss a worst point inside the area
      - The kit's deck flags an N+ area only when no part of it is within 20 um of a tie. A 41 by 41 um area in a closed ring at 0.5 um passes it with its centre 21 um from the ring, and a script that looks only at vertices and edge points reports 0.5 um.
      - medium
@@ -128,4 +128,4 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - In a common-gate input stage the anode-side device takes its branch current from the anode, about 0.1 uA in the 10 kHz study. A bench that sums only the supply and cathode pins passes a comparator that draws 0.95 uA there and 0.1 uA from the anode, 1.05 uA in all from the harvester.
      - high
      - supply_ua sums the supply, cathode and anode pin currents, which is the current that leaves through VSS.
-     - ``rectifier:spec:comparator_current`` and ``unbuilt:bench:comparator:anode_sweep``.
+     - supply_ua is the largest sum of the cathode and anode pin currents. The comparator has no supply pin apart from its cathode, so this is the whole current that leaves through VSS. ``tests/test_comparator_post.py`` has a case whose largest draw is set by the anode current. ``rectifier:spec:comparator_current`` holds the row open until the comparator's layout exists.

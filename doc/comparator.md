@@ -1,0 +1,133 @@
+# Comparator
+
+The comparator drives the gate of the switch MS in the active diode. It compares the anode (node A, the source of MS) with the cathode (VOUT, the drain of MS), pulls its output low while the anode is above the cathode, and is supplied from the cathode, so it needs no supply pin of its own. Its schematic is cells/comparator.sch, which cells/comparator_schematic.py types out from the device table that sizing/comparator.py chose. The layout is not drawn yet.
+
+| Pin | Meaning |
+|---|---|
+| anode | node A, the source of MS |
+| cathode | VOUT, the drain of MS and the comparator's supply |
+| out | gate of MS, low while MS conducts |
+| VSS | ground |
+
+Every device is an sg13_hv_nmos or sg13_hv_pmos. The bias comes from MOS devices alone, and the cell holds no resistor, capacitor, diode or ideal source.
+
+## How it works
+
+The input stage is a common-gate PMOS pair. PC is a diode from the cathode, and PA has its source on the anode and its gate on PC's gate, so PA carries PC's current scaled by exp((V_anode - V_cathode) / U_T) while both are in weak inversion. Both input devices sit in one NWell on the cathode. Because PA is driven at its source with its gate and body held, its current follows the source voltage with the thermal voltage itself and not with the slope factor of the gate.
+
+Each input device has an NMOS sink below it, built of 1/10 um units on one bias line. The anode side has nine units and the cathode side seven. At balance PA can only carry the seven units' current that PC sets, so the nine-unit sink holds the sense node low. The sense node goes high only once the anode is above the cathode by U_T ln(9/7), which is the built-in offset. A falling anode therefore releases MS while it is still a few millivolts above VOUT, which is what the comparator_trip row asks for (design review R11).
+
+A keeper gives hysteresis. It is a starved inverter from the decision node back onto the sense node: while MS is on it sources half a unit into the sense node, and while MS is off it sinks three units. The trip points, anode minus cathode, are then
+
+| Edge | Hand equation | Hand (mV) | Simulated, tt (mV) |
+|---|---|---|---|
+| falling anode, MS turns off | U_T ln((9 - 0.5) / 7) | 5.02 | 5.28 |
+| rising anode, MS turns on | U_T ln((9 + 3) / 7) | 13.94 | 14.72 |
+
+The rising trip is kept at about two and a half times the falling one. When MS opens, the anode jumps by the drop that the first stage no longer carries, and a smaller hysteresis would let MS close again at once.
+
+The sense node drives a current-starved inverter (IA and IB, starved by 16 PMOS and 2 NMOS units). Its current is bounded however long the sense node rests near its threshold, which is where a plain inverter would draw tens of microamps (design review R12). The keeper's sensing devices are an NMOS and a PMOS, so positive feedback starts as soon as the decision node leaves either rail, and the loop snaps over while that node is still near its rail. In a 0.1 mV sweep at tt the decision node was at 1.97 V on the last point before the rising trip and at 27 mV before the falling one. The two plain inverters of the driver (D1 and D2) therefore never see a mid-rail input in a static state. D2 (8/0.5 um PMOS, 4/0.5 um NMOS) drives the gate of MS.
+
+The reference is a stack of seven 0.3/10 um PMOS with their gates at VSS, feeding the NMOS diode DN of eight units. The stack acts as one device of 70 um length with the whole supply across its gate, so it gives about 125 nA at 2.0 V and the unit current is 15.6 nA. SP and DP copy four units into a PMOS diode of eight units for the PMOS current sources, so a PMOS unit carries half a sink unit.
+
+## Devices
+
+| Group | Devices | Size (um) | Units of 1/10 um |
+|---|---|---|---|
+| reference stack | R1 to R7 | 0.3/10 each, in series | |
+| NMOS bias diode | DN | 8/10 | 8 |
+| PMOS bias | SP, DP | 4/10 NMOS, 8/10 PMOS | 4, 8 |
+| input pair | PA, PC | 20/1, 2 fingers each | |
+| sinks | SA (anode side), SC (cathode side) | 9/10, 7/10 | 9, 7 |
+| starved inverter | IP, IA, IB, IN | 16/10, 0.5/0.5, 0.5/0.5, 2/10 | 16, 2 |
+| keeper | KP, KA, KB, KN | 1/10, 0.5/0.5, 0.5/0.5, 3/10 | 1, 3 |
+| driver | D1P, D1N, D2P, D2N | 1/0.5, 0.5/0.5, 8/0.5 (2 fingers), 4/0.5 | |
+
+sizing/comparator.md lists every device with its current, and tests/test_comparator.py holds the schematic's netlist to sizing/comparator.json.
+
+## Operating point
+
+At the typical corner and a 2.0 V supply, from the comparator bench's sweep (`signoff sim signoff/rectifier.toml comparator --schematic --corner typical`):
+
+| Anode | Cathode pin (nA) | Anode pin (nA) | State |
+|---|---|---|---|
+| 0 V | 300 | 0 | MS off |
+| 20 mV below the cathode | 300 | 54 | MS off |
+| 100 mV above the cathode | 257 | 187 | MS on |
+| at the rising trip, 14.7 mV above | 521 in all | | switching |
+
+The largest current is drawn at the rising trip point, where the starved inverter and the keeper conduct for a moment during the fold. The anode pin carries PA's branch, which is why the current row counts it (design review R23).
+
+## Sizing
+
+sizing/comparator.py holds the hand equations and confirms them with ngspice runs of the same device table: the operating point, a sweep with 0.05 mV steps and the delay bench at tt, ss and ff, and 40 fixed-seed mismatch samples at each corner. It chooses the sink counts from the hand trip points: the falling trip as near 5 mV as whole units allow, within 4.5 to 6 mV, a rising trip of at least 2.5 times that, then the fewest units. We aim the falling trip at 5 mV because the trip's sigma over 40 samples is about 1 mV with the 20/1 um pair, so mean minus 3 sigma keeps about 2 mV, and because MS opens once its drop falls to the trip point, so a larger trip cuts conduction short. Run it from the repository root with PDK_ROOT set (`python3 sizing/comparator.py`, about 20 s on 8 cores). It rewrites sizing/comparator.json and sizing/comparator.md, and `python3 cells/comparator_schematic.py` then rewrites the schematic.
+
+The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and tests/test_comparator.py runs that comparison on the built netlist within a fifth, so a factor of 2 or a wrong sign fails. The square-law estimate of the reference (123 nA) is within 2 % of the simulated 125 nA at tt.
+
+## The comparator bench
+
+benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of a 400/1 um MS (40 fingers), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt.
+
+It prints:
+
+| Figure | Meaning |
+|---|---|
+| supply_ua | largest sum of the cathode and anode pin currents over the four sweeps, the current that leaves through VSS |
+| trip_mv | anode minus cathode where out crosses half the supply in the fine sweep down, with its sign |
+| trip_rise_mv | the same in the fine sweep up |
+| delay_on_us, delay_off_us | from a step of the anode to 10 mV past the rising or falling trip point to out crossing half the supply |
+| peak_draw_a, trip_v | the two quantities behind supply_ua and trip_mv, in A and V, for the post script |
+
+The deck writes its four sweeps to comparator.raw in its run folder. benches/comparator/post.py reads it with our own raw reader (aldlay/raw.py), recomputes the largest drawn current and the interpolated falling crossing with NumPy, and prints meas_gap, the larger of the two gaps in units of their tolerance (1e-4 of the value plus 1 nA or 1 uV). Its tests (tests/test_comparator_post.py) use a small deck of ideal elements whose answers are known by construction, tests/cases/comparator_raw.py, and plant a signed max, the rising edge in place of the falling one, a halved current and a left-out anode current, each of which must give a gap above 1.
+
+## Figures on the schematic
+
+All at 27 C and a 2.0 V supply, from `signoff sim signoff/rectifier.toml comparator --schematic`, which runs the nominal deck and 40 fixed-seed samples at each corner (123 runs in 45 s on 8 cores, 5.4 core-minutes of user time, against the 5 core-minutes that the budget gives the comparator rows):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| supply_ua, nominal (uA) | 0.521 | 0.462 | 0.583 | at most 1.0 |
+| trip_mv, nominal (mV) | 5.25 | 5.25 | 5.35 | |
+| trip_mv, mean minus 3 sigma of 40 samples (mV) | 2.17 | 2.15 | 2.20 | above 0 |
+| trip_mv, sigma of 40 samples (mV) | 1.03 | 1.03 | 1.04 | |
+| trip_rise_mv, nominal (mV) | 14.75 | 14.65 | 14.85 | |
+| delay_on_us, nominal | 0.53 | 0.57 | 0.51 | printed |
+| delay_off_us, nominal | 0.33 | 0.40 | 0.28 | printed |
+| meas_gap, worst of nominal and samples | | | | at most 1.0 |
+
+One run took 2.3 to 3.4 s on one idle core in repeats of the same deck: about 0.5 s to load the models, 1 s for the four sweeps and 0.7 s for the transient, and the post script adds 0.2 s. So the comparator rows cost 5 to 7 core-minutes, at or over their budget. The worst meas_gap over all 123 runs was 0.012. The worst sample drew 0.607 uA (ff). The rows stay in signoff/pending until they are met on the extracted netlist of the layout. The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, so the hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the schematic.
+
+## Speed and 10 kHz
+
+The off delay is mostly the fall of the sense node. While MS conducts, PA is in triode and its drain sits near the anode, and at the falling trip the sense node has to fall by about one PMOS threshold before the starved inverter turns. The pull-down is the sink current minus what PA still carries, (9 - 0.5) u (1 - exp(-10 mV / U_T)), about 43 nA at 10 mV overdrive, and the simulated delays imply about 22 fF on the sense node at every corner (sizing/comparator.md). So the delay scales with the bias current and with the size of the input pair, whose channel hangs on the sense node while PA is in triode.
+
+What was tried, each measured with the delay bench of sizing/comparator.py and the 10 kHz deck of the timing run below (typical unless named):
+
+| Change | delay off (us) | 10 kHz reverse_pct | Effect on the other rows |
+|---|---|---|---|
+| first draft: 80/4 um pair, starved inverter of 2 units each side, 1/1 um switches | 2.38 | not run | |
+| 80/4 um pair, 0.5/0.5 um switches, pull-up of the starved inverter 16 PMOS units | 0.75 | 3.08 | trip sigma 0.57 mV, mean minus 3 sigma 3.61 mV |
+| the same with five stack devices instead of seven (1.4 times the bias) | 0.58 | 1.89 | worst static current 0.815 uA at ff, nominal |
+| the same as the second row with a 40/2 um pair | 0.48 | 1.92, ss 2.50, ff stopped | trip sigma 0.70 mV, mean minus 3 sigma 3.18 mV |
+| the same with a 20/1 um pair (chosen) | 0.33 | 1.34, ss 1.79, ff 0.94 | trip sigma 1.03 mV, mean minus 3 sigma 2.15 mV |
+
+The 20/1 um pair reaches the stretch row at all three corners on this deck without more current, at the cost of a wider offset spread that still leaves 2.15 mV at mean minus 3 sigma. The ss and ff runs of the 10 kHz trial started from the typical corner's settled VOUT and drifted by up to 0.2 mV a period over their last period, so they are estimates. The ff run of the 40/2 um pair stopped with "timestep too small" on node A, so the option set of the timing run does not yet pass every corner. The bias boost of the plan was not built, because the smaller pair was enough here.
+
+## Timing run in the rectifier
+
+benches/review/rectifier_timing/run puts the comparator's schematic netlist into the rectifier schematic with 400/1 um MP1, MP2 and MS and 200/1 um MN1 and MN2, every switch split into 10/1 um finger devices (160 in all). It is driven by two antiphase half-amplitude sines whose midpoint is tied to ground through 1 Gohm, at 2.0 V amplitude, loaded with 5 uF and 20 kohm, at the typical corner, on one core. VOUT starts at its settled value from a longer run. decks.py types out the decks and the finger instances.
+
+| Run | Step, maximum step | Wall time (s) | Time points | efficiency_pct | drop_mv | reverse_pct | Gate crossings a period |
+|---|---|---|---|---|---|---|---|
+| 100 Hz, 3 periods | 1 us, 10 us | 15.7 | 3338 | 96.014 | 97.38 | 0.00085 | 4 |
+| 100 Hz, 3 periods | 1 us, 1 us | 82.3 | 30262 | 96.014 | 97.36 | 0.00094 | 4 |
+| 1 kHz, 10 periods | 100 ns, 1 us | 44.3 | 11024 | 95.968 | 91.45 | 0.0116 | 4 |
+| 10 kHz, 10 periods | 10 ns, 100 ns | 38.2 | 10908 | 95.533 | 96.64 | 1.34 | 4 |
+
+The 100 Hz run at 10 us took 18.8 s while every core was busy and 15.7 s on a quieter machine, so the wall times are good to about 15 %. MS switches exactly once on and once off each half period at every frequency. The figures at the ten times finer step differ by far less than a tenth of their margins.
+
+The three-period run takes 15.7 s, over the 12 s that the budget allows the extracted main run. The time goes into evaluating the 160 finger devices, which took 13.3 s of the 14.7 s analysis. The maximum step sets 3000 of the 3338 time points, and the comparator's edges add few. A copy with the five switches as single devices loaded in a quarter of the time at the same point count. So the main bench must either run with the fingers merged (as the schematic is, with ng) or with a longer maximum step, and the budget is planned again from the measured main run.
+
+The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us, which ran from all five that were tried.
+
+With the 80/4 um pair of the second row of the table above, each 10 kHz conduction ended with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay and gave 3.08 %. With the chosen 20/1 um pair the reverse share is 1.34 % at typical, under the 2 % of the stretch row. The stretch row itself is judged later on the highfreq bench, at every corner.
