@@ -83,12 +83,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - With its sinks exchanged the comparator trips at -2.1 mV (sigma 0.49 mV). Printed as a magnitude, mean minus 3 sigma is +0.63 mV and the row passes, while the piezo source then gives 2.41 % reverse charge with VOUT still falling.
      - high
      - Only a figure held by a lone maximum is printed as a magnitude, so trip_mv keeps its sign. The offset_sign fault exchanges the sinks and must fail comparator_trip, and piezo_reverse is a binding project row.
-     - The bench prints trip_mv with its sign. The offset_sign fault (``tests/faults/offset_sign.patch``) exchanges the sinks in the schematic, and in ``signoff run signoff/rectifier.toml`` comparator_trip failed on the faulted schematic, so the fault was caught. ``tests/test_comparator.py`` shows that the exchanged sinks turn the hand falling trip negative. ``rectifier:spec:piezo_reverse`` is still open.
+     - The bench prints trip_mv with its sign. The offset_sign fault (``tests/faults/offset_sign.patch``) exchanges the sinks in the schematic, and in ``signoff run signoff/rectifier.toml`` comparator_trip failed on the faulted schematic (-11.95 mV at mean minus 3 sigma at fast), so the fault was caught. ``tests/test_comparator.py`` shows that the exchanged sinks turn the hand falling trip negative. ``rectifier:spec:piezo_reverse`` is still open.
    * - R15. The comparator bench's figures had no second computation
      - ngspice reports a source's delivered current as negative, so a ``max`` over it returns the smallest draw. On a sweep with 0.25 uA static and a 10 uA peak it read -0.25 uA, which passes as a magnitude. A rising edge taken for the falling one would give a wrong trip point.
      - high
      - The bench writes its raw vectors, and a NumPy post script recomputes the largest current magnitude and the falling crossing and prints meas_gap. Its tests plant a signed max, a swapped edge and a halved current.
-     - ``benches/comparator/post.py`` with our raw reader ``aldlay/raw.py``. ``tests/test_comparator_post.py`` plants a signed max, the rising edge, a halved current and a left-out anode current in the printed figures and expects a gap above 1, and fails on missing, truncated and garbled raw files. On the schematic the largest gap was 0.012 over 123 runs. ``rectifier:spec:numpy_agreement_comparator`` holds the row open until the comparator's layout exists.
+     - ``benches/comparator/post.py`` with our raw reader ``aldlay/raw.py``. ``tests/test_comparator_post.py`` plants a signed max, the rising edge, a halved current, a left-out anode current and judged figures off in scale or sign, and expects a gap above 1. It fails on missing, truncated and garbled raw files, on sweeps that miss their span or step more than 0.1 mV near balance, and on a fine sweep that switches more than once. On the schematic the largest gap was 0.012 over 123 runs. ``rectifier:spec:numpy_agreement_comparator`` holds the row open until the comparator's layout exists.
    * - R16. The main-run budget could not be estimated as planned
      - Without a maximum step ngspice caps the step at the print step. Three periods of a 160-finger schematic took 0.94 s at a 100 us step and 35 s at 1 us, and a gate held low gives only about 470 time points, far fewer than the comparator's edges make. A uniform 0.1 mV sweep took 8.6 s, about 35 core-minutes over 123 runs.
      - medium

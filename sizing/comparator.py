@@ -43,6 +43,12 @@ STARVE_PULLUP_UNITS = 16
 STARVE_PULLDOWN_UNITS = 2
 KEEPER_PULLUP_UNITS = 1
 
+# sense node capacitance by hand: the kit's PMOS oxide, a weak-inversion slope factor and the gate overlap
+OXIDE_M = 6.945e-9
+OXIDE_PERMITTIVITY = 3.9 * 8.854e-12
+SLOPE_FACTOR = 1.4
+OVERLAP_M = 0.064e-6
+
 # the gate load of MS that the comparator drives on its bench
 SWITCH_LOAD = dict(width_um=400.0, length_um=1.0, fingers=40)
 
@@ -62,6 +68,11 @@ def hand_trips(anode_units, cathode_units, keeper_sink_units):
     fall = THERMAL_VOLTAGE * math.log((anode_units - keeper_source) / cathode_units)
     rise = THERMAL_VOLTAGE * math.log((anode_units + keeper_sink_units) / cathode_units)
     return 1000 * fall, 1000 * rise
+
+
+def agrees(simulated, hand, share=0.2):
+    """A simulated figure of the hand figure's sign within share of it"""
+    return simulated * hand > 0 and abs(simulated - hand) <= share * abs(hand)
 
 
 def candidates():
@@ -162,7 +173,7 @@ def simulate(deck, folder):
     (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     values = {}
     for name, number in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
         values[name] = float(number)
@@ -323,6 +334,21 @@ def sense_discharge(choice, unit_current, overdrive=0.01):
     return (choice["anode_units"] - keeper_source) * unit_current * (1 - math.exp(-overdrive / THERMAL_VOLTAGE))
 
 
+def sense_capacitance(table):
+    """Capacitance on the sense node while PA is in triode, in F.
+
+    Half of PA's channel hangs on its drain, and in weak inversion the gate sees it through the depletion
+    capacitance, so only (1 - 1/n) of the oxide counts. The starved inverter's gates and the gate overlap
+    of the anode-side sink add to it. Junctions are left out.
+    """
+    oxide = OXIDE_PERMITTIVITY / OXIDE_M
+    area = lambda name: table[name]["width_um"] * table[name]["length_um"] * 1e-12
+    channel = 0.5 * oxide * (1 - 1 / SLOPE_FACTOR) * area("PA")
+    gates = oxide * (area("IA") + area("IB"))
+    overlap = oxide * OVERLAP_M * table["SA"]["width_um"] * 1e-6
+    return channel + gates + overlap
+
+
 def bias_estimate(unit_low, unit_high, low, high):
     """Square-law estimate of the reference from a unit PMOS at two gate voltages.
 
@@ -381,6 +407,7 @@ def main(argv=None):
             unit_current_na=1e9 * unit_current,
             sense_current_na=1e9 * sense_current,
             sense_capacitance_ff=1e15 * sense_current * delay_off * 1e-6 / abs(threshold),
+            delay_off_hand_us=1e6 * sense_capacitance(table) * abs(threshold) / sense_current,
             fall_mv=sweep["fall_mv"], rise_mv=sweep["rise_mv"], draw_ua=sweep["draw_ua"],
             delay_on_us=delays[corner, "delay"]["delay_on_us"],
             delay_off_us=delays[corner, "delay"]["delay_off_us"],
@@ -442,8 +469,11 @@ def report(result, rows):
         "summed length with the whole supply as its source-gate voltage. Its square-law estimate takes the "
         "slope and threshold of one stack device at 1.5 and 2.0 V. The off delay is mostly the time that "
         "the sense node takes to fall by about one PMOS threshold, from near the anode to where the starved "
-        "inverter turns, on the net current (N_A - N_KP/2) u (1 - exp(-10 mV / U_T)). We give that current "
-        "and the capacitance that the simulated delay implies, so that a change of bias can be scaled by hand.",
+        "inverter turns, on the net current (N_A - N_KP/2) u (1 - exp(-10 mV / U_T)). The hand delay takes "
+        f"{1e15 * sense_capacitance(result['devices']):.1f} fF on the sense node: half of PA's channel through "
+        f"(1 - 1/n) of the oxide (n = {SLOPE_FACTOR:g}, {OXIDE_M * 1e9:g} nm), the starved inverter's gates and "
+        "the overlap of the anode-side sink, without junctions. We also give the capacitance that the simulated "
+        "delay implies, so that a change of bias can be scaled by hand. The on delay has no hand figure.",
         "",
         "| Figure | tt | ss | ff |",
         "|---|---|---|---|",
@@ -462,6 +492,7 @@ def report(result, rows):
         row("delay on (us)", "delay_on_us", 3),
         row("delay off (us)", "delay_off_us", 3),
         row("sense node pull-down at 10 mV overdrive (nA)", "sense_current_na", 1),
+        row("delay off, hand (us)", "delay_off_hand_us", 3),
         row("sense capacitance that the off delay implies (fF)", "sense_capacitance_ff", 0),
         row("falling trip, sample mean (mV)", "sample_fall_mean_mv"),
         row("falling trip, sample sigma (mV)", "sample_fall_sigma_mv"),

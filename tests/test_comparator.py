@@ -29,6 +29,17 @@ def test_schematic_holds_the_sizing_devices():
             (entry["width_um"], entry["length_um"], entry["fingers"]), name
 
 
+def test_schematic_is_what_its_generator_types_out():
+    spec = importlib.util.spec_from_file_location("comparator_schematic", ROOT / "cells/comparator_schematic.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (ROOT / "cells/comparator.sch").read_text() == generator.schematic(SIZES["devices"])
+
+
+def test_report_is_what_the_script_writes_from_its_figures():
+    assert (ROOT / "sizing/comparator.md").read_text() == sizing.report(SIZES, sizing.candidates())
+
+
 def test_sizing_table_is_what_the_script_chooses():
     choice = sizing.choose(sizing.candidates())
     assert choice == SIZES["choice"]
@@ -75,5 +86,11 @@ def test_hand_falling_trip_within_a_fifth_of_the_simulated_one(tmp_path):
     (tmp_path / "comparator.spice").write_text(NETLIST.read_text().replace("\nMM", "\nXMM"))
     values = sizing.simulate(sizing.sweep_deck("tt"), tmp_path)
     hand = SIZES["hand"]["fall_mv"]
-    assert values["fall_mv"] > 0
-    assert abs(values["fall_mv"] - hand) <= 0.2 * hand, (values["fall_mv"], hand)
+    assert sizing.agrees(values["fall_mv"], hand), (values["fall_mv"], hand)
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.1999, True), (1.2001, False), (0.8001, True), (0.7999, False),
+                                           (-1.0, False), (2.0, False), (0.5, False)])
+def test_hand_agreement_ends_at_a_fifth(ratio, agrees):
+    assert sizing.agrees(ratio * 5.0, 5.0) == agrees
+    assert sizing.agrees(ratio * -5.0, -5.0) == agrees

@@ -69,14 +69,14 @@ def test_case_agrees_with_the_deck():
     for raw in (RAW, ASCII):
         result = figures(run(raw))
         assert result["meas_gap"] <= 1.0
-        assert result["meas_gap"] == max(result["gap_peak_draw_a"], result["gap_trip_v"])
+        assert result["meas_gap"] == max(value for name, value in result.items() if name.startswith("gap_"))
 
 
 def test_case_answers_are_known_by_construction():
     plots = read(RAW)
-    # 200 nA and 10 nA/V static, 500 nA Gaussian (2 mV) sampled 0.1 mV off its centre at 3.306 V
-    assert post.peak_draw(plots) == pytest.approx(200e-9 + 10e-9 * 3.306 + 500e-9 * math.exp(-0.0025), rel=1e-9)
-    assert post.falling_trip(plots[2]) == pytest.approx(2.2e-3, abs=1e-7)
+    # 200 nA and 10 nA/V static, 500 nA Gaussian (2 mV) sampled 0.05 mV off its centre at 3.3062 V
+    assert post.peak_draw(plots) == pytest.approx(200e-9 + 10e-9 * 3.3062 + 500e-9 * math.exp(-0.000625), rel=1e-9)
+    assert post.falling_trip(plots[2]) == pytest.approx(2.25e-3, abs=1e-9)
     with pytest.raises(post.PostError, match="never rises through half of v\\(cathode\\) in plot 2"):
         post.falling_trip(plots[1])
 
@@ -118,7 +118,7 @@ def test_largest_draw_counts_in_an_early_and_a_late_plot(tmp_path, plot):
     raw = write_raw(tmp_path / "moved.raw", plots)
     peak = float(np.max(draws(plots)[plot]))
     assert peak > 1.5 * post.peak_draw(read(RAW))
-    assert figures(run(raw, log_with(tmp_path, peak_draw_a=repr(peak))))["meas_gap"] <= 1.0
+    assert figures(run(raw, log_with(tmp_path, peak_draw_a=repr(peak), supply_ua=repr(peak * 1e6))))["meas_gap"] <= 1.0
     assert figures(run(raw))["meas_gap"] > 1.0
 
 
@@ -128,10 +128,11 @@ def plot_of(anode, out):
     return Plot(Path("made.raw"), 3, "", "DC transfer characteristic", "real", tuple(vectors), vectors)
 
 
-@pytest.mark.parametrize("anode, trip", [([2.0, 2.1, 2.2, 2.3, 2.4, 2.5], 0.15), ([2.5, 2.4, 2.3, 2.2, 2.1, 2.0], 0.35)])
-def test_first_rising_crossing_in_point_order_is_taken(anode, trip):
+@pytest.mark.parametrize("anode", [[2.0, 2.1, 2.2, 2.3, 2.4, 2.5], [2.5, 2.4, 2.3, 2.2, 2.1, 2.0]])
+def test_a_second_switching_in_the_fine_sweep_down_fails(anode):
     # rises through 1 V between points 1 and 2, falls, then rises again between points 3 and 4
-    assert post.falling_trip(plot_of(anode, [0, 0.5, 1.5, 0.5, 1.5, 2])) == pytest.approx(trip)
+    with pytest.raises(post.PostError, match="more than once"):
+        post.falling_trip(plot_of(anode, [0, 0.5, 1.5, 0.5, 1.5, 2]))
 
 
 def test_crossing_ends_where_out_first_reaches_half():
@@ -169,7 +170,8 @@ def test_truncated_raw_fails(tmp_path):
 
 
 def test_garbled_raw_fails(tmp_path):
-    (tmp_path / "garbled.raw").write_bytes(RAW.read_bytes().replace(b"No. Points: 121", b"No. Points: many", 1))
+    points = f"No. Points: {read(RAW)[1].points}".encode()
+    (tmp_path / "garbled.raw").write_bytes(RAW.read_bytes().replace(points, b"No. Points: many", 1))
     refused(run(tmp_path / "garbled.raw"), "plot 2: 'No. Points' is not a positive integer")
 
 
@@ -192,7 +194,7 @@ def test_value_that_is_not_finite_fails(tmp_path):
 def test_fine_sweep_down_without_crossing_fails(tmp_path):
     plots = read(RAW)
     plots[2].vectors["v(out)"][:] = 3.3
-    refused(run(write_raw(tmp_path / "flat.raw", plots)), "never rises through half of v(cathode) in plot 3")
+    refused(run(write_raw(tmp_path / "flat.raw", plots)), "rises 0 and falls 0 times through half of v(cathode) in plot 3")
 
 
 @pytest.mark.parametrize("name", ["peak_draw_a", "trip_v"])
@@ -210,13 +212,68 @@ def test_missing_log_fails(tmp_path):
     refused(run(log=tmp_path / "run.log"), "run.log: cannot read the log")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_generator_reproduces_the_case(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     subprocess.run([sys.executable, str(CASES / "comparator_raw.py"), str(tmp_path)], check=True)
     for name in ("comparator_sweep.raw", "comparator_sweep_ascii.raw"):
         for made, committed in zip(read(tmp_path / name), read(CASES / name), strict=True):
             assert made.names == committed.names
             for vector in made.names:
                 assert np.array_equal(made.vector(vector), committed.vector(vector))
-    for figure in ("peak_draw_a", "trip_v", "trip_rise_v"):
+    for figure in ("peak_draw_a", "trip_v", "trip_rise_v", "supply_ua", "trip_mv"):
         assert post.printed((tmp_path / "comparator_sweep.log").read_text(), figure) == post.printed(LOG.read_text(), figure)
+
+
+# sweep coverage and judged figures
+
+def test_fine_step_just_past_a_tenth_of_a_millivolt_fails(tmp_path):
+    plots = read(RAW)
+    cathode = plots[1].vector("v(cathode)")
+    plots[1].vectors["v(anode)"] = cathode + (plots[1].vector("v(anode)") - cathode) * 1.002
+    refused(run(write_raw(tmp_path / "wide.raw", plots)), "steps more than 0.1 mV within 20 mV of balance")
+
+
+def test_fine_window_narrower_than_twenty_millivolts_fails(tmp_path):
+    plots = read(RAW)
+    anode = plots[2].vector("v(anode)")
+    keep = anode > anode[-1] + 0.001
+    for name in plots[2].names:
+        plots[2].vectors[name] = plots[2].vectors[name][keep]
+    refused(run(write_raw(tmp_path / "narrow.raw", plots)), "plot 3 sweeps the anode over")
+
+
+def test_coarse_sweep_short_of_the_top_fails(tmp_path):
+    plots = read(RAW)
+    for name in plots[0].names:
+        plots[0].vectors[name] = plots[0].vectors[name][:-2]
+    refused(run(write_raw(tmp_path / "short.raw", plots)), "plot 1 sweeps the anode over")
+
+
+def test_fine_sweep_in_the_wrong_direction_fails(tmp_path):
+    plots = read(RAW)
+    plots[1], plots[2] = plots[2], plots[1]
+    refused(run(write_raw(tmp_path / "swapped.raw", plots)), "does not sweep the anode up")
+
+
+def test_second_switching_in_the_fine_sweep_up_fails(tmp_path):
+    plots = read(RAW)
+    out = plots[1].vectors["v(out)"]
+    out[-3] = out[0]
+    refused(run(write_raw(tmp_path / "chatter.raw", plots)), "rises 1 and falls 2 times")
+
+
+@pytest.mark.parametrize("name, factor", [("supply_ua", 1e3), ("supply_ua", 1e-6), ("trip_mv", 1e-3), ("trip_mv", -1.0)])
+def test_judged_figure_off_in_scale_or_sign_gives_a_gap_above_one(tmp_path, name, factor):
+    value = post.printed(LOG.read_text(), name) * factor
+    assert figures(run(log=log_with(tmp_path, **{name: repr(value)})))["meas_gap"] > 1.0
+
+
+@pytest.mark.parametrize("name", ["supply_ua", "trip_mv"])
+def test_log_without_a_judged_figure_fails(tmp_path, name):
+    (tmp_path / "run.log").write_text(re.sub(rf"^{name} = .*$", "", LOG.read_text(), flags=re.MULTILINE))
+    refused(run(log=tmp_path / "run.log"), f"the deck did not print {name}")
+
+
+def test_signed_max_printed_negative_gives_a_gap_above_one(tmp_path):
+    smallest = min(float(np.min(draw)) for draw in draws(read(RAW)))
+    assert figures(run(log=log_with(tmp_path, peak_draw_a=repr(-smallest))))["meas_gap"] > 1.0

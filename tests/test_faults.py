@@ -28,7 +28,7 @@ def test_fault_builds_only_views(configuration, fault):
     words = fault["build"].split()
     assert words[0] == "make" and len(words) > 1
     targets = words[1:]
-    assert all(re.fullmatch(r"build/(gds|netlist|benches)/\w+\.(gds|spice)", target) for target in targets), targets
+    assert all(re.fullmatch(r"build/(gds|netlist)/\w+\.(gds|spice)", target) for target in targets), targets
     done = subprocess.run(["make", "-n", *targets], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "signoff" not in done.stdout

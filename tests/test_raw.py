@@ -20,7 +20,7 @@ def damaged(tmp_path, source, edit):
 def test_case_holds_four_dc_plots():
     plots = read(BINARY)
     assert [plot.index for plot in plots] == [1, 2, 3, 4]
-    assert [plot.points for plot in plots] == [69, 121, 121, 69]
+    assert [plot.points for plot in plots] == [69, 501, 501, 69]
     for plot in plots:
         assert plot.name == "DC transfer characteristic"
         assert plot.flags == "real"
@@ -33,7 +33,7 @@ def test_scale_is_the_swept_anode():
     for plot in read(BINARY):
         assert np.array_equal(plot.vector("v(v-sweep)"), plot.vector("v(anode)"))
     fine_down = read(BINARY)[2].vector("v(anode)")
-    assert fine_down[0] == pytest.approx(3.34) and fine_down[-1] == pytest.approx(3.28)
+    assert fine_down[0] == pytest.approx(3.33) and fine_down[-1] == pytest.approx(3.28)
 
 
 def test_binary_and_ascii_read_the_same():

@@ -16,7 +16,14 @@ from aldlay.raw import RawError, read  # noqa: E402
 
 VECTORS = ("v(anode)", "v(cathode)", "v(out)", "i(vcathode)", "i(vanode)")
 RELATIVE = 1e-4
-FLOOR = {"peak_draw_a": 1e-9, "trip_v": 1e-6}  # A, V
+FLOOR = {"peak_draw_a": 1e-9, "trip_v": 1e-6, "supply_ua": 1e-3, "trip_mv": 1e-3}  # A, V, uA, mV
+SCALE = {"peak_draw_a": 1.0, "trip_v": 1.0, "supply_ua": 1e6, "trip_mv": 1e3}
+
+# sweeps the bench must cover: (direction, lowest and highest anode from the cathode in V, largest step)
+FINE_STEP = 0.1e-3
+SWEEPS = (("up", -math.inf, 0.1, math.inf), ("up", -0.02, 0.02, FINE_STEP),
+          ("down", -0.02, 0.02, FINE_STEP), ("down", -math.inf, 0.1, math.inf))
+SLACK = 1e-9
 
 
 class PostError(Exception):
@@ -45,7 +52,36 @@ def load(path):
         for name in VECTORS:
             if not np.all(np.isfinite(plot.vector(name))):
                 raise PostError(f"{path}: plot {plot.index} holds a value of {name} that is not finite")
+    for plot, sweep in zip(plots, SWEEPS):
+        covers(plot, *sweep)
+    for plot, expected in ((plots[1], (0, 1)), (plots[2], (1, 0))):
+        if switchings(plot) != expected:
+            rises, falls = switchings(plot)
+            raise PostError(f"{path}: v(out) rises {rises} and falls {falls} times through half of v(cathode) "
+                            f"in plot {plot.index}, not {expected[0]} and {expected[1]}")
     return plots
+
+
+def switchings(plot):
+    """How often v(out) rises and falls through half of v(cathode)"""
+    out, half = plot.vector("v(out)"), plot.vector("v(cathode)")[:-1] / 2
+    return (int(np.sum((out[:-1] < half) & (half <= out[1:]))), int(np.sum((out[:-1] >= half) & (half > out[1:]))))
+
+
+def covers(plot, direction, below, above, step):
+    """Refuses a sweep that runs the wrong way, misses its span or steps too far"""
+    anode, cathode = plot.vector("v(anode)"), plot.vector("v(cathode)")
+    steps = np.diff(anode) if direction == "up" else -np.diff(anode)
+    where = f"{plot.path}: plot {plot.index}"
+    if len(anode) < 2 or np.any(steps <= 0):
+        raise PostError(f"{where} does not sweep the anode {direction}")
+    low = 0.0 if math.isinf(below) else cathode[0] + below
+    if anode.min() > low + SLACK or anode.max() < cathode[0] + above - SLACK:
+        raise PostError(f"{where} sweeps the anode over {anode.min():.6g} to {anode.max():.6g} V, "
+                        f"not over {low:.6g} to {cathode[0] + above:.6g} V")
+    inside = (anode >= cathode[0] - 0.02 - SLACK) & (anode <= cathode[0] + 0.02 + SLACK)
+    if np.any(steps[inside[1:] & inside[:-1]] > step + SLACK):
+        raise PostError(f"{where} steps more than {step * 1e3:g} mV within 20 mV of balance")
 
 
 def peak_draw(plots):
@@ -60,6 +96,9 @@ def falling_trip(plot):
     crossings = np.flatnonzero((out[:-1] < half) & (half <= out[1:]))
     if not len(crossings):
         raise PostError(f"{plot.path}: v(out) never rises through half of v(cathode) in plot {plot.index}")
+    # a second switching in one fine sweep means the state flipped where it should hold
+    if len(crossings) > 1 or np.any((out[:-1] >= half) & (half > out[1:])):
+        raise PostError(f"{plot.path}: v(out) crosses half of v(cathode) more than once in plot {plot.index}")
     k = crossings[0]
     fraction = (half[k] - out[k]) / (out[k + 1] - out[k])
     return float(anode[k] + fraction * (anode[k + 1] - anode[k]) - cathode[k])
@@ -95,12 +134,13 @@ def main(argv=None):
 
         plots = load(options.raw)
         numpy = {"peak_draw_a": peak_draw(plots), "trip_v": falling_trip(plots[2])}
+        numpy.update(supply_ua=numpy["peak_draw_a"] * SCALE["supply_ua"], trip_mv=numpy["trip_v"] * SCALE["trip_mv"])
     except (PostError, RawError) as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1
 
     gaps = {name: gap(name, numpy[name], deck[name]) for name in FLOOR}
-    for name in FLOOR:
+    for name in ("peak_draw_a", "trip_v"):
         print(f"numpy_{name} = {numpy[name]:.10e}")
     for name in FLOOR:
         print(f"gap_{name} = {gaps[name]:.6g}")

@@ -56,17 +56,17 @@ At the typical corner and a 2.0 V supply, from the comparator bench's sweep (`si
 | 100 mV above the cathode | 257 | 187 | MS on |
 | at the rising trip, 14.7 mV above | 521 in all | | switching |
 
-The largest current is drawn at the rising trip point, where the starved inverter and the keeper conduct for a moment during the fold. The anode pin carries PA's branch, which is why the current row counts it (design review R23).
+The largest current is drawn on the last static point before the rising trip. There PA already carries what the anode-side sink and the keeper's sink ask for, twelve units or about 190 nA from the anode pin, while the starved inverter (31 nA) and the keeper (47 nA) still conduct. The anode pin carries PA's branch, which is why the current row counts it (design review R23).
 
 ## Sizing
 
 sizing/comparator.py holds the hand equations and confirms them with ngspice runs of the same device table: the operating point, a sweep with 0.05 mV steps and the delay bench at tt, ss and ff, and 40 fixed-seed mismatch samples at each corner. It chooses the sink counts from the hand trip points: the falling trip as near 5 mV as whole units allow, within 4.5 to 6 mV, a rising trip of at least 2.5 times that, then the fewest units. We aim the falling trip at 5 mV because the trip's sigma over 40 samples is about 1 mV with the 20/1 um pair, so mean minus 3 sigma keeps about 2 mV, and because MS opens once its drop falls to the trip point, so a larger trip cuts conduction short. Run it from the repository root with PDK_ROOT set (`python3 sizing/comparator.py`, about 20 s on 8 cores). It rewrites sizing/comparator.json and sizing/comparator.md, and `python3 cells/comparator_schematic.py` then rewrites the schematic.
 
-The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and tests/test_comparator.py runs that comparison on the built netlist within a fifth, so a factor of 2 or a wrong sign fails. The square-law estimate of the reference (123 nA) is within 2 % of the simulated 125 nA at tt.
+The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and tests/test_comparator.py runs that comparison on the built netlist within a fifth, so a factor of 2 or a wrong sign fails. The square-law estimate of the reference (123 nA) is within 2 % of the simulated 125 nA at tt. The hand off delay (0.28 us at tt, see below) is 15 % short of the simulated 0.33 us, and the on delay has no hand figure.
 
 ## The comparator bench
 
-benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of a 400/1 um MS (40 fingers), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt.
+benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of a 400/1 um MS (40 fingers), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt. MLOAD has its source and drain on the cathode, so the coupling from node A into the gate of MS when MS opens is not in this bench, and the anode is never taken further than 100 mV above the cathode, where PA's source junction would start to conduct. The main bench sees both.
 
 It prints:
 
@@ -78,7 +78,7 @@ It prints:
 | delay_on_us, delay_off_us | from a step of the anode to 10 mV past the rising or falling trip point to out crossing half the supply |
 | peak_draw_a, trip_v | the two quantities behind supply_ua and trip_mv, in A and V, for the post script |
 
-The deck writes its four sweeps to comparator.raw in its run folder. benches/comparator/post.py reads it with our own raw reader (aldlay/raw.py), recomputes the largest drawn current and the interpolated falling crossing with NumPy, and prints meas_gap, the larger of the two gaps in units of their tolerance (1e-4 of the value plus 1 nA or 1 uV). Its tests (tests/test_comparator_post.py) use a small deck of ideal elements whose answers are known by construction, tests/cases/comparator_raw.py, and plant a signed max, the rising edge in place of the falling one, a halved current and a left-out anode current, each of which must give a gap above 1.
+The deck writes its four sweeps to comparator.raw in its run folder. benches/comparator/post.py reads it with our own raw reader (aldlay/raw.py), recomputes the largest drawn current and the interpolated falling crossing with NumPy, and prints meas_gap, the largest gap in units of its tolerance (1e-4 of the value plus 1 nA or 1 uV). It compares both the quantities (peak_draw_a, trip_v) and the judged figures (supply_ua, trip_mv). It refuses a raw file whose sweeps run the wrong way, miss their span or step more than 0.1 mV within 20 mV of balance, and a fine sweep in which out switches other than once, which would mean that the state flipped where it should hold. Its tests (tests/test_comparator_post.py) use a small deck of ideal elements whose answers are known by construction, tests/cases/comparator_raw.py, and plant a signed max, the rising edge in place of the falling one, a halved current, a left-out anode current and judged figures off in scale or sign, each of which must give a gap above 1.
 
 ## Figures on the schematic
 
@@ -95,13 +95,27 @@ All at 27 C and a 2.0 V supply, from `signoff sim signoff/rectifier.toml compara
 | delay_off_us, nominal | 0.33 | 0.40 | 0.28 | printed |
 | meas_gap, worst of nominal and samples | | | | at most 1.0 |
 
-One run took 2.3 to 3.4 s on one idle core in repeats of the same deck: about 0.5 s to load the models, 1 s for the four sweeps and 0.7 s for the transient, and the post script adds 0.2 s. So the comparator rows cost 5 to 7 core-minutes, at or over their budget. The worst meas_gap over all 123 runs was 0.012. The worst sample drew 0.607 uA (ff). The rows stay in signoff/pending until they are met on the extracted netlist of the layout. The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, so the hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the schematic.
+One run took 2.3 to 3.4 s on one idle core in repeats of the same deck: about 0.5 s to load the models, 1 s for the four sweeps and 0.7 s for the transient, and the post script adds 0.2 s. So the comparator rows cost 5 to 7 core-minutes, at or over their budget. The worst meas_gap over all 123 runs was 0.012. The worst sample drew 0.607 uA (ff). The rows stay in signoff/pending until they are met on the extracted netlist of the layout. The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, so the hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the schematic, which gave -11.95 mV at mean minus 3 sigma at fast. The fault rebuilds only the comparator's netlist, because signoff puts the cell's netlist in place of the copy in the bench deck.
+
+## Other supplies and temperatures
+
+The rows hold at a 2.0 V supply and 27 C only. The reference is a PMOS stack with its gates at VSS, so its current grows roughly with the square of the supply, and the built-in offset is U_T ln(8.5/7), so it grows with absolute temperature. Nominal runs without mismatch (`signoff sim signoff/rectifier.toml comparator --schematic --samples 0 --at vout=1.8,3.0` and `--at temp=-40,85`) gave:
+
+| Condition | supply_ua, tt / ss / ff (uA) | trip_mv, tt (mV) | trip_rise_mv, tt (mV) | delay_off_us, tt |
+|---|---|---|---|---|
+| 1.8 V, 27 C | 0.382 / 0.335 / 0.433 | 5.15 | | 0.41 |
+| 2.0 V, 27 C | 0.521 / 0.462 / 0.583 | 5.25 | 14.75 | 0.33 |
+| 3.0 V, 27 C | 1.474 / 1.351 / 1.596 | 5.65 | | 0.14 |
+| 2.0 V, -40 C | 0.649 / 0.572 / 0.728 | 4.25 | 11.95 | 0.24 |
+| 2.0 V, 85 C | 0.446 / 0.398 / 0.497 | 6.15 | 17.25 | 0.38 |
+
+At 3.0 V the comparator draws about 1.5 uA, three times as much as at 2.0 V. That is about 1 % of the 150 uA load current at 3.0 V, which the 3.0 V efficiency will carry, but it is no row yet. At -40 C the falling trip drops to about 4.2 mV, so with the sigma of 1.03 mV seen at 27 C mean minus 3 sigma would be near 1.1 mV. No mismatch samples were run at these conditions, which belong to the crossings study.
 
 ## Speed and 10 kHz
 
 The off delay is mostly the fall of the sense node. While MS conducts, PA is in triode and its drain sits near the anode, and at the falling trip the sense node has to fall by about one PMOS threshold before the starved inverter turns. The pull-down is the sink current minus what PA still carries, (9 - 0.5) u (1 - exp(-10 mV / U_T)), about 43 nA at 10 mV overdrive, and the simulated delays imply about 22 fF on the sense node at every corner (sizing/comparator.md). So the delay scales with the bias current and with the size of the input pair, whose channel hangs on the sense node while PA is in triode.
 
-What was tried, each measured with the delay bench of sizing/comparator.py and the 10 kHz deck of the timing run below (typical unless named):
+What was tried, each measured with the delay bench of sizing/comparator.py and the 10 kHz deck of the timing run below at the 100 ns step (typical unless named). The earlier rows came from a scratch script that put a changed device table into those two decks, which is not kept, and the trip spreads from 40-sample runs of the sizing script's sweep.
 
 | Change | delay off (us) | 10 kHz reverse_pct | Effect on the other rows |
 |---|---|---|---|
@@ -111,7 +125,7 @@ What was tried, each measured with the delay bench of sizing/comparator.py and t
 | the same as the second row with a 40/2 um pair | 0.48 | 1.92, ss 2.50, ff stopped | trip sigma 0.70 mV, mean minus 3 sigma 3.18 mV |
 | the same with a 20/1 um pair (chosen) | 0.33 | 1.34, ss 1.79, ff 0.94 | trip sigma 1.03 mV, mean minus 3 sigma 2.15 mV |
 
-The 20/1 um pair reaches the stretch row at all three corners on this deck without more current, at the cost of a wider offset spread that still leaves 2.15 mV at mean minus 3 sigma. The ss and ff runs of the 10 kHz trial started from the typical corner's settled VOUT and drifted by up to 0.2 mV a period over their last period, so they are estimates. The ff run of the 40/2 um pair stopped with "timestep too small" on node A, so the option set of the timing run does not yet pass every corner. The bias boost of the plan was not built, because the smaller pair was enough here.
+The 20/1 um pair reaches the stretch row at all three corners on this deck without more current, at the cost of a wider offset spread that still leaves 2.15 mV at mean minus 3 sigma. The ss and ff figures of the table are the decks trial_10khz_ss and trial_10khz_ff of the timing run below. The ff run of the 40/2 um pair stopped with "timestep too small" on node A, so the option set of the timing run does not yet pass every corner. The bias boost of the plan was not built, because the smaller pair was enough here.
 
 ## Timing run in the rectifier
 
@@ -123,11 +137,14 @@ benches/review/rectifier_timing/run puts the comparator's schematic netlist into
 | 100 Hz, 3 periods | 1 us, 1 us | 82.3 | 30262 | 96.014 | 97.36 | 0.00094 | 4 |
 | 1 kHz, 10 periods | 100 ns, 1 us | 44.3 | 11024 | 95.968 | 91.45 | 0.0116 | 4 |
 | 10 kHz, 10 periods | 10 ns, 100 ns | 38.2 | 10908 | 95.533 | 96.64 | 1.34 | 4 |
+| 10 kHz, 10 periods | 10 ns, 10 ns | 195.4 | 100543 | 95.529 | 96.66 | 1.42 | 4 |
+| 10 kHz, 10 periods, ss | 10 ns, 100 ns | 30.2 | 11013 | 95.480 | 98.24 | 1.79 | 4 |
+| 10 kHz, 10 periods, ff | 10 ns, 100 ns | 29.8 | 10872 | 95.581 | 95.02 | 0.94 | 4 |
 
-The 100 Hz run at 10 us took 18.8 s while every core was busy and 15.7 s on a quieter machine, so the wall times are good to about 15 %. MS switches exactly once on and once off each half period at every frequency. The figures at the ten times finer step differ by far less than a tenth of their margins.
+The 100 Hz run at 10 us took 18.8 s while every core was busy and 15.7 s on a quieter machine, so the wall times are good to about 15 %. The gate of MS crossed half of VOUT four times in the last period of every run, which is one turn-on and one turn-off a half period if the two halves share them evenly (the decks count the whole period). At 100 Hz the figures at the ten times finer step differ by far less than a tenth of their margins. At 10 kHz they do not: reverse_pct moved from 1.34 to 1.42 %, 0.08 points against a tenth of its 0.66-point margin, so the 10 kHz figures at the 100 ns step read low by about 6 %.
 
 The three-period run takes 15.7 s, over the 12 s that the budget allows the extracted main run. The time goes into evaluating the 160 finger devices, which took 13.3 s of the 14.7 s analysis. The maximum step sets 3000 of the 3338 time points, and the comparator's edges add few. A copy with the five switches as single devices loaded in a quarter of the time at the same point count. So the main bench must either run with the fingers merged (as the schematic is, with ng) or with a longer maximum step, and the budget is planned again from the measured main run.
 
-The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us, which ran from all five that were tried.
+The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us. That ran from the five other start values with the 80/4 um pair and from 1.9026 V with the chosen comparator.
 
-With the 80/4 um pair of the second row of the table above, each 10 kHz conduction ended with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay and gave 3.08 %. With the chosen 20/1 um pair the reverse share is 1.34 % at typical, under the 2 % of the stretch row. The stretch row itself is judged later on the highfreq bench, at every corner.
+With the 80/4 um pair of the second row of the table above, each 10 kHz conduction ended with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay and gave 3.08 %. With the chosen 20/1 um pair the reverse share is 1.42 % at typical with the 10 ns step, and 1.79 % at ss and 0.94 % at ff with the 100 ns step, under the 2 % of the stretch row. Scaled by the 6 % that the coarser step reads low, ss is near 1.9 %. The ss and ff runs start from the typical corner's settled VOUT and still drifted by up to 0.2 mV a period. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.

@@ -16,7 +16,7 @@ Hand trip points, anode minus cathode, with U_T = 25.86 mV. The falling trip is 
 
 ## Figures
 
-The reference is a stack of equal PMOS with their gates at VSS, which acts as one device of the summed length with the whole supply as its source-gate voltage. Its square-law estimate takes the slope and threshold of one stack device at 1.5 and 2.0 V. The off delay is mostly the time that the sense node takes to fall by about one PMOS threshold, from near the anode to where the starved inverter turns, on the net current (N_A - N_KP/2) u (1 - exp(-10 mV / U_T)). We give that current and the capacitance that the simulated delay implies, so that a change of bias can be scaled by hand.
+The reference is a stack of equal PMOS with their gates at VSS, which acts as one device of the summed length with the whole supply as its source-gate voltage. Its square-law estimate takes the slope and threshold of one stack device at 1.5 and 2.0 V. The off delay is mostly the time that the sense node takes to fall by about one PMOS threshold, from near the anode to where the starved inverter turns, on the net current (N_A - N_KP/2) u (1 - exp(-10 mV / U_T)). The hand delay takes 19.6 fF on the sense node: half of PA's channel through (1 - 1/n) of the oxide (n = 1.4, 6.945 nm), the starved inverter's gates and the overlap of the anode-side sink, without junctions. We also give the capacitance that the simulated delay implies, so that a change of bias can be scaled by hand. The on delay has no hand figure.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -31,6 +31,7 @@ The reference is a stack of equal PMOS with their gates at VSS, which acts as on
 | delay on (us) | 0.532 | 0.564 | 0.511 |
 | delay off (us) | 0.331 | 0.376 | 0.269 |
 | sense node pull-down at 10 mV overdrive (nA) | 42.6 | 37.8 | 47.6 |
+| delay off, hand (us) | 0.281 | 0.343 | 0.229 |
 | sense capacitance that the off delay implies (fF) | 23 | 21 | 23 |
 | falling trip, sample mean (mV) | 5.27 | 5.23 | 5.32 |
 | falling trip, sample sigma (mV) | 1.03 | 1.03 | 1.04 |
