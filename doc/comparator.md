@@ -62,7 +62,7 @@ The largest current is drawn on the last static point before the rising trip. Th
 
 sizing/comparator.py holds the hand equations and confirms them with ngspice runs of the same device table: the operating point, a sweep with 0.05 mV steps and the delay bench at tt, ss and ff, and 40 fixed-seed mismatch samples at each corner. It chooses the sink counts from the hand trip points: the falling trip as near 5 mV as whole units allow, within 4.5 to 6 mV, a rising trip of at least 2.5 times that, then the fewest units. We aim the falling trip at 5 mV because the trip's sigma over 40 samples is about 1 mV with the 20/1 um pair, so mean minus 3 sigma keeps about 2 mV, and because MS opens once its drop falls to the trip point, so a larger trip cuts conduction short. Run it from the repository root with PDK_ROOT set (`python3 sizing/comparator.py`, about 20 s on 8 cores). It rewrites sizing/comparator.json and sizing/comparator.md, and `python3 cells/comparator_schematic.py` then rewrites the schematic.
 
-The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and tests/test_comparator.py runs that comparison on the built netlist within a fifth, so a factor of 2 or a wrong sign fails. The square-law estimate of the reference (123 nA) is within 2 % of the simulated 125 nA at tt. The hand off delay (0.28 us at tt, see below) is 15 % short of the simulated 0.33 us, and the on delay has no hand figure.
+The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and tests/test_comparator.py runs that comparison on the built netlist within a fifth, so a factor of 2 or a wrong sign fails. The square-law estimate of the reference (123 nA) is within 2 % of the simulated 125 nA at tt. The hand off delay (0.28 us at tt, in sizing/comparator.md) is 15 % short of the simulated 0.33 us, and the on delay has no hand figure.
 
 ## The comparator bench
 
@@ -93,9 +93,8 @@ All at 27 C and a 2.0 V supply, from `signoff sim signoff/rectifier.toml compara
 | trip_rise_mv, nominal (mV) | 14.75 | 14.65 | 14.85 | |
 | delay_on_us, nominal | 0.53 | 0.57 | 0.51 | printed |
 | delay_off_us, nominal | 0.33 | 0.40 | 0.28 | printed |
-| meas_gap, worst of nominal and samples | | | | at most 1.0 |
 
-One run took 2.3 to 3.4 s on one idle core in repeats of the same deck: about 0.5 s to load the models, 1 s for the four sweeps and 0.7 s for the transient, and the post script adds 0.2 s. So the comparator rows cost 5 to 7 core-minutes, at or over their budget. The worst meas_gap over all 123 runs was 0.012. The worst sample drew 0.607 uA (ff). The rows stay in signoff/pending until they are met on the extracted netlist of the layout. The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, so the hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the schematic, which gave -11.95 mV at mean minus 3 sigma at fast. The fault rebuilds only the comparator's netlist, because signoff puts the cell's netlist in place of the copy in the bench deck.
+One run took 2.3 to 3.4 s on one idle core in repeats of the same deck: about 0.5 s to load the models, 1 s for the four sweeps and 0.7 s for the transient, and the post script adds 0.2 s. So the comparator rows cost 5 to 7 core-minutes, at or over their budget. The worst meas_gap over all 123 runs was 0.012 (limit 1.0). The worst sample drew 0.607 uA (ff). The rows stay in signoff/pending until they are met on the extracted netlist of the layout. The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, so the hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the schematic, which gave -11.95 mV at mean minus 3 sigma at fast. The fault rebuilds only the comparator's netlist, because signoff puts the cell's netlist in place of the copy in the bench deck.
 
 ## Other supplies and temperatures
 
@@ -143,8 +142,8 @@ benches/review/rectifier_timing/run puts the comparator's schematic netlist into
 
 The 100 Hz run at 10 us took 18.8 s while every core was busy and 15.7 s on a quieter machine, so the wall times are good to about 15 %. The gate of MS crossed half of VOUT four times in the last period of every run, which is one turn-on and one turn-off a half period if the two halves share them evenly (the decks count the whole period). At 100 Hz the figures at the ten times finer step differ by far less than a tenth of their margins. At 10 kHz they do not: reverse_pct moved from 1.34 to 1.42 %, 0.08 points against a tenth of its 0.66-point margin, so the 10 kHz figures at the 100 ns step read low by about 6 %.
 
-The three-period run takes 15.7 s, over the 12 s that the budget allows the extracted main run. The time goes into evaluating the 160 finger devices, which took 13.3 s of the 14.7 s analysis. The maximum step sets 3000 of the 3338 time points, and the comparator's edges add few. A copy with the five switches as single devices loaded in a quarter of the time at the same point count. So the main bench must either run with the fingers merged (as the schematic is, with ng) or with a longer maximum step, and the budget is planned again from the measured main run.
+The three-period run takes 15.7 s, over the 12 s that the budget allows the extracted main run. The time goes into evaluating the 160 finger devices, which took 13.3 s of the 14.7 s analysis. The maximum step sets 3000 of the 3338 time points, and the comparator's edges add few. In an earlier trial (80/4 um pair, 100 fF shunt, 20 us step) a copy with the five switches as single devices loaded in a quarter of the time at the same point count. So the main bench must either run with the fingers merged (as the schematic is, with ng) or with a longer maximum step, and the budget is planned again from the measured main run.
 
-The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us. That ran from the five other start values with the 80/4 um pair and from 1.9026 V with the chosen comparator.
+The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share with the 80/4 um pair rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us. That ran from the five other start values with the 80/4 um pair and from 1.9026 V with the chosen comparator.
 
 With the 80/4 um pair of the second row of the table above, each 10 kHz conduction ended with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay and gave 3.08 %. With the chosen 20/1 um pair the reverse share is 1.42 % at typical with the 10 ns step, and 1.79 % at ss and 0.94 % at ff with the 100 ns step, under the 2 % of the stretch row. Scaled by the 6 % that the coarser step reads low, ss is near 1.9 %. The ss and ff runs start from the typical corner's settled VOUT and still drifted by up to 0.2 mV a period. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.
