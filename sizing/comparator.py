@@ -42,6 +42,7 @@ SWITCH = (0.5, 0.5)            # the inner devices of the starved inverter and t
 STARVE_PULLUP_UNITS = 16
 STARVE_PULLDOWN_UNITS = 2
 KEEPER_PULLUP_UNITS = 1
+KEEPER_SOURCE_UNITS = KEEPER_PULLUP_UNITS * PMOS_BIAS_SINK_UNITS / PMOS_BIAS_DIODE_UNITS  # in sink units
 
 # sense node capacitance by hand: the kit's PMOS oxide, a weak-inversion slope factor and the gate overlap
 OXIDE_M = 6.945e-9
@@ -64,8 +65,7 @@ def hand_trips(anode_units, cathode_units, keeper_sink_units):
     Both input devices have their body at the cathode and are driven at their sources, so in weak
     inversion each one's current goes as exp(V_source / U_T) and not with the gate's slope factor.
     """
-    keeper_source = KEEPER_PULLUP_UNITS * PMOS_BIAS_SINK_UNITS / PMOS_BIAS_DIODE_UNITS
-    fall = THERMAL_VOLTAGE * math.log((anode_units - keeper_source) / cathode_units)
+    fall = THERMAL_VOLTAGE * math.log((anode_units - KEEPER_SOURCE_UNITS) / cathode_units)
     rise = THERMAL_VOLTAGE * math.log((anode_units + keeper_sink_units) / cathode_units)
     return 1000 * fall, 1000 * rise
 
@@ -87,13 +87,20 @@ def candidates():
     return rows
 
 
+def fits(row):
+    return FALL_WINDOW_MV[0] <= row["fall_mv"] <= FALL_WINDOW_MV[1] and row["rise_mv"] >= RISE_OVER_FALL * row["fall_mv"]
+
+
+def preference(row):
+    """Nearest falling trip to the target, then the fewest units"""
+    return round(abs(row["fall_mv"] - FALL_TARGET_MV), 1), row["units"]
+
+
 def choose(rows):
-    fitting = [row for row in rows
-               if FALL_WINDOW_MV[0] <= row["fall_mv"] <= FALL_WINDOW_MV[1]
-               and row["rise_mv"] >= RISE_OVER_FALL * row["fall_mv"]]
+    fitting = [row for row in rows if fits(row)]
     if not fitting:
         raise SystemExit("no sink ratio meets the trip window")
-    return min(fitting, key=lambda row: (round(abs(row["fall_mv"] - FALL_TARGET_MV), 1), row["units"]))
+    return min(fitting, key=preference)
 
 
 def devices(choice):
@@ -330,8 +337,7 @@ class Runner:
 
 def sense_discharge(choice, unit_current, overdrive=0.01):
     """Net current that pulls the sense node down 10 mV below the falling trip point."""
-    keeper_source = KEEPER_PULLUP_UNITS * PMOS_BIAS_SINK_UNITS / PMOS_BIAS_DIODE_UNITS
-    return (choice["anode_units"] - keeper_source) * unit_current * (1 - math.exp(-overdrive / THERMAL_VOLTAGE))
+    return (choice["anode_units"] - KEEPER_SOURCE_UNITS) * unit_current * (1 - math.exp(-overdrive / THERMAL_VOLTAGE))
 
 
 def sense_capacitance(table):
@@ -410,7 +416,7 @@ def main(argv=None):
             delay_off_hand_us=1e6 * sense_capacitance(table) * abs(threshold) / sense_current,
             fall_mv=sweep["fall_mv"], rise_mv=sweep["rise_mv"], draw_ua=sweep["draw_ua"],
             delay_on_us=delays[corner, "delay"]["delay_on_us"],
-            delay_off_us=delays[corner, "delay"]["delay_off_us"],
+            delay_off_us=delay_off,
             sample_fall_mean_mv=mean, sample_fall_sigma_mv=sigma,
             sample_fall_mean_minus_3sigma_mv=mean - 3 * sigma,
             sample_fall_least_mv=min(falls), sample_draw_most_ua=max(draws),
@@ -454,9 +460,7 @@ def report(result, rows):
         "| N_C | N_A | N_KN | fall (mV) | rise (mV) | units |",
         "|---|---|---|---|---|---|",
     ]
-    fitting = sorted((row for row in rows if FALL_WINDOW_MV[0] <= row["fall_mv"] <= FALL_WINDOW_MV[1]
-                      and row["rise_mv"] >= RISE_OVER_FALL * row["fall_mv"]),
-                     key=lambda row: (round(abs(row["fall_mv"] - FALL_TARGET_MV), 1), row["units"]))
+    fitting = sorted((row for row in rows if fits(row)), key=preference)
     for row in fitting[:6]:
         mark = " (chosen)" if row == choice else ""
         lines.append(f"| {row['cathode_units']} | {row['anode_units']} | {row['keeper_sink_units']} | "

@@ -21,8 +21,9 @@ SCALE = {"peak_draw_a": 1.0, "trip_v": 1.0, "supply_ua": 1e6, "trip_mv": 1e3}
 
 # sweeps the bench must cover: (direction, lowest and highest anode from the cathode in V, largest step)
 FINE_STEP = 0.1e-3
-SWEEPS = (("up", -math.inf, 0.1, math.inf), ("up", -0.02, 0.02, FINE_STEP),
-          ("down", -0.02, 0.02, FINE_STEP), ("down", -math.inf, 0.1, math.inf))
+BALANCE = 0.02
+SWEEPS = (("up", -math.inf, 0.1, math.inf), ("up", -BALANCE, BALANCE, FINE_STEP),
+          ("down", -BALANCE, BALANCE, FINE_STEP), ("down", -math.inf, 0.1, math.inf))
 SLACK = 1e-9
 
 
@@ -55,8 +56,8 @@ def load(path):
     for plot, sweep in zip(plots, SWEEPS):
         covers(plot, *sweep)
     for plot, expected in ((plots[1], (0, 1)), (plots[2], (1, 0))):
-        if switchings(plot) != expected:
-            rises, falls = switchings(plot)
+        rises, falls = switchings(plot)
+        if (rises, falls) != expected:
             raise PostError(f"{path}: v(out) rises {rises} and falls {falls} times through half of v(cathode) "
                             f"in plot {plot.index}, not {expected[0]} and {expected[1]}")
     return plots
@@ -79,7 +80,7 @@ def covers(plot, direction, below, above, step):
     if anode.min() > low + SLACK or anode.max() < cathode[0] + above - SLACK:
         raise PostError(f"{where} sweeps the anode over {anode.min():.6g} to {anode.max():.6g} V, "
                         f"not over {low:.6g} to {cathode[0] + above:.6g} V")
-    inside = (anode >= cathode[0] - 0.02 - SLACK) & (anode <= cathode[0] + 0.02 + SLACK)
+    inside = np.abs(anode - cathode[0]) <= BALANCE + SLACK
     if np.any(steps[inside[1:] & inside[:-1]] > step + SLACK):
         raise PostError(f"{where} steps more than {step * 1e3:g} mV within 20 mV of balance")
 
@@ -97,7 +98,7 @@ def falling_trip(plot):
     if not len(crossings):
         raise PostError(f"{plot.path}: v(out) never rises through half of v(cathode) in plot {plot.index}")
     # a second switching in one fine sweep means the state flipped where it should hold
-    if len(crossings) > 1 or np.any((out[:-1] >= half) & (half > out[1:])):
+    if switchings(plot) != (1, 0):
         raise PostError(f"{plot.path}: v(out) crosses half of v(cathode) more than once in plot {plot.index}")
     k = crossings[0]
     fraction = (half[k] - out[k]) / (out[k + 1] - out[k])
