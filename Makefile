@@ -1,6 +1,7 @@
 # aldlay: layouts, netlists and sign-off
 
 PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv \
+	ratio_nhv pair_phv_cg \
 	ring_p_nmos ring_nw_nmos
 CELLS := $(PRIMITIVE_CELLS)
 # cells with a schematic and no layout yet
@@ -46,6 +47,8 @@ test: build
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/pair_nhv_cc.gds D1 D2
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/mirror_phv.gds IN OUT
+	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/ratio_nhv.gds DA DB
+	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/pair_phv_cg.gds SA SB
 	$(MAKE) rings
 	$(MAKE) kitrules
 	$(MAKE) signoff

@@ -1,32 +1,76 @@
-"""Rows of matched unit fingers for the common-centroid pair and the current mirror.
+"""Rows of matched unit fingers for the common-centroid pair, the current mirror and their kin.
 
 Every unit is one finger of a row with shared diffusion, and each row ends in a dummy gate on
 either side. Each finger has its own gate contact, so the units of two devices can alternate in
-any order in which two different devices meet only at a source column. Metal2 lines above the row
-collect the gates and lines below it the source and drain columns, Metal3 risers at the row ends
-join lines of one net, and a P+ or N+ tie strip lies beyond the gate lines."""
+any order in which two different devices meet only on a column that is on one net for both. A
+unit written x is an inner dummy, which lets two devices that share no source or drain sit in
+one row. Metal2 lines above the row collect the gates and lines below it the source and drain
+columns, Metal3 risers at the row ends join lines of one net, and a P+ or N+ tie strip lies
+beyond the gate lines."""
 
 from dataclasses import dataclass, field
 
 from . import draw, mos
 
+DUMMY = "x"
+ROLES = ("S", "D")
+
+
+def _role_nets(roles):
+    """roles as letter -> {"G", "D", "S"}; a (gate, drain) pair has its source on S."""
+    nets = {}
+    for letter, role in roles.items():
+        gate, drain, *source = role
+        nets[letter] = {"G": gate, "D": drain, "S": source[0] if source else "S"}
+    return nets
+
+
+def column_roles(sequence, roles=None):
+    """For the units of sequence, (role, letter) of each column c0 to c(n+2), counting the dummies
+    at both ends: role is "S" or "D" and letter the device whose source or drain the column is.
+
+    roles maps each letter to its (gate, drain[, source]) nets and defaults to every device on one
+    source. Two devices side by side must meet on a column that is on one net for both, and every
+    such meeting on columns of one parity, which become the sources. An inner dummy x takes the
+    net of its neighbour on each side. The column beyond an end dummy takes the other role of the
+    unit next to that dummy, so no dummy has its source and drain on one net."""
+    letters = [letter for letter in sequence if letter != DUMMY]
+    nets = _role_nets(roles) if roles is not None else {letter: {"S": "S", "D": letter} for letter in set(letters)}
+    units = len(sequence)
+    if not letters or sequence[0] == DUMMY or sequence[-1] == DUMMY or DUMMY * 2 in sequence:
+        raise ValueError(f"pattern {sequence} must begin and end with a device and hold no two dummies side by side")
+
+    # parity of the source columns, from the meetings of two devices
+    parities = {0, 1}
+    for index in range(2, units + 1):
+        first, second = sequence[index - 2], sequence[index - 1]
+        if DUMMY in (first, second) or first == second:
+            continue
+        shared = {role for role in ROLES if nets[first][role] == nets[second][role]}
+        if not shared:
+            raise ValueError(f"pattern {sequence} puts {first} beside {second}, which share no source or drain; "
+                             f"put a dummy {DUMMY} between them")
+        parities &= {index % 2} if shared == {"S"} else {1 - index % 2} if shared == {"D"} else {0, 1}
+        if not parities:
+            raise ValueError(f"pattern {sequence} puts two devices on one drain column; two different "
+                             f"units may meet only on every other column")
+    source = 1 if 1 in parities else 0
+
+    columns = []
+    for column in range(1, units + 2):
+        role = "S" if column % 2 == source else "D"
+        left = sequence[column - 2] if column >= 2 else None
+        right = sequence[column - 1] if column <= units else None
+        owner = left if left not in (None, DUMMY) else right
+        columns.append((role, owner))
+    other = {"S": "D", "D": "S"}
+    return [(other[columns[0][0]], columns[0][1])] + columns + [(other[columns[-1][0]], columns[-1][1])]
+
 
 def column_owners(sequence):
-    """For the units of sequence, the owner of each column c0 to c(n+2), counting the dummies at
-    both ends: None for a source column, else the letter of the unit whose drain it is."""
-    units = len(sequence)
-    meetings = {index % 2 for index in range(2, units + 1) if sequence[index - 2] != sequence[index - 1]}
-    if len(meetings) > 1:
-        raise ValueError(f"pattern {sequence} puts two devices on one drain column; two different "
-                         f"units may meet only on every other column")
-    source = meetings.pop() if meetings else 1
-    owners = []
-    for column in range(units + 3):
-        if column in (0, units + 2) or column % 2 == source:
-            owners.append(None)
-        else:
-            owners.append(sequence[column - 2] if column >= 2 else sequence[column - 1])
-    return owners
+    """The owner of each column of a row whose devices share one source: None for a source
+    column, else the letter of the unit whose drain it is."""
+    return [letter if role == "D" else None for role, letter in column_roles(sequence)]
 
 
 def check(tech, model, unit_width, unit_length):
@@ -46,7 +90,7 @@ class Half:
 
     plan: object
     sequence: str
-    owners: list
+    columns: list
     lines: dict = field(default_factory=dict)
     risers: dict = field(default_factory=dict)
     activ: tuple = ()
@@ -57,20 +101,22 @@ class Half:
 
 
 def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drain_order,
-              left, right, joined=False):
+              left, right, joined=False, source_order=("S",)):
     """Draws one row with its lines, risers, ties and implants into cell.
 
-    roles maps a unit letter to its (gate net, drain net). gate_order lists the gate lines from
-    the outermost down to the row, drain_order the drain lines from the row down, and the source
-    line follows them. left and right list the nets of the risers at each end, outermost first.
-    A riser spans its net's lines. When joined, the risers and the body verticals run on down to
-    the middle of the source line, where a copy of the half turned by 180 degrees meets them;
-    otherwise a second tie is drawn below the source line."""
+    roles maps a unit letter to its (gate net, drain net) or (gate net, drain net, source net);
+    the source is S when not given. gate_order lists the gate lines from the outermost down to
+    the row, drain_order the lines from the row down, and the source lines of source_order follow
+    them. left and right list the nets of the risers at each end, outermost first. A riser spans
+    its net's lines. When joined, the risers and the body verticals run on down to the middle of
+    the last line, where a copy of the half turned by 180 degrees meets them; otherwise a second
+    tie is drawn below the last line."""
     rule = tech.nm
-    owners = column_owners(sequence)
+    nets = _role_nets(roles)
+    columns = column_roles(sequence, roles)
     plan = mos.FingerPlan(tech, model, finger, gate, len(sequence) + 2, "top")
     rect = lambda name, box: draw.rect(cell, tech, name, box)
-    half = Half(plan, sequence, owners)
+    half = Half(plan, sequence, columns)
     width = plan.strip_width
     line = tech.up(max(rule("Mn_a"), rule("Vn_a") + 2 * rule("Vn_c1"), rule("V1_a") + 2 * rule("V1_c1")))
     line += line % (2 * tech.grid)
@@ -89,7 +135,7 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
         placed = draw.cuts(cell, tech, "Cont", (x + rule("Cnt_d"), contact_low, x + gate - rule("Cnt_d"), contact_high))
         pad = draw.least_area(tech, draw.grow(placed, rule("M1_c1")), "M1_d")
         pads.append(rect("Metal1", pad))
-    for index in range(len(owners)):
+    for index in range(len(columns)):
         centre = plan.column(index)
         draw.cuts(cell, tech, "Cont", (centre - width // 2, rule("Cnt_c"), centre + width // 2, finger - rule("Cnt_c")))
 
@@ -102,12 +148,12 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
         y += line + space
     lines_top = y - space
     y = min(plan.strip[0], -rule("Gat_c")) - space
-    drain_lines = {}
-    for net in drain_order:
-        drain_lines[net] = (y - line, y)
+    lower_lines = {}
+    for net in list(drain_order) + list(source_order):
+        lower_lines[net] = (y - line, y)
         y -= line + space
-    source = (y - line, y)
-    join = (source[0] + source[1]) // 2 if joined else None
+    last = lower_lines[source_order[-1]]
+    join = (last[0] + last[1]) // 2 if joined else None
     half.centre = join
 
     risers_left, risers_right = {}, {}
@@ -129,13 +175,13 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
             return activ[0], risers_right[net][1]
         return activ[0], activ[2]
 
-    for net, (low, high) in list(gate_lines.items()) + list(drain_lines.items()):
+    for net, (low, high) in list(gate_lines.items()) + list(lower_lines.items()):
         start, end = span(net)
         half.lines.setdefault(net, []).append(rect("Metal2", (start, low, end, high)))
-    half.source_line = rect("Metal2", (activ[0], source[0], activ[2], source[1]))
-    half.lines.setdefault("S", []).append(half.source_line)
+    half.source_line = half.lines[source_order[-1]][-1]
 
     # gate stubs up to their lines, dummy pads out to the body verticals
+    inner_dummies = []
     for index, letter in enumerate(letters):
         pad = pads[index]
         if letter is None:
@@ -143,15 +189,18 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
             rect("Metal1", reach)
             continue
         left = plan.gate_left(index) + tech.down((gate - width) // 2)
-        low, high = gate_lines[roles[letter][0]]
+        if letter == DUMMY:
+            inner_dummies.append((left, pad[1], left + width))
+            continue
+        low, high = gate_lines[nets[letter]["G"]]
         stub = (left, pad[1], left + width, high)
         rect("Metal1", stub)
         draw.via(cell, tech, "Metal1", "Metal2", (stub[0], low, stub[2], high))
 
     # column strips down to their lines
-    for index, owner in enumerate(owners):
+    for index, (role, letter) in enumerate(columns):
         centre = plan.column(index)
-        low, high = source if owner is None else drain_lines[roles[owner][1]]
+        low, high = lower_lines[nets[letter][role]]
         strip = (centre - width // 2, low, centre + width // 2, plan.strip[1])
         rect("Metal1", strip)
         draw.via(cell, tech, "Metal1", "Metal2", (strip[0], low, strip[2], high))
@@ -166,12 +215,12 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
             for y0, y1 in spans:
                 draw.via(cell, tech, "Metal2", "Metal3", (x0, y0, x1, y1))
 
-    # ties beyond the gate lines and, for a lone row, below the source line
+    # ties beyond the gate lines and, for a lone row, below the last line
     tie_height = rule("Cnt_a") + 2 * rule("Cnt_c")
     tie_bottom = lines_top + rule("M1_e")
     ties = [(body_left[0], tie_bottom, body_right[1], tie_bottom + tie_height)]
     if not joined:
-        top = source[0] - rule("M1_e")
+        top = last[0] - rule("M1_e")
         ties.append((body_left[0], top - tie_height, body_right[1], top))
     metals = []
     for tie in ties:
@@ -183,6 +232,10 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
     high = max(metal[3] for metal in metals)
     half.body = [rect("Metal1", (body_left[0], low, body_left[1], high)),
                  rect("Metal1", (body_right[0], low, body_right[1], high))]
+
+    # inner dummy gates go up to the tie on Metal1, under the Metal2 gate lines
+    for left, bottom, right in inner_dummies:
+        rect("Metal1", (left, bottom, right, metals[0][3]))
 
     # implants, well and thick oxide
     if mos.MODELS[model] == "nmos":

@@ -28,14 +28,25 @@ def channels(cell, tech):
     return shapes(cell, tech, "Activ") & shapes(cell, tech, "GatPoly")
 
 
+# The column beyond an end dummy takes the other role of the column inside it, so no dummy has
+# its source and drain on one net (AABB and A end in a drain).
 @pytest.mark.parametrize("sequence, owners", [
     ("ABBA", [None, "A", None, "B", None, "A", None]),
-    ("AABB", [None, None, "A", None, "B", None, None]),
-    ("A", [None, None, "A", None]),
+    ("AABB", ["A", None, "A", None, "B", None, "B"]),
+    ("A", ["A", None, "A", None]),
     ("IOOI", [None, "I", None, "O", None, "I", None]),
 ])
 def test_column_owners(sequence, owners):
     assert matched.column_owners(sequence) == owners
+
+
+@pytest.mark.parametrize("sequence", ["ABBA", "AABB", "A", "AB", "AAAABBBBxBAABBAAA", "AxB", "ABBxAB"])
+def test_no_dummy_has_one_net_on_both_sides(sequence):
+    columns = matched.column_roles(sequence)
+    gates = [None] + list(sequence) + [None]
+    for index, letter in enumerate(gates):
+        if letter in (None, matched.DUMMY):
+            assert columns[index][0] != columns[index + 1][0]
 
 
 def test_two_devices_never_share_a_drain():

@@ -1,0 +1,148 @@
+"""Matched units of two devices in an unequal whole-number ratio, on one gate line and one source."""
+
+from dataclasses import dataclass, field
+from fractions import Fraction
+
+from . import draw, matched, mos, netlist
+from .tech import technology
+
+# neither device is a diode: the gate line G has its own pin
+ROLES = {"A": ("G", "DA", "S"), "B": ("G", "DB", "S")}
+LONGEST_SEARCH = 24
+MOST_DUMMIES = 2
+
+
+@dataclass
+class Ratio:
+    cell: object
+    model: str
+    unit_width: float
+    unit_length: float
+    a_units: int
+    b_units: int
+    pattern: str
+    terminals: dict = field(default_factory=dict)
+    half: object = None
+
+
+def longest_run(sequence):
+    longest = run = 1
+    for before, after in zip(sequence, sequence[1:]):
+        run = run + 1 if before == after else 1
+        longest = max(longest, run)
+    return longest
+
+
+def centroid_offset(row):
+    """Distance between the mean positions of the A and the B units, in unit pitches; the inner
+    dummies hold their places but count for neither."""
+    places = {letter: [index for index, unit in enumerate(row) if unit == letter] for letter in "AB"}
+    return abs(Fraction(sum(places["A"]), len(places["A"])) - Fraction(sum(places["B"]), len(places["B"])))
+
+
+def common_centroid_rows(a_units, b_units, dummies):
+    """Every row of a_units A, b_units B and dummies inner dummies whose A and B centroids coincide
+    and whose A and B meet only on source columns of one parity."""
+    total = a_units + b_units + dummies
+    weights = [2 * place - (total - 1) for place in range(total)]
+    found = []
+
+    def reachable(count, moment, place):
+        rest = weights[place:]
+        return moment == 0 if count == 0 else sum(rest[:count]) <= -moment <= sum(rest[-count:])
+
+    def extend(row, left_a, left_b, left_dummies, moment_a, moment_b, parity):
+        place = len(row)
+        if place == total:
+            if moment_a == 0 and moment_b == 0:
+                found.append(row)
+            return
+        if not (reachable(left_a, moment_a, place) and reachable(left_b, moment_b, place)):
+            return
+        weight = weights[place]
+        for letter, left in (("A", left_a), ("B", left_b), (matched.DUMMY, left_dummies)):
+            if not left:
+                continue
+            if letter == matched.DUMMY and (place in (0, total - 1) or row.endswith(matched.DUMMY)):
+                continue
+            meeting = parity
+            if row and row[-1] not in (letter, matched.DUMMY) and letter != matched.DUMMY:
+                # the column between units place - 1 and place is column place + 1
+                if parity is not None and (place + 1) % 2 != parity:
+                    continue
+                meeting = (place + 1) % 2
+            extend(row + letter, left_a - (letter == "A"), left_b - (letter == "B"),
+                   left_dummies - (letter == matched.DUMMY),
+                   moment_a + weight * (letter == "A"), moment_b + weight * (letter == "B"), meeting)
+
+    extend("", a_units, b_units, dummies, 0, 0, None)
+    return found
+
+
+def default_pattern(a_units, b_units):
+    """The common-centroid row with the fewest inner dummies, then the shortest runs of one device,
+    first in order."""
+    total = a_units + b_units
+    if total > LONGEST_SEARCH:
+        raise ValueError(f"{total} units is over the {LONGEST_SEARCH} for which a default pattern is searched; "
+                         f"give a pattern")
+    for dummies in range(MOST_DUMMIES + 1):
+        rows = common_centroid_rows(a_units, b_units, dummies)
+        if rows:
+            return min(rows, key=lambda row: (longest_run(row), row))
+    raise ValueError(f"no row of {a_units} A and {b_units} B units with up to {MOST_DUMMIES} inner dummies is "
+                     f"common-centroid; to draw another row, give it as pattern with common_centroid=False")
+
+
+def read_pattern(pattern, a_units, b_units):
+    if not isinstance(pattern, str) or not pattern or set(pattern) - {"A", "B", matched.DUMMY}:
+        raise ValueError(f"pattern {pattern!r} must be one row over A, B and the inner dummy {matched.DUMMY}")
+    for letter, units in (("A", a_units), ("B", b_units)):
+        if pattern.count(letter) != units:
+            raise ValueError(f"pattern {pattern!r} holds {pattern.count(letter)} units of {letter}, not {units}")
+    matched.column_roles(pattern, ROLES)
+    return pattern
+
+
+def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=None, labels=True,
+               common_centroid=True, tech=None):
+    """Draws a_units of device A and b_units of device B into cell, with unit sizes in um.
+
+    A pattern whose A and B centroids differ is refused unless common_centroid is False."""
+    tech = tech or technology()
+    finger, gate = matched.check(tech, model, unit_width, unit_length)
+    mos.whole("A units", a_units)
+    mos.whole("B units", b_units)
+    total = a_units + b_units + (pattern.count(matched.DUMMY) if isinstance(pattern, str) else MOST_DUMMIES)
+    mos.within_reach("A and B units", a_units + b_units, matched.row_length(tech, model, finger, gate, total))
+    if pattern is None:
+        pattern = default_pattern(a_units, b_units)
+    row = read_pattern(pattern, a_units, b_units)
+    offset = centroid_offset(row)
+    if common_centroid and offset:
+        pitch = mos.FingerPlan(tech, model, finger, gate, 1, "top").pitch
+        raise ValueError(f"pattern {row} puts the centroids of A and B {float(offset * pitch):g} nm apart; "
+                         f"to draw it anyway, pass common_centroid=False")
+
+    half = matched.draw_half(cell, tech, model, finger, gate, row, ROLES, gate_order=["G"],
+                             drain_order=["DA", "DB"], left=[], right=[])
+    ratio = Ratio(cell, model, unit_width, unit_length, a_units, b_units, row, half=half)
+    ratio.terminals = {net: ("Metal2", half.lines[net][0]) for net in ("G", "DA", "DB", "S")}
+    ratio.terminals["B"] = ("Metal1", half.body[0])
+    if labels:
+        for name, (metal, box) in ratio.terminals.items():
+            draw.pin(cell, tech, metal, box, name)
+    return ratio
+
+
+def from_netlist(path, cell_name, first, second, pattern=None, **options):
+    """A new layout holding cell_name: instances first (A) and second (B) of the schematic netlist
+    on the unit of first, with as many units as each device has fingers."""
+    one, other = netlist.device(path, cell_name, first), netlist.device(path, cell_name, second)
+    unit = round(one.width / one.fingers, 6)
+    if (other.model, other.length, round(other.width / other.fingers, 6)) != (one.model, one.length, unit):
+        raise netlist.NetlistError(f"{first} and {second} in {path} do not share one unit")
+    layout = draw.new_layout()
+    cell = layout.create_cell(cell_name)
+    ratio = draw_ratio(cell, one.model, unit, one.length, one.fingers, other.fingers, pattern, **options)
+    return layout, cell, ratio

@@ -1,0 +1,129 @@
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from aldlay import centroid, draw, matched, mos, netlist, ratio
+from test_matched import LIMITS, NMOS, PMOS, channels, labels, new_cell, shapes
+
+CELL_PATTERN = "AAAABBBBxBAABBAAA"
+
+
+def test_ratio_of_the_test_cell(tech):
+    cell = new_cell()
+    drawn = ratio.draw_ratio(cell, NMOS, 1, 10, 9, 7, CELL_PATTERN)
+    gates = channels(cell, tech)
+    assert gates.count() == 9 + 7 + 1 + 2 and gates.area() == 19 * 1000 * 10000
+    assert labels(cell, tech, "Metal2") == {"G", "DA", "DB", "S"} and labels(cell, tech, "Metal1") == {"B"}
+    assert shapes(cell, tech, "NWell").is_empty()
+    assert (shapes(cell, tech, "Activ") - shapes(cell, tech, "ThickGateOx")).is_empty()
+    assert drawn.pattern == CELL_PATTERN
+
+
+def test_pmos_ratio_sits_in_its_well(tech):
+    cell = new_cell()
+    ratio.draw_ratio(cell, PMOS, 1, 1, 8, 7, labels=False)
+    assert (shapes(cell, tech, "Activ") - shapes(cell, tech, "NWell")).is_empty()
+
+
+def test_inner_dummy_takes_its_neighbours_nets():
+    columns = matched.column_roles(CELL_PATTERN, ratio.ROLES)
+    dummy = CELL_PATTERN.index(matched.DUMMY) + 1
+    assert columns[dummy] == ("S", "B") and columns[dummy + 1] == ("D", "B")
+    assert columns[0] == ("D", "A") and columns[-1] == ("S", "A")
+
+
+@pytest.mark.parametrize("a_units, b_units, dummies", [(9, 7, 1), (7, 9, 1), (8, 7, 0), (7, 8, 0), (4, 3, 2), (2, 1, 2), (10, 10, 0)])
+def test_default_rows_are_common_centroid(a_units, b_units, dummies):
+    row = ratio.default_pattern(a_units, b_units)
+    assert (row.count("A"), row.count("B"), row.count(matched.DUMMY)) == (a_units, b_units, dummies)
+    assert ratio.centroid_offset(row) == 0
+    matched.column_roles(row, ratio.ROLES)
+
+
+def test_default_row_of_the_test_cell():
+    assert ratio.default_pattern(9, 7) == CELL_PATTERN
+
+
+@pytest.mark.parametrize("a_units, b_units, message", [
+    (3, 1, r"no row of 3 A and 1 B units with up to 2 inner dummies is common-centroid"),
+    (1, 1, r"no row of 1 A and 1 B units"),
+    (13, 12, r"25 units is over the 24 for which a default pattern is searched"),
+])
+def test_default_row_refused(a_units, b_units, message):
+    with pytest.raises(ValueError, match=message):
+        ratio.default_pattern(a_units, b_units)
+
+
+def test_search_limit_just_inside():
+    assert ratio.centroid_offset(ratio.default_pattern(12, 12)) == 0
+
+
+@pytest.mark.parametrize("row, offset", [(CELL_PATTERN, 0), ("AAB", Fraction(3, 2)), ("BAA", Fraction(3, 2)), ("AxBA", Fraction(1, 2)), ("ABxBA", 0), ("ABB", Fraction(3, 2))])
+def test_centroid_offset(row, offset):
+    assert ratio.centroid_offset(row) == offset
+
+
+@pytest.mark.parametrize("inside, past, message", LIMITS.values(), ids=LIMITS.keys())
+def test_ratio_limit(inside, past, message):
+    ratio.draw_ratio(new_cell(), *inside, 8, 7)
+    with pytest.raises(ValueError, match=message):
+        ratio.draw_ratio(new_cell(), *past, 8, 7)
+
+
+@pytest.mark.parametrize("a_units, b_units, pattern, message", [
+    (0, 7, None, r"A units 0 must be a whole number of at least 1"),
+    (8, 0, None, r"B units 0 must be a whole number of at least 1"),
+    (8, 7.0, None, r"B units 7.0 must be a whole number"),
+    (2, 1, "AAC", r"must be one row over A, B and the inner dummy x"),
+    (2, 1, "", r"must be one row over A, B and the inner dummy x"),
+    (2, 1, "ABB", r"holds 1 units of A, not 2"),
+    (2, 1, "xABA", r"must begin and end with a device"),
+    (2, 2, "AxxBBA", r"hold no two dummies side by side"),
+    (2, 2, "ABAB", r"pattern ABAB puts two devices on one drain column"),
+])
+def test_ratio_pattern(a_units, b_units, pattern, message):
+    with pytest.raises(ValueError, match=message):
+        ratio.draw_ratio(new_cell(), NMOS, 1, 0.45, a_units, b_units, pattern)
+
+
+def test_ratio_refuses_a_row_off_the_centroid(tech):
+    pitch = mos.FingerPlan(tech, NMOS, 1000, 10000, 1, "top").pitch
+    with pytest.raises(ValueError, match=rf"pattern AAAAAAAAABBBBBBB puts the centroids of A and B {8 * pitch}"):
+        ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, "AAAAAAAAABBBBBBB")
+    assert ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, "AAAAAAAAABBBBBBB", common_centroid=False).pattern
+
+
+def test_largest_drawing():
+    ratio.draw_ratio(new_cell(), NMOS, 1, 10, 47, 47, "A" * 47 + "B" * 47, common_centroid=False, labels=False)
+    with pytest.raises(ValueError, match=r"A and B units 95 gives a drawing 1007.16 um across, over the largest 1000 um"):
+        ratio.draw_ratio(new_cell(), NMOS, 1, 10, 48, 47, "A" * 48 + "B" * 47, common_centroid=False)
+
+
+def test_from_netlist_refuses_unlike_units(tmp_path):
+    path = tmp_path / "unlike.spice"
+    path.write_text(".subckt unlike DA DB G S B\n"
+                    "MM1 DA G S B sg13_hv_nmos w=9u l=10u ng=9 m=1\n"
+                    "MM2 DB G S B sg13_hv_nmos w=7u l=10u ng=14 m=1\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match=r"MM1 and MM2 .* do not share one unit"):
+        ratio.from_netlist(path, "unlike", "MM1", "MM2")
+
+
+# The centroid tool must see the gap that centroid_offset predicts: 8 pitches between A and B.
+def test_centroid_tool_fails_a_row_off_the_centroid(tmp_path, tech, capsys):
+    cell = new_cell("ratio_off")
+    ratio.draw_ratio(cell, NMOS, 1, 10, 9, 7, "AAAAAAAAABBBBBBB", common_centroid=False)
+    path = tmp_path / "ratio_off.gds"
+    draw.write(cell.layout(), path)
+    assert centroid.main([str(path), "DA", "DB", "--limit", "5"]) == 1
+    pitch = mos.FingerPlan(tech, NMOS, 1000, 10000, 1, "top").pitch
+    assert centroid.measure(path, ["DA", "DB"]).distance == pytest.approx(8 * pitch, abs=0.5)
+    assert centroid.measure(path, ["DB", "DA"]).distance == pytest.approx(8 * pitch, abs=0.5)
+
+
+def test_centroid_tool_passes_the_default_row(tmp_path):
+    cell = new_cell("ratio_on")
+    ratio.draw_ratio(cell, NMOS, 1, 10, 9, 7)
+    path = tmp_path / "ratio_on.gds"
+    draw.write(cell.layout(), path)
+    assert centroid.main([str(path), "DA", "DB", "--limit", "5"]) == 0
