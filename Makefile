@@ -1,7 +1,7 @@
 # aldlay: layouts, netlists and sign-off
 
 PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv \
-	ratio_nhv pair_phv_cg \
+	mos_nhv_nf8_l10 mos_phv_nf16_l10 mos_phv_w05 mos_nhv_w05 ratio_nhv pair_phv_cg \
 	ring_p_nmos ring_nw_nmos
 CELLS := $(PRIMITIVE_CELLS)
 # cells with a schematic and no layout yet

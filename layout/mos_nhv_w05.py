@@ -1,0 +1,8 @@
+"""Layout of mos_nhv_w05: python layout/mos_nhv_w05.py NETLIST GDS"""
+
+import sys
+
+from aldlay import draw, mos
+
+layout, cell, device = mos.from_netlist(sys.argv[1], "mos_nhv_w05", "MM1", straps="top")
+draw.write(layout, sys.argv[2])

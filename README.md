@@ -28,7 +28,9 @@ Run it with the project's interpreter from the repository root, for example `PYT
 |---|---|---|
 | Multi-finger MOS | `mos.draw_mos` | doc/mos.md |
 | Switch array | `switch.draw_switch` | doc/switch_array.md |
+| Series stack | `stack.draw_stack` | doc/mos.md |
 | Common-centroid pair and current mirror | `pair.draw_pair`, `mirror.draw_mirror` | doc/matching.md |
+| Ratio row of unequal unit counts and common-gate pair | `ratio.draw_ratio`, `cgpair.draw_common_gate` | doc/matching.md |
 | P+ and N-well guard ring | `ring.draw_ring`, `ring.body_ring` | doc/guard_ring.md |
 
 ## Adding a cell
@@ -41,7 +43,7 @@ A cell has three parts, and its name is the same in all of them:
 
 `make build` then `signoff run signoff/primitives.toml` judge the new cell in drc, lvs and pex together with the others.
 
-`make test` also measures the two matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
+`make test` also measures the four matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
 
 It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the side's own contact pitch or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
 
@@ -71,7 +73,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 | Folder | Contents |
 |---|---|
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, the centroid and ring checks and the kit-rule measurement |
-| cells/ | xschem schematics and symbols of the test cells |
+| cells/ | xschem schematics and symbols of the test cells and the comparator, and the scripts that type out the regular ones |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
 | benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, and `pair` and `mirror`, the offset and error of the matched cells). benches/review holds the probes and timing runs of the design review, which run outside CI |
 | signoff/ | Sign-off configurations, locked limits and the pending list |

@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator drives the gate of the switch MS in the active diode. It compares the anode (node A, the source of MS) with the cathode (VOUT, the drain of MS), pulls its output low while the anode is above the cathode, and is supplied from the cathode, so it needs no supply pin of its own. Its schematic is cells/comparator.sch, which cells/comparator_schematic.py types out from the device table that sizing/comparator.py chose. The layout is not drawn yet.
+The comparator drives the gate of the switch MS in the active diode. It compares the anode (node A, the source of MS) with the cathode (VOUT, the drain of MS), pulls its output low while the anode is above the cathode, and is supplied from the cathode, so it needs no supply pin of its own. Its schematic is cells/comparator.sch, which cells/comparator_schematic.py types out from the device table that sizing/comparator.py chose. The layout is not drawn yet, but every device group has a primitive that draws it (see Layout primitives below).
 
 | Pin | Meaning |
 |---|---|
@@ -44,6 +44,22 @@ The reference is a stack of seven 0.3/10 um PMOS with their gates at VSS, feedin
 | driver | D1P, D1N, D2P, D2N | 1/0.5, 0.5/0.5, 8/0.5 (2 fingers), 4/0.5 | |
 
 sizing/comparator.md lists every device with its current, and tests/test_comparator.py holds the schematic's netlist to sizing/comparator.json.
+
+## Layout primitives
+
+The layout will be drawn only with aldlay's primitives. Each device group of the netlist has the primitive that will draw it and a primitive test cell, which `signoff run signoff/primitives.toml` passes in drc, lvs and pex. The test cells are drawn at the comparator's own sizes, except for the driver, whose wider fingers lie between those of the test cells named. The diode connections (DN, DP, PC) and the wiring between groups belong to the comparator's layout script.
+
+| Group | Devices | Primitive | Test cell |
+|---|---|---|---|
+| reference stack | R1 to R7, 0.3/10 um PMOS in series | series stack, `stack.draw_stack` | stack_phv_7 (the same seven units) |
+| input pair | PA and PC, 20/1 um PMOS in 2 fingers each, PC a diode, one NWell on the cathode | common-gate pair, `cgpair.draw_common_gate`, BxAAxB | pair_phv_cg (the same devices) |
+| sinks | SA and SC, 9 and 7 units of 1/10 um NMOS on nbias | ratio row, `ratio.draw_ratio`, AAAABBBBxBAABBAAA | ratio_nhv (the same devices) |
+| NMOS bias and current sources | DN (8 units, diode), SP (4), IN (2), KN (3), 1/10 um units | multi-finger MOS, `mos.draw_mos` | mos_nhv_nf8_l10 (DN's size) |
+| PMOS bias and current sources | DP (8 units, diode), IP (16), KP (1), 1/10 um units | multi-finger MOS, `mos.draw_mos` | mos_phv_nf16_l10 (IP's size) |
+| inverter and keeper switches | IA, KA (0.5/0.5 um PMOS), IB, KB (0.5/0.5 um NMOS) | multi-finger MOS, `mos.draw_mos` | mos_phv_w05, mos_nhv_w05 (the same size) |
+| driver | D1P 1/0.5 um, D1N 0.5/0.5 um, D2P 8/0.5 um in 2 fingers, D2N 4/0.5 um | multi-finger MOS, `mos.draw_mos` | mos_nhv_w05 (D1N's size), mos_phv_w05 and mos_phv_nf8 (fingers of 0.5 and 2.5 um about D1P's 1 um and D2P's 4 um), mos_nhv_nf4 (fingers of 2.5 um for D2N's 4 um) |
+
+The matched groups keep their mismatch where it belongs. The sinks' 9 to 7 ratio sets the built-in offset, so they share one row with a common centroid, and the input pair shares one NWell and one common-centroid row. Both rows need dummies. The schematic has none, so the comparator's schematic must gain them as off devices on the body, as the test cells list them, before LVS can match its layout. The NMOS and PMOS bias devices only set the absolute currents, which the rows tolerate, so they are plain multi-finger devices.
 
 ## Operating point
 

@@ -1,12 +1,16 @@
-# Matched pair and current mirror
+# Matched devices
 
-`aldlay.pair.draw_pair` draws two matched devices in two rows, and `aldlay.mirror.draw_mirror` draws an input and an output device interdigitated in one row. Both build each row from unit fingers of one W and L with shared diffusion. Every finger has its own gate contact, so the units of two devices can take any order along the row, and a dummy gate at each row end gives the end units the same neighbours as the inner ones. The dummy gates are wired to the body pin, which keeps them off.
+`aldlay.pair.draw_pair` draws two matched devices in two rows, and `aldlay.mirror.draw_mirror` draws an input and an output device interdigitated in one row. `aldlay.ratio.draw_ratio` draws two devices of unequal whole unit counts on one gate line, and `aldlay.cgpair.draw_common_gate` two devices that share only their gate. Both build each row from unit fingers of one W and L with shared diffusion. Every finger has its own gate contact, so the units of two devices can take any order along the row, and a dummy gate at each row end gives the end units the same neighbours as the inner ones. The dummy gates are wired to the body pin, which keeps them off.
 
 ## Rows
 
 A row of n units has n + 2 gates and n + 3 diffusion columns, and the columns alternate between source and drain as in any multi-finger device. Two units of different devices can only meet on a source column, so a pattern such as ABBA or AABB can be drawn and ABAB cannot (every other boundary would have to be a drain shared by A and B). A pattern that breaks this raises ValueError. The two outermost columns, beyond the dummies, are always sources.
 
 Above the row every finger has a contacted poly head with a Metal1 pad, and a Metal1 stub takes it up to the Metal2 line of its gate net. Each source or drain column has a Metal1 strip that runs down from the row to the Metal2 line of its net. Metal3 risers beside the row join the lines of one net. The dummy pads are joined by Metal1 to two body verticals at the row ends, which also join the tie strips. The tie is a contacted Activ strip beyond the gate lines, P+ in the substrate for the NMOS and N+ in the NWell for the PMOS, so no N+ or P+ device diffusion is more than a few micrometres from it.
+
+A unit written x in a pattern is an inner dummy. Its gate is wired to the body, by a Metal1 stub that runs straight up past the Metal2 gate lines to the tie strip, and its two columns take the nets of its neighbours. So a dummy can stand between two devices that share no source and no drain, or fill a place that the centroid needs. A pattern must begin and end with a device and may not hold two dummies side by side.
+
+Each device of a row has a gate, a drain and a source net, and in the pair and the mirror every source is S. Two units of different devices may meet only on a column that is on one net for both, and every such meeting must fall on columns of one parity, which become the source columns. A pattern that puts two devices without a common net side by side raises ValueError and asks for an x between them. The column beyond an end dummy takes the role that the column inside it does not have, so no dummy has its source and drain on one net. In ABBA and IOOI the inner columns of both end dummies are drains, and the outer columns are sources.
 
 ## Common-centroid pair
 
@@ -50,9 +54,35 @@ A given pattern must be common-centroid too. The generator compares the mean pos
 
 The mirror takes the same model, unit_width and unit_length as the pair, with input_units and output_units (whole numbers of at least 1), a one-row pattern over I and O and the common_centroid flag (True by default). Its terminals are IN (Metal3 riser), OUT and S (Metal2 lines) and B (Metal1 body vertical).
 
+## Ratio row
+
+A ratio row holds a_units of device A and b_units of device B, on one gate line G and one source line S, with the drains on DA and DB. Neither device is a diode, so it suits two current sinks of a set ratio on one bias line, such as the 9 to 7 sinks under the comparator's input pair. Below the row run the DA, DB and S lines, above it the G line and the tie, and a second tie lies below the S line. All four nets have their pins on their Metal2 lines, and B is on the left body vertical.
+
+Two odd counts can never be common-centroid in a row of equal pitches, because the A positions would have to add up to a half-integer. An inner dummy in the right place fixes that. Without a pattern, the generator searches the rows with no inner dummy, then one, then two, keeps those whose A and B centroids coincide and whose A and B meet only on source columns, and takes the one with the shortest run of one device (first in order among equals). It gives AABBAABBBBAAAAB for 8 to 7 and AAAABBBBxBAABBAAA for 9 to 7. A count with no such row (3 to 1, or 1 to 1, which needs two rows) raises ValueError, and the search stops at 24 units. A given pattern must be common-centroid too, unless common_centroid=False, and the message gives the distance (AAAAAAAAABBBBBBB puts the 9 to 7 centroids 8 pitches or 83.04 um apart at L = 10 um).
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| model, unit_width, unit_length | as for the pair | as for the pair |
+| a_units, b_units | units of A and of B | whole numbers of at least 1, and no more than keep the row within 1000 um |
+| pattern | one row over A, B and x | A and B units as given, no x at an end or beside another x, A and B meeting only on source columns, common-centroid unless common_centroid=False |
+
+## Common-gate pair
+
+A common-gate pair holds two devices of equal unit counts on one gate G, each with its own drain and source (DA and SA, DB and SB) and one body. The comparator's input stage is such a pair: PC is a diode from the cathode, and PA has its source on the anode. Because the two devices share no diffusion net, an inner dummy stands wherever A and B would meet. The default row splits B about a block of A, BxAAxB for 2 units a side (BBxAAAAxBB for 4), so every A unit has an A and a dummy beside it, and every B unit a dummy on each side. The gates of both devices and all dummies sit at one pitch. A count that is not even needs a pattern.
+
+With diode = "B" (the default) or "A", that device's drain is G. Its drain line below the row is then a G line, and a Metal3 riser on the left joins it to the gate line above, as in the mirror. Below the row run the two drain lines, then SA and SB, and a second tie lies below them. For the PMOS the row and both ties sit in one NWell with N+ ties, which carries the body pin B.
+
+| Terminal | Layer | Where |
+|---|---|---|
+| G | Metal3 with a diode, else Metal2 | the riser, or the gate line |
+| DA, DB, SA, SB | Metal2 | the lines below the row (DB only without a diode) |
+| B | Metal1 | the left body vertical |
+
+The parameters are those of the ratio row with units (a side) in place of the two counts, and diode (None, "A" or "B").
+
 ## Test cells
 
-The test cells are drawn from their schematics by layout/pair_nhv_cc.py and layout/mirror_phv.py, which read W, L and ng of MM1 and MM2. Because LVS merges parallel fingers, each schematic holds one device for each set of terminals, with m=1:
+The test cells are drawn from their schematics by layout/pair_nhv_cc.py, layout/mirror_phv.py, layout/ratio_nhv.py and layout/pair_phv_cg.py, which read W, L and ng of MM1 and MM2 and give the pattern. Because LVS merges parallel fingers, each schematic holds one device for each set of terminals, with m=1:
 
 | Cell | Instance | D | G | S | B | W (um) | L (um) | ng |
 |---|---|---|---|---|---|---|---|---|
@@ -63,14 +93,24 @@ The test cells are drawn from their schematics by layout/pair_nhv_cc.py and layo
 | mirror_phv | M1 (input, diode) | IN | IN | S | B | 8 | 2 | 2 |
 | mirror_phv | M2 (output) | OUT | IN | S | B | 8 | 2 | 2 |
 | mirror_phv | M3 (dummies beside IN) | IN | B | S | B | 8 | 2 | 2 |
+| ratio_nhv | M1 (A) | DA | G | S | B | 9 | 10 | 9 |
+| ratio_nhv | M2 (B) | DB | G | S | B | 7 | 10 | 7 |
+| ratio_nhv | M3 (end dummies, beside DA) | DA | B | S | B | 2 | 10 | 2 |
+| ratio_nhv | M4 (inner dummy, beside DB) | DB | B | S | B | 1 | 10 | 1 |
+| pair_phv_cg | M1 (A) | DA | G | SA | B | 20 | 1 | 2 |
+| pair_phv_cg | M2 (B, diode) | G | G | SB | B | 20 | 1 | 2 |
+| pair_phv_cg | M3 (end dummies) | G | B | SB | B | 20 | 1 | 2 |
+| pair_phv_cg | M4 (inner dummies) | G | B | SA | B | 20 | 1 | 2 |
 
 In ABBA the outer units are A, so both dummies of the upper row sit beside D1 and both of the lower row beside D2. The dummies are off (their gates sit on the body), so they carry no current and play no part in the mismatch below.
 
-`signoff run signoff/primitives.toml` passes drc, lvs and pex for both cells. pair_nhv_cc is 219.99 um2 and mirror_phv 156.69 um2 (signoff figure area_um2). The extracted pair holds twelve devices of W 2 um and L 2 um, and its wiring capacitances come in equal twins: 0.85 fF from D1 and from D2 to B, 5.29 fF from G1 and from G2 to B, 3.32 fF from D1 and from D2 to S, and 0.99 fF from each gate to its own drain.
+ratio_nhv and pair_phv_cg are drawn at the sizes of the comparator's sinks (SA and SC, 9 and 7 units of 1/10 um NMOS) and input pair (PA and PC, 20/1 um PMOS in 2 fingers each). ratio_nhv is the row AAAABBBBxBAABBAAA, whose inner dummy sits between two B units. pair_phv_cg is BxAAxB with B as the diode, and each inner dummy lies between the diode's drain (G) and SA. In the comparator the body is the cathode, so those dummies have their gate and one side on the cathode and the other on the anode, and stay off while the anode is below the cathode by less than a PMOS threshold.
+
+`signoff run signoff/primitives.toml --only drc,lvs,pex` passes drc, lvs and pex for all four cells. pair_nhv_cc is 219.99 um2, mirror_phv 156.69 um2, ratio_nhv 1084 um2 (199.26 by 5.44 um) and pair_phv_cg 220.06 um2 (signoff figure area_um2). The extracted pair holds twelve devices of W 2 um and L 2 um, and its wiring capacitances come in equal twins: 0.85 fF from D1 and from D2 to B, 5.29 fF from G1 and from G2 to B, 3.32 fF from D1 and from D2 to S, and 0.99 fF from each gate to its own drain.
 
 ## Gate centroids
 
-`python -m aldlay.centroid GDS NET NET [--limit NM]` extracts the connectivity of a layout with klayout.db and prints, for each of two labelled nets, the area and centroid of its gate channels and then their distance. A channel belongs to a net when the diffusion beside it is on that net, and a channel whose gate is on a body tie's net is a dummy and is left out. So the pair is measured on D1 and D2 and the mirror on IN and OUT (their gates are both on IN). `make test` runs it on both test cells with a limit of 5 nm, and both give 0.000 nm. On the same units, AABB over AABB gives 4760 nm, with the D1 centroid to the left of D2's.
+`python -m aldlay.centroid GDS NET NET [--limit NM]` extracts the connectivity of a layout with klayout.db and prints, for each of two labelled nets, the area and centroid of its gate channels and then their distance. A channel belongs to a net when the diffusion beside it is on that net, and a channel whose gate is on a body tie's net is a dummy and is left out. So the pair is measured on D1 and D2, the mirror on IN and OUT (their gates are both on IN), the ratio row on DA and DB and the common-gate pair on SA and SB. `make test` runs it on all four test cells with a limit of 5 nm, and all four give 0.000 nm. On the same units, AABB over AABB gives 4760 nm, with the D1 centroid to the left of D2's. The tests draw the 9 to 7 row as AAAAAAAAABBBBBBB and the common-gate pair as AAxBB, and the tool must fail both at 5 nm and measure 8 and 3 unit pitches (83040 nm at L = 10 um and 4140 nm at L = 1 um) in either order of the nets, the distances that the generators' own centroid arithmetic predicts.
 
 ## Mismatch
 
