@@ -143,13 +143,14 @@ class FingerPlan:
     """Where draw_mos puts each part of a row of fingers, in nm.
 
     The finger Activ spans y 0 to the finger width and x grows with the fingers. The matched rows
-    use the same plan, so their contacts, strips, gate heads and tie follow the same rules."""
+    use the same plan, so their contacts, strips, gate heads and tie follow the same rules. space
+    sets the diffusion between two gates when it holds no contact column, as in a series stack."""
 
-    def __init__(self, tech, model, finger, gate, fingers, straps):
+    def __init__(self, tech, model, finger, gate, fingers, straps, space=None):
         self.tech, self.gate = tech, gate
         rule = tech.nm
         self.contact = rule("Cnt_a")
-        self.inner = 2 * rule("Cnt_f") + self.contact
+        self.inner = 2 * rule("Cnt_f") + self.contact if space is None else space
         self.outer = rule("Cnt_c") + self.contact + rule("Cnt_f")
         self.pitch = gate + self.inner
         self.activ = (0, 0, 2 * self.outer + fingers * gate + (fingers - 1) * self.inner, finger)
