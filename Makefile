@@ -1,7 +1,7 @@
 # aldlay: layouts, netlists and sign-off
 
 PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv \
-	ring_p_nmos ring_nw_nmos
+	ring_p_nmos ring_nw_nmos stack_phv_7
 CELLS := $(PRIMITIVE_CELLS)
 # cells with a schematic and no layout yet
 SCHEMATIC_CELLS := comparator
