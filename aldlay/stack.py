@@ -151,10 +151,10 @@ def chain(path, cell_name, instances):
     for upper, lower in zip(devices, devices[1:]):
         node = upper.nets[2]
         if node != lower.nets[0]:
+            turned = " (it runs the other way, so list the instances in reverse)" if upper.nets[0] == lower.nets[2] else ""
             raise netlist.NetlistError(f"{upper.name} source {node} is not {lower.name} drain {lower.nets[0]}, "
-                                       f"so {', '.join(instances)} is no chain")
-        others = sorted(other.name for other in everything.values() if node in other.nets and other.name not in (upper.name, lower.name))
-        if others or sum(other.nets.count(node) for other in everything.values()) != 2:
+                                       f"so {', '.join(instances)} is no chain{turned}")
+        if sum(other.nets.count(node) for other in everything.values()) != 2:
             raise netlist.NetlistError(f"inner node {node} of the stack in {where} is used by more than "
                                        f"{upper.name} source and {lower.name} drain")
     return devices

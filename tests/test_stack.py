@@ -91,7 +91,7 @@ def test_chain_from_netlist():
 
 @pytest.mark.parametrize("cell_name, instances, message", [
     ("broken", ["MM1", "MM2", "MM3"], r"MM1 source n1 is not MM2 drain n2"),
-    ("chain", ["MM3", "MM2", "MM1"], r"MM3 source S is not MM2 drain n1"),
+    ("chain", ["MM3", "MM2", "MM1"], r"MM3 source S is not MM2 drain n1, .* list the instances in reverse"),
     ("two_gates", ["MM1", "MM2"], r"has gate nets G1, G2 and needs one"),
     ("unlike", ["MM1", "MM2"], r"MM2 has L 0.5 um and MM1 0.45 um, but the units of a stack must be equal"),
     ("two_fingers", ["MM1", "MM2"], r"MM2 has ng=2 and m=1, but every unit of a stack is one gate"),

@@ -52,14 +52,40 @@ The layer numbers come from the kit's layer map (sg13g2.lyp) and the values from
 
 The kit's table has no value for Mn.c1 (Metal(n) endcap enclosure of Via(n-1), 0.05 um), so the equal Vn.c1 stands for it.
 
+## Series stack
+
+`aldlay.stack.draw_stack` draws equal sg13_hv units in series on one row of Activ, such as the reference stack of the comparator (seven sg13_hv_pmos of 0.3/10 um, MR1 to MR7). The units share their diffusion, so the source of one unit is the drain of the next, and only the two ends of the row are contacted. The first end is the drain of the first unit and goes up to a Metal2 bus above the row (D). The far end is the source of the last unit and goes down to a Metal2 bus below it (S). The end columns, the buses, the gate straps, the body tie, the implants, the PMOS well and the thick oxide are drawn as draw_mos draws them, and G and B are the same terminals.
+
+An inner node of a stack has no connection of its own, so the diffusion between two gates is left without contacts. The gates can then sit at the least space of 3.3 V gates over Activ, Gat.b1 (0.25 um), instead of the 0.38 um that a contact column needs with Cnt.f on each side. For the comparator's seven units that saves 0.78 um of row, and no metal sits on the inner nodes.
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| model | sg13_hv_nmos or sg13_hv_pmos | anything else raises |
+| unit_width | W of each unit in um | 0.30 um up to 10 um (the kit's model range, tighter than LU.a and LU.b), on the 5 nm grid |
+| unit_length | L of each unit in um | at least Gat.a3 (0.45 um, NFET) or Gat.a4 (0.40 um, PFET), at most 10 um (the kit's model range), on the grid |
+| units | number of units in series | a whole number of at least 2, and no more than keep the row within 1000 um |
+| straps | gate strap at the top, bottom or both ends | top (the default), bottom, both |
+| labels | pins and labels for D, G, S and B in the cell | |
+
+The limits are those of draw_mos with the finger taken as one unit, and the messages name the parameter in the same way (for example "unit width 0.295 um is under the minimum 0.3 um"). At L = 10 um a row of 97 units is 994.68 um long, and 98 units are refused.
+
+The stack uses the rules of the table above and two more:
+
+| Rule | Section | Used for |
+|---|---|---|
+| Gat.b, Gat.b1 | 5.8 GatPoly | space between two gates over the uncontacted diffusion |
+
+`stack.from_netlist` takes the instance names of the units in the xschem LVS netlist, in the order from D to S. It draws them only when they form one chain: the source of each unit is the drain of the next, every inner node is used by those two terminals only, the gates share one net and the bodies another, and every unit has the same model, W and L with ng=1 and m=1. Anything else raises netlist.NetlistError, which names the device or net at fault. Note that the comparator's MMR1 has its source on cathode and its drain on stack1, so its stack is listed from MMR7 down to MMR1, which puts D on nbias and S on cathode.
+
 ## Test cells
 
 | Cell | Device | Straps | Area (um2) |
 |---|---|---|---|
 | mos_nhv_nf4 | sg13_hv_nmos, W 10 um in 4 fingers, L 0.45 um | both | 20.984 |
 | mos_phv_nf8 | sg13_hv_pmos, W 20 um in 8 fingers, L 1 um | top | 63.026 |
+| stack_phv_7 | seven sg13_hv_pmos in series, W 0.3 um, L 10 um each | top | 212.918 |
 
-The layout scripts read W, L and the finger count from the xschem netlist of the cell, so the schematic is the one source of the sizes. The areas are the bounding boxes that `signoff run signoff/primitives.toml` reported for this version. Both cells pass the kit's DRC deck, Magic and netgen LVS, and extraction in that run.
+The layout scripts read W, L and the finger count, or for the stack the sizes of its seven units, from the xschem netlist of the cell, so the schematic is the one source of the sizes. The areas are the bounding boxes that `signoff run signoff/primitives.toml` reported for this version. The stack_phv_7 figure comes from `signoff run signoff/primitives.toml --only drc,lvs,pex`, which gave the same areas for the other two cells. The three cells pass the kit's DRC deck, Magic and netgen LVS, and extraction in that run. For stack_phv_7 LVS matched 7 devices and 4 ports, and extraction found 34.61 fF of wiring capacitance.
 
 ## Latch-up and wide lines
 
@@ -69,6 +95,7 @@ An NMOS has its P+ body tie below the fingers only, so its worst N+ point for LU
 |---|---|---|
 | mos_nhv_nf4 | 3.080 um from the tie, margin 16.920 um (fingers 2.5 um wide, tie 0.58 um away) | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
 | mos_phv_nf8 | no N+ area outside NWell | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
+| stack_phv_7 | no N+ area outside NWell | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
 
 One finger of the largest 10 um width, drawn by draw_mos with straps at both ends and run through the same script outside CI, reached 10.580 um (10.430 um with the top strap only), well inside the 20 um of LU.b.
 
