@@ -123,7 +123,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
      - low
      - The comparator's layout waits for the guard rings and is split into the primitive extensions it needs and the layout with its rows and fault. The rectifier is split into the sizing with its schematics, the main bench with its rows, and the NumPy integration with the faults.
-     - ``unbuilt:rectifier:comparator``, ``unbuilt:rectifier:sizing``, ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
+     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. Still open: ``unbuilt:rectifier:comparator``, ``unbuilt:rectifier:sizing``, ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
    * - R23. The comparator current row left out the anode pin
      - In a common-gate input stage the anode-side device takes its branch current from the anode, about 0.1 uA in the 10 kHz study. A bench that sums only the supply and cathode pins passes a comparator that draws 0.95 uA there and 0.1 uA from the anode, 1.05 uA in all from the harvester.
      - high

@@ -55,6 +55,11 @@ def test_default_row_refused(a_units, b_units, message):
         ratio.default_pattern(a_units, b_units)
 
 
+def test_one_unit_just_inside():
+    assert ratio.draw_ratio(new_cell(), NMOS, 1, 0.45, 1, 2).pattern == "BxAxB"
+    assert ratio.draw_ratio(new_cell(), NMOS, 1, 0.45, 2, 1).pattern == "AxBxA"
+
+
 def test_search_limit_just_inside():
     assert ratio.centroid_offset(ratio.default_pattern(12, 12)) == 0
 

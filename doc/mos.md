@@ -84,8 +84,12 @@ The stack uses the rules of the table above and two more:
 | mos_nhv_nf4 | sg13_hv_nmos, W 10 um in 4 fingers, L 0.45 um | both | 20.984 |
 | mos_phv_nf8 | sg13_hv_pmos, W 20 um in 8 fingers, L 1 um | top | 63.026 |
 | stack_phv_7 | seven sg13_hv_pmos in series, W 0.3 um, L 10 um each | top | 212.918 |
+| mos_nhv_nf8_l10 | sg13_hv_nmos, W 8 um in 8 fingers, L 10 um | top | 271.385 |
+| mos_phv_nf16_l10 | sg13_hv_pmos, W 16 um in 16 fingers, L 10 um | top | 588.346 |
+| mos_nhv_w05 | sg13_hv_nmos, W 0.5 um, L 0.5 um | top | 5.078 |
+| mos_phv_w05 | sg13_hv_pmos, W 0.5 um, L 0.5 um | top | 7.284 |
 
-The layout scripts read W, L and the finger count, or for the stack the sizes of its seven units, from the xschem netlist of the cell, so the schematic is the one source of the sizes. The areas are the bounding boxes that `signoff run signoff/primitives.toml` reported for this version. The stack_phv_7 figure comes from `signoff run signoff/primitives.toml --only drc,lvs,pex`, which gave the same areas for the other two cells. The three cells pass the kit's DRC deck, Magic and netgen LVS, and extraction in that run. For stack_phv_7 LVS matched 7 devices and 4 ports, and extraction found 34.61 fF of wiring capacitance.
+The last four are the comparator's own sizes (DN, IP, and the 0.5/0.5 um switches of its inverters), and doc/comparator.md lists which device group each one stands for. cells/test_cell_schematics.py types out their schematics. The layout scripts read W, L and the finger count, or for the stack the sizes of its seven units, from the xschem netlist of the cell, so the schematic is the one source of the sizes. The areas are the bounding boxes that `signoff run signoff/primitives.toml` reported for this version. The figures of stack_phv_7 and the four cells at the comparator's sizes come from `signoff run signoff/primitives.toml --only drc,lvs,pex`, which gave the same areas for the other two cells. All seven cells pass the kit's DRC deck, Magic and netgen LVS, and extraction in that run. For stack_phv_7 LVS matched 7 devices and 4 ports, and extraction found 34.61 fF of wiring capacitance.
 
 ## Latch-up and wide lines
 
@@ -96,6 +100,10 @@ An NMOS has its P+ body tie below the fingers only, so its worst N+ point for LU
 | mos_nhv_nf4 | 3.080 um from the tie, margin 16.920 um (fingers 2.5 um wide, tie 0.58 um away) | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
 | mos_phv_nf8 | no N+ area outside NWell | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
 | stack_phv_7 | no N+ area outside NWell | no Metal1 line wider than 0.3 um; no Metal2 space under 0.48 um beside a line wider than 0.39 um |
+| mos_nhv_nf8_l10 | 1.430 um from the tie, margin 18.570 um | the same |
+| mos_phv_nf16_l10 | no N+ area outside NWell | the same |
+| mos_nhv_w05 | 0.930 um from the tie, margin 19.070 um | the same |
+| mos_phv_w05 | no N+ area outside NWell | the same |
 
 One finger of the largest 10 um width, drawn by draw_mos with straps at both ends and run through the same script outside CI, reached 10.580 um (10.430 um with the top strap only), well inside the 20 um of LU.b.
 
