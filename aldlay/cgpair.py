@@ -3,7 +3,6 @@
 from dataclasses import dataclass, field
 
 from . import draw, matched, mos, netlist
-from .ratio import centroid_offset
 from .tech import technology
 
 DIODES = (None, "A", "B")
@@ -63,7 +62,7 @@ def draw_common_gate(cell, model, unit_width, unit_length, units, pattern=None, 
     mos.within_reach("units a side", units, matched.row_length(tech, model, finger, gate, max(length, 2 * units)))
     nets = roles(diode)
     row = read_pattern(pattern, units, diode)
-    offset = centroid_offset(row)
+    offset = matched.centroid_offset(row, "A", "B")
     if common_centroid and offset:
         pitch = mos.FingerPlan(tech, model, finger, gate, 1, "top").pitch
         raise ValueError(f"pattern {row} puts the centroids of A and B {float(offset * pitch):g} nm apart; "

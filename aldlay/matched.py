@@ -9,6 +9,7 @@ columns, Metal3 risers at the row ends join lines of one net, and a P+ or N+ tie
 beyond the gate lines."""
 
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 from . import draw, mos
 
@@ -65,6 +66,21 @@ def column_roles(sequence, roles=None):
         columns.append((role, owner))
     other = {"S": "D", "D": "S"}
     return [(other[columns[0][0]], columns[0][1])] + columns + [(other[columns[-1][0]], columns[-1][1])]
+
+
+def longest_run(sequence):
+    longest = run = 1
+    for before, after in zip(sequence, sequence[1:]):
+        run = run + 1 if before == after else 1
+        longest = max(longest, run)
+    return longest
+
+
+def centroid_offset(row, first, second):
+    """Distance between the mean positions of the units of first and of second, in unit pitches.
+    The other units, inner dummies among them, hold their places but count for neither."""
+    places = {letter: [index for index, unit in enumerate(row) if unit == letter] for letter in (first, second)}
+    return abs(Fraction(sum(places[first]), len(places[first])) - Fraction(sum(places[second]), len(places[second])))
 
 
 def column_owners(sequence):

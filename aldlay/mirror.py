@@ -1,7 +1,6 @@
 """Current mirror: input and output units of one sg13_hv device interdigitated in one row."""
 
 from dataclasses import dataclass, field
-from fractions import Fraction
 from itertools import product
 
 from . import draw, matched, mos, netlist
@@ -25,14 +24,6 @@ class Mirror:
     half: object = None
 
 
-def _longest_run(sequence):
-    longest = run = 1
-    for before, after in zip(sequence, sequence[1:]):
-        run = run + 1 if before == after else 1
-        longest = max(longest, run)
-    return longest
-
-
 def palindrome(input_units, output_units):
     """The palindromic row (common centroid) with the shortest runs of one device, first in order,
     or None where no such row shares diffusion."""
@@ -47,7 +38,7 @@ def palindrome(input_units, output_units):
                 matched.column_owners(row)
             except ValueError:
                 continue
-            found.append((_longest_run(row), row))
+            found.append((matched.longest_run(row), row))
     return min(found)[1] if found else None
 
 
@@ -76,8 +67,7 @@ def read_pattern(pattern, input_units, output_units):
 
 def centroid_offset(row):
     """Distance between the mean positions of the I and the O units, in unit pitches."""
-    places = {letter: [index for index, unit in enumerate(row) if unit == letter] for letter in "IO"}
-    return abs(Fraction(sum(places["I"]), len(places["I"])) - Fraction(sum(places["O"]), len(places["O"])))
+    return matched.centroid_offset(row, "I", "O")
 
 
 def nearest_common_centroid(input_units, output_units):

@@ -205,6 +205,63 @@ def maximum_finger_width(tech, model, straps):
     return tech.down(tech.nm(rule) + probe.tie_top)
 
 
+def draw_gates(cell, tech, plan, count):
+    """The row's Activ, count gates and their straps; returns the gate boxes and the strap bars."""
+    rule = tech.nm
+    finger = plan.activ[3]
+    rect = lambda name, box: draw.rect(cell, tech, name, box)
+    rect("Activ", plan.activ)
+    low = plan.strap_poly["bottom"][0] if "bottom" in plan.straps_at else -rule("Gat_c")
+    high = plan.strap_poly["top"][1] if "top" in plan.straps_at else finger + rule("Gat_c")
+    gates = []
+    for index in range(count):
+        left = plan.gate_left(index)
+        gates.append((left, 0, left + plan.gate, finger))
+        rect("GatPoly", (left, low, left + plan.gate, high))
+
+    # gate straps
+    bars = []
+    for side in plan.straps_at:
+        poly = (gates[0][0], plan.strap_poly[side][0], gates[-1][2], plan.strap_poly[side][1])
+        rect("GatPoly", poly)
+        placed = draw.cuts(cell, tech, "Cont", draw.grow(poly, -rule("Cnt_d")))
+        bars.append(rect("Metal1", draw.least_area(tech, draw.grow(placed, rule("M1_c1")), "M1_d")))
+    return gates, bars
+
+
+def buses(tech, plan, bars, bus):
+    """The Metal2 drain bus above the row and source bus below it, clear of the strap bars."""
+    spacing = tech.nm("Mn_e")
+    finger = plan.activ[3]
+    top_of_strips = max([plan.strip[1]] + [bar[3] for bar in bars if bar[3] > finger])
+    bottom_of_strips = min([plan.strip[0]] + [bar[1] for bar in bars if bar[1] < 0])
+    drain_bus = (plan.activ[0], top_of_strips + spacing, plan.activ[2], top_of_strips + spacing + bus)
+    source_bus = (plan.activ[0], bottom_of_strips - spacing - bus, plan.activ[2], bottom_of_strips - spacing)
+    return drain_bus, source_bus
+
+
+def draw_body(cell, tech, plan, polarity):
+    """The body tie below the row, the implants, the PMOS well and the thick oxide; returns the tie's metal."""
+    rule = tech.nm
+    rect = lambda name, box: draw.rect(cell, tech, name, box)
+    tie = plan.tie
+    rect("Activ", tie)
+    placed = draw.cuts(cell, tech, "Cont", draw.grow(tie, -rule("Cnt_c")))
+    tie_metal = rect("Metal1", draw.grow(placed, rule("M1_c1")))
+
+    # implants, wells and thick oxide
+    if polarity == "nmos":
+        rect("pSD", draw.grow(tie, rule("pSD_c1")))
+    else:
+        rect("pSD", draw.grow(plan.activ, max(rule("pSD_c"), rule("pSD_i1") - plan.outer), rule("pSD_i1")))
+        rect("NWell", draw.grow(draw.bounds(plan.activ, tie), max(rule("NW_c1"), rule("NW_e1"))))
+    first, last = plan.gate_left(0), plan.activ[2] - plan.gate_left(0)
+    everything = draw.bounds(plan.activ, tie, *[(first, plan.strap_poly[side][0], last, plan.strap_poly[side][1])
+                                               for side in plan.straps_at])
+    rect("ThickGateOx", draw.grow(everything, max(rule("TGO_a"), rule("TGO_c"))))
+    return tie_metal
+
+
 def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5, labels=True, tech=None):
     """Draws the device into cell. width and length in um; bus_width is each Metal2 bus's height."""
     tech = tech or technology()
@@ -214,29 +271,10 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
     device = Mos(cell, model, width, length, fingers, straps)
     rect = lambda name, box: draw.rect(cell, tech, name, box)
 
-    rect("Activ", plan.activ)
-    for index in range(fingers):
-        left = plan.gate_left(index)
-        device.gates.append((left, 0, left + gate, finger))
-        low = plan.strap_poly["bottom"][0] if "bottom" in plan.straps_at else -rule("Gat_c")
-        high = plan.strap_poly["top"][1] if "top" in plan.straps_at else finger + rule("Gat_c")
-        rect("GatPoly", (left, low, left + gate, high))
-
-    # gate straps
-    first, last = plan.gate_left(0), plan.gate_left(fingers - 1) + gate
-    bars = []
-    for side in plan.straps_at:
-        poly = (first, plan.strap_poly[side][0], last, plan.strap_poly[side][1])
-        rect("GatPoly", poly)
-        placed = draw.cuts(cell, tech, "Cont", draw.grow(poly, -rule("Cnt_d")))
-        bars.append(rect("Metal1", draw.least_area(tech, draw.grow(placed, rule("M1_c1")), "M1_d")))
+    device.gates, bars = draw_gates(cell, tech, plan, fingers)
+    drain_bus, source_bus = buses(tech, plan, bars, bus)
 
     # source and drain columns: contacts, Metal1 strip, Via1 and Metal2 strip
-    spacing = rule("Mn_e")
-    top_of_strips = max([plan.strip[1]] + [bar[3] for bar in bars if bar[3] > finger])
-    bottom_of_strips = min([plan.strip[0]] + [bar[1] for bar in bars if bar[1] < 0])
-    drain_bus = (plan.activ[0], top_of_strips + spacing, plan.activ[2], top_of_strips + spacing + bus)
-    source_bus = (plan.activ[0], bottom_of_strips - spacing - bus, plan.activ[2], bottom_of_strips - spacing)
     half = plan.strip_width // 2
     device.strip, device.strip_width = plan.strip, plan.strip_width
     device.gate_bars = bars
@@ -254,20 +292,7 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
     rect("Metal2", drain_bus)
     rect("Metal2", source_bus)
 
-    # body tie
-    tie = plan.tie
-    rect("Activ", tie)
-    placed = draw.cuts(cell, tech, "Cont", draw.grow(tie, -rule("Cnt_c")))
-    tie_metal = rect("Metal1", draw.grow(placed, rule("M1_c1")))
-
-    # implants, wells and thick oxide
-    if device.polarity == "nmos":
-        rect("pSD", draw.grow(tie, rule("pSD_c1")))
-    else:
-        rect("pSD", draw.grow(plan.activ, max(rule("pSD_c"), rule("pSD_i1") - plan.outer), rule("pSD_i1")))
-        rect("NWell", draw.grow(draw.bounds(plan.activ, tie), max(rule("NW_c1"), rule("NW_e1"))))
-    everything = draw.bounds(plan.activ, tie, *[(first, plan.strap_poly[s][0], last, plan.strap_poly[s][1]) for s in plan.straps_at])
-    rect("ThickGateOx", draw.grow(everything, max(rule("TGO_a"), rule("TGO_c"))))
+    tie_metal = draw_body(cell, tech, plan, device.polarity)
 
     device.terminals = {"D": ("Metal2", drain_bus), "S": ("Metal2", source_bus), "G": ("Metal1", bars[0]), "B": ("Metal1", tie_metal)}
     if labels:

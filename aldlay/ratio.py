@@ -1,7 +1,6 @@
 """Matched units of two devices in an unequal whole-number ratio, on one gate line and one source."""
 
 from dataclasses import dataclass, field
-from fractions import Fraction
 
 from . import draw, matched, mos, netlist
 from .tech import technology
@@ -25,19 +24,9 @@ class Ratio:
     half: object = None
 
 
-def longest_run(sequence):
-    longest = run = 1
-    for before, after in zip(sequence, sequence[1:]):
-        run = run + 1 if before == after else 1
-        longest = max(longest, run)
-    return longest
-
-
 def centroid_offset(row):
-    """Distance between the mean positions of the A and the B units, in unit pitches; the inner
-    dummies hold their places but count for neither."""
-    places = {letter: [index for index, unit in enumerate(row) if unit == letter] for letter in "AB"}
-    return abs(Fraction(sum(places["A"]), len(places["A"])) - Fraction(sum(places["B"]), len(places["B"])))
+    """Distance between the mean positions of the A and the B units, in unit pitches."""
+    return matched.centroid_offset(row, "A", "B")
 
 
 def common_centroid_rows(a_units, b_units, dummies):
@@ -89,7 +78,7 @@ def default_pattern(a_units, b_units):
     for dummies in range(MOST_DUMMIES + 1):
         rows = common_centroid_rows(a_units, b_units, dummies)
         if rows:
-            return min(rows, key=lambda row: (longest_run(row), row))
+            return min(rows, key=lambda row: (matched.longest_run(row), row))
     raise ValueError(f"no row of {a_units} A and {b_units} B units with up to {MOST_DUMMIES} inner dummies is "
                      f"common-centroid; to draw another row, give it as pattern with common_centroid=False")
 

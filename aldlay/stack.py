@@ -63,31 +63,9 @@ def draw_stack(cell, model, unit_width, unit_length, units, straps="top", labels
     stack = Stack(cell, model, unit_width, unit_length, units, straps)
     rect = lambda name, box: draw.rect(cell, tech, name, box)
 
-    # gates on one Activ row
-    rect("Activ", plan.activ)
-    low = plan.strap_poly["bottom"][0] if "bottom" in plan.straps_at else -rule("Gat_c")
-    high = plan.strap_poly["top"][1] if "top" in plan.straps_at else finger + rule("Gat_c")
-    for index in range(units):
-        left = plan.gate_left(index)
-        stack.gates.append((left, 0, left + gate, finger))
-        rect("GatPoly", (left, low, left + gate, high))
-
-    # gate straps
-    first, last = plan.gate_left(0), plan.gate_left(units - 1) + gate
-    bars = []
-    for side in plan.straps_at:
-        poly = (first, plan.strap_poly[side][0], last, plan.strap_poly[side][1])
-        rect("GatPoly", poly)
-        placed = draw.cuts(cell, tech, "Cont", draw.grow(poly, -rule("Cnt_d")))
-        bars.append(rect("Metal1", draw.least_area(tech, draw.grow(placed, rule("M1_c1")), "M1_d")))
-
-    # end columns up to the drain bus and down to the source bus
-    bus = tech.up(nm(BUS_UM))
-    spacing = rule("Mn_e")
-    top_of_strips = max([plan.strip[1]] + [bar[3] for bar in bars if bar[3] > finger])
-    bottom_of_strips = min([plan.strip[0]] + [bar[1] for bar in bars if bar[1] < 0])
-    drain_bus = (plan.activ[0], top_of_strips + spacing, plan.activ[2], top_of_strips + spacing + bus)
-    source_bus = (plan.activ[0], bottom_of_strips - spacing - bus, plan.activ[2], bottom_of_strips - spacing)
+    # gates on one Activ row, then the buses at its two ends
+    stack.gates, bars = mos.draw_gates(cell, tech, plan, units)
+    drain_bus, source_bus = mos.buses(tech, plan, bars, tech.up(nm(BUS_UM)))
     half = plan.strip_width // 2
     ends = plan.column(0), plan.activ[2] - plan.column(0)
     for centre, bus_box in zip(ends, (drain_bus, source_bus)):
@@ -98,20 +76,7 @@ def draw_stack(cell, model, unit_width, unit_length, units, straps="top", labels
         rect("Metal2", (centre - half, min(strip[1], bus_box[1]), centre + half, max(strip[3], bus_box[3])))
         rect("Metal2", bus_box)
 
-    # body tie
-    tie = plan.tie
-    rect("Activ", tie)
-    placed = draw.cuts(cell, tech, "Cont", draw.grow(tie, -rule("Cnt_c")))
-    tie_metal = rect("Metal1", draw.grow(placed, rule("M1_c1")))
-
-    # implants, wells and thick oxide
-    if stack.polarity == "nmos":
-        rect("pSD", draw.grow(tie, rule("pSD_c1")))
-    else:
-        rect("pSD", draw.grow(plan.activ, max(rule("pSD_c"), rule("pSD_i1") - plan.outer), rule("pSD_i1")))
-        rect("NWell", draw.grow(draw.bounds(plan.activ, tie), max(rule("NW_c1"), rule("NW_e1"))))
-    everything = draw.bounds(plan.activ, tie, *[(first, plan.strap_poly[s][0], last, plan.strap_poly[s][1]) for s in plan.straps_at])
-    rect("ThickGateOx", draw.grow(everything, max(rule("TGO_a"), rule("TGO_c"))))
+    tie_metal = mos.draw_body(cell, tech, plan, stack.polarity)
 
     stack.terminals = {"D": ("Metal2", drain_bus), "S": ("Metal2", source_bus), "G": ("Metal1", bars[0]), "B": ("Metal1", tie_metal)}
     if labels:
