@@ -1,6 +1,6 @@
 # Matched devices
 
-`aldlay.pair.draw_pair` draws two matched devices in two rows, and `aldlay.mirror.draw_mirror` draws an input and an output device interdigitated in one row. `aldlay.ratio.draw_ratio` draws two devices of unequal whole unit counts on one gate line, and `aldlay.cgpair.draw_common_gate` two devices that share only their gate. Both build each row from unit fingers of one W and L with shared diffusion. Every finger has its own gate contact, so the units of two devices can take any order along the row, and a dummy gate at each row end gives the end units the same neighbours as the inner ones. The dummy gates are wired to the body pin, which keeps them off.
+`aldlay.pair.draw_pair` draws two matched devices in two rows, and `aldlay.mirror.draw_mirror` draws an input and an output device interdigitated in one row. `aldlay.ratio.draw_ratio` draws two devices of unequal whole unit counts on one gate line, and `aldlay.cgpair.draw_common_gate` two devices that share only their gate. All four build each row from unit fingers of one W and L with shared diffusion. Every finger has its own gate contact, so the units of two devices can take any order along the row, and a dummy gate at each row end gives the end units the same neighbours as the inner ones. The dummy gates are wired to the body pin, which keeps them off.
 
 ## Rows
 
@@ -104,7 +104,7 @@ The test cells are drawn from their schematics by layout/pair_nhv_cc.py, layout/
 
 In ABBA the outer units are A, so both dummies of the upper row sit beside D1 and both of the lower row beside D2. The dummies are off (their gates sit on the body), so they carry no current and play no part in the mismatch below.
 
-ratio_nhv and pair_phv_cg are drawn at the sizes of the comparator's sinks (SA and SC, 9 and 7 units of 1/10 um NMOS) and input pair (PA and PC, 20/1 um PMOS in 2 fingers each). ratio_nhv is the row AAAABBBBxBAABBAAA, whose inner dummy sits between two B units. pair_phv_cg is BxAAxB with B as the diode, and each inner dummy lies between the diode's drain (G) and SA. In the comparator the body is the cathode, so those dummies have their gate and one side on the cathode and the other on the anode, and stay off while the anode is below the cathode by less than a PMOS threshold.
+ratio_nhv and pair_phv_cg are drawn at the sizes of the comparator's sinks (SA and SC, 9 and 7 units of 1/10 um NMOS) and input pair (PA and PC, 20/1 um PMOS in 2 fingers each). ratio_nhv is the row AAAABBBBxBAABBAAA, whose inner dummy sits between two B units. pair_phv_cg is BxAAxB with B as the diode, and each inner dummy lies between the diode's drain (G) and SA. In the comparator the body is the cathode, so every dummy has its gate on the cathode. The end dummies have one side on the cathode too, and the inner dummies join PC's gate node to the anode. They all stay off while the anode is less than a PMOS threshold above the cathode, as in the rectifier, where the anode rises above the cathode only by the drop across MS (about 0.1 V).
 
 `signoff run signoff/primitives.toml --only drc,lvs,pex` passes drc, lvs and pex for all four cells. pair_nhv_cc is 219.99 um2, mirror_phv 156.69 um2, ratio_nhv 1084 um2 (199.26 by 5.44 um) and pair_phv_cg 220.06 um2 (signoff figure area_um2). The extracted pair holds twelve devices of W 2 um and L 2 um, and its wiring capacitances come in equal twins: 0.85 fF from D1 and from D2 to B, 5.29 fF from G1 and from G2 to B, 3.32 fF from D1 and from D2 to S, and 0.99 fF from each gate to its own drain.
 
