@@ -58,15 +58,11 @@ def draw_common_gate(cell, model, unit_width, unit_length, units, pattern=None, 
         raise ValueError(f"diode {diode!r} must be one of None, 'A' or 'B'")
     if pattern is None:
         pattern = default_pattern(units)
-    length = len(pattern) if isinstance(pattern, str) else 2 * units
-    mos.within_reach("units a side", units, matched.row_length(tech, model, finger, gate, max(length, 2 * units)))
     nets = roles(diode)
     row = read_pattern(pattern, units, diode)
-    offset = matched.centroid_offset(row, "A", "B")
-    if common_centroid and offset:
-        pitch = mos.FingerPlan(tech, model, finger, gate, 1, "top").pitch
-        raise ValueError(f"pattern {row} puts the centroids of A and B {float(offset * pitch):g} nm apart; "
-                         f"to draw it anyway, pass common_centroid=False")
+    mos.within_reach("units a side", units, matched.row_length(tech, model, finger, gate, len(row)))
+    if common_centroid:
+        matched.refuse_off_centroid(tech, model, finger, gate, row, "A", "B")
 
     drains = [nets["A"][1], nets["B"][1]]
     half = matched.draw_half(cell, tech, model, finger, gate, row, nets, gate_order=["G"], drain_order=drains,
@@ -76,8 +72,7 @@ def draw_common_gate(cell, model, unit_width, unit_length, units, pattern=None, 
     pair.terminals["G"] = ("Metal3", half.risers["G"]) if diode else ("Metal2", half.lines["G"][0])
     pair.terminals["B"] = ("Metal1", half.body[0])
     if labels:
-        for name, (metal, box) in pair.terminals.items():
-            draw.pin(cell, tech, metal, box, name)
+        draw.pins(cell, tech, pair.terminals)
     return pair
 
 

@@ -149,6 +149,12 @@ def pin(cell, tech, metal, box, name):
     cell.shapes(layer_index(cell.layout(), tech, metal, "text")).insert(label)
 
 
+def pins(cell, tech, terminals):
+    """A pin for every terminal of a primitive: {name: (metal, box)}."""
+    for name, (metal, box) in terminals.items():
+        pin(cell, tech, metal, box, name)
+
+
 def write(layout, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

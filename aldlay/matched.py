@@ -11,7 +11,7 @@ beyond the gate lines."""
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-from . import draw, mos
+from . import draw, mos, netlist
 
 DUMMY = "x"
 ROLES = ("S", "D")
@@ -81,6 +81,26 @@ def centroid_offset(row, first, second):
     The other units, inner dummies among them, hold their places but count for neither."""
     places = {letter: [index for index, unit in enumerate(row) if unit == letter] for letter in (first, second)}
     return abs(Fraction(sum(places[first]), len(places[first])) - Fraction(sum(places[second]), len(places[second])))
+
+
+def refuse_off_centroid(tech, model, finger, gate, row, first, second, advice=None):
+    """Raises ValueError when the centroids of first and second in row differ, with their distance in nm."""
+    offset = centroid_offset(row, first, second)
+    if offset:
+        pitch = mos.FingerPlan(tech, model, finger, gate, 1, "top").pitch
+        hint = f"{advice}; " if advice else ""
+        raise ValueError(f"pattern {row} puts the centroids of {first} and {second} {float(offset * pitch):g} nm apart; "
+                         f"{hint}to draw it anyway, pass common_centroid=False")
+
+
+def shared_unit(path, cell_name, first, second):
+    """Instances first and second of the schematic netlist and the unit width (um) of first, which
+    second must share with its model and length."""
+    one, other = netlist.device(path, cell_name, first), netlist.device(path, cell_name, second)
+    unit = round(one.width / one.fingers, 6)
+    if (other.model, other.length, round(other.width / other.fingers, 6)) != (one.model, one.length, unit):
+        raise netlist.NetlistError(f"{first} and {second} in {path} do not share one unit")
+    return one, other, unit
 
 
 def column_owners(sequence):

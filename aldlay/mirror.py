@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from itertools import product
 
-from . import draw, matched, mos, netlist
+from . import draw, matched, mos
 from .tech import technology
 
 # the input unit is diode connected: gate and drain on IN
@@ -104,11 +104,8 @@ def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units,
     if pattern is None:
         pattern = default_pattern(input_units, output_units)
     row = read_pattern(pattern, input_units, output_units)
-    offset = centroid_offset(row)
-    if common_centroid and offset:
-        pitch = mos.FingerPlan(tech, model, finger, gate, 1, "top").pitch
-        raise ValueError(f"pattern {row} puts the centroids of I and O {float(offset * pitch):g} nm apart; "
-                         f"{advice(input_units, output_units)}; to draw it anyway, pass common_centroid=False")
+    if common_centroid and centroid_offset(row):
+        matched.refuse_off_centroid(tech, model, finger, gate, row, "I", "O", advice(input_units, output_units))
 
     half = matched.draw_half(cell, tech, model, finger, gate, row.translate(str.maketrans("IO", "AB")),
                              {"A": ROLES["I"], "B": ROLES["O"]}, gate_order=["IN"], drain_order=["OUT", "IN"],
@@ -117,18 +114,14 @@ def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units,
     mirror.terminals = {"IN": ("Metal3", half.risers["IN"]), "OUT": ("Metal2", half.lines["OUT"][0]),
                         "S": ("Metal2", half.source_line), "B": ("Metal1", half.body[0])}
     if labels:
-        for name, (metal, box) in mirror.terminals.items():
-            draw.pin(cell, tech, metal, box, name)
+        draw.pins(cell, tech, mirror.terminals)
     return mirror
 
 
 def from_netlist(path, cell_name, input_device, output_device, pattern=None, **options):
     """A new layout holding cell_name: the mirror of two instances of the schematic netlist, with
     the unit of the input device and as many units as each device has fingers."""
-    one, other = netlist.device(path, cell_name, input_device), netlist.device(path, cell_name, output_device)
-    unit = round(one.width / one.fingers, 6)
-    if (other.model, other.length, round(other.width / other.fingers, 6)) != (one.model, one.length, unit):
-        raise netlist.NetlistError(f"{input_device} and {output_device} in {path} do not share one unit")
+    one, other, unit = matched.shared_unit(path, cell_name, input_device, output_device)
     layout = draw.new_layout()
     cell = layout.create_cell(cell_name)
     mirror = draw_mirror(cell, one.model, unit, one.length, one.fingers, other.fingers, pattern, **options)

@@ -117,14 +117,13 @@ def check(tech, model, width, length, fingers, straps, bus_width=0.5):
     total = on_grid(tech, "width", width)
     gate = on_grid(tech, "length", length)
     bus = tech.up(nm(number("bus width", bus_width)))
-    (least, kit_widest), (shortest, longest) = kit_range(tech, model)
-    widest = min(kit_widest, maximum_finger_width(tech, model, straps))
+    (least, _), (shortest, longest) = kit_range(tech, model)
+    widest, reason = widest_finger(tech, model, straps)
     units = f"{fingers} finger{'s' * (fingers > 1)}"
     if total < fingers * least:
         raise ValueError(f"width {width:g} um is under the minimum {fingers * least / 1000:g} um "
                          f"for {units} ({least / 1000:g} um a finger)")
     if total > fingers * widest:
-        reason = "the kit's model range" if widest == kit_widest else "LU.a or LU.b from the tie"
         raise ValueError(f"width {width:g} um is over the maximum {fingers * widest / 1000:g} um "
                          f"for {units} ({widest / 1000:g} um a finger, {reason})")
     if total % fingers or (total // fingers) % tech.grid:
@@ -203,6 +202,13 @@ def maximum_finger_width(tech, model, straps):
     rule = "LU_b" if MODELS[model] == "nmos" else "LU_a"
     probe = FingerPlan(tech, model, minimum_finger_width(tech) * 4, minimum_length(tech, model), 1, straps)
     return tech.down(tech.nm(rule) + probe.tie_top)
+
+
+def widest_finger(tech, model, straps):
+    """The widest finger in nm and what sets it: the kit's model range or the tie's LU reach."""
+    kit_widest = kit_range(tech, model)[0][1]
+    widest = min(kit_widest, maximum_finger_width(tech, model, straps))
+    return widest, "the kit's model range" if widest == kit_widest else "LU.a or LU.b from the tie"
 
 
 def draw_gates(cell, tech, plan, count):
@@ -296,8 +302,7 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
 
     device.terminals = {"D": ("Metal2", drain_bus), "S": ("Metal2", source_bus), "G": ("Metal1", bars[0]), "B": ("Metal1", tie_metal)}
     if labels:
-        for name, (metal, box) in device.terminals.items():
-            draw.pin(cell, tech, metal, box, name)
+        draw.pins(cell, tech, device.terminals)
     return device
 
 

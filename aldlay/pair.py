@@ -88,8 +88,7 @@ def draw_pair(cell, model, unit_width, unit_length, units, pattern=None, labels=
     pair.terminals["S"] = ("Metal2", upper.source_line)
     pair.terminals["B"] = ("Metal1", upper.body[0])
     if labels:
-        for name, (metal, box) in pair.terminals.items():
-            draw.pin(cell, tech, metal, box, name)
+        draw.pins(cell, tech, pair.terminals)
     return pair
 
 

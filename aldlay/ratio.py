@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import draw, matched, mos, netlist
+from . import draw, matched, mos
 from .tech import technology
 
 # neither device is a diode: the gate line G has its own pin
@@ -102,16 +102,12 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
     finger, gate = matched.check(tech, model, unit_width, unit_length)
     mos.whole("A units", a_units)
     mos.whole("B units", b_units)
-    total = a_units + b_units + (pattern.count(matched.DUMMY) if isinstance(pattern, str) else MOST_DUMMIES)
-    mos.within_reach("A and B units", a_units + b_units, matched.row_length(tech, model, finger, gate, total))
     if pattern is None:
         pattern = default_pattern(a_units, b_units)
     row = read_pattern(pattern, a_units, b_units)
-    offset = centroid_offset(row)
-    if common_centroid and offset:
-        pitch = mos.FingerPlan(tech, model, finger, gate, 1, "top").pitch
-        raise ValueError(f"pattern {row} puts the centroids of A and B {float(offset * pitch):g} nm apart; "
-                         f"to draw it anyway, pass common_centroid=False")
+    mos.within_reach("A and B units", a_units + b_units, matched.row_length(tech, model, finger, gate, len(row)))
+    if common_centroid:
+        matched.refuse_off_centroid(tech, model, finger, gate, row, "A", "B")
 
     half = matched.draw_half(cell, tech, model, finger, gate, row, ROLES, gate_order=["G"],
                              drain_order=["DA", "DB"], left=[], right=[])
@@ -119,18 +115,14 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
     ratio.terminals = {net: ("Metal2", half.lines[net][0]) for net in ("G", "DA", "DB", "S")}
     ratio.terminals["B"] = ("Metal1", half.body[0])
     if labels:
-        for name, (metal, box) in ratio.terminals.items():
-            draw.pin(cell, tech, metal, box, name)
+        draw.pins(cell, tech, ratio.terminals)
     return ratio
 
 
 def from_netlist(path, cell_name, first, second, pattern=None, **options):
     """A new layout holding cell_name: instances first (A) and second (B) of the schematic netlist
     on the unit of first, with as many units as each device has fingers."""
-    one, other = netlist.device(path, cell_name, first), netlist.device(path, cell_name, second)
-    unit = round(one.width / one.fingers, 6)
-    if (other.model, other.length, round(other.width / other.fingers, 6)) != (one.model, one.length, unit):
-        raise netlist.NetlistError(f"{first} and {second} in {path} do not share one unit")
+    one, other, unit = matched.shared_unit(path, cell_name, first, second)
     layout = draw.new_layout()
     cell = layout.create_cell(cell_name)
     ratio = draw_ratio(cell, one.model, unit, one.length, one.fingers, other.fingers, pattern, **options)

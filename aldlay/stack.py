@@ -40,12 +40,11 @@ def check(tech, model, unit_width, unit_length, units, straps):
     mos.whole("units", units, least=2)
     finger = mos.on_grid(tech, "unit width", unit_width)
     gate = mos.on_grid(tech, "unit length", unit_length)
-    (least, kit_widest), (shortest, longest) = mos.kit_range(tech, model)
-    widest = min(kit_widest, mos.maximum_finger_width(tech, model, straps))
+    (least, _), (shortest, longest) = mos.kit_range(tech, model)
+    widest, reason = mos.widest_finger(tech, model, straps)
     if finger < least:
         raise ValueError(f"unit width {unit_width:g} um is under the minimum {least / 1000:g} um")
     if finger > widest:
-        reason = "the kit's model range" if widest == kit_widest else "LU.a or LU.b from the tie"
         raise ValueError(f"unit width {unit_width:g} um is over the maximum {widest / 1000:g} um ({reason})")
     mos.check_length(model, "unit length", unit_length, gate, shortest, longest)
 
@@ -80,8 +79,7 @@ def draw_stack(cell, model, unit_width, unit_length, units, straps="top", labels
 
     stack.terminals = {"D": ("Metal2", drain_bus), "S": ("Metal2", source_bus), "G": ("Metal1", bars[0]), "B": ("Metal1", tie_metal)}
     if labels:
-        for name, (metal, box) in stack.terminals.items():
-            draw.pin(cell, tech, metal, box, name)
+        draw.pins(cell, tech, stack.terminals)
     return stack
 
 

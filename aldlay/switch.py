@@ -179,8 +179,7 @@ def draw_switch(cell, model, width, length, finger_width, rows, peak_current=15.
 
     switch.terminals = {"D": ("Metal3", drain_bar), "S": ("Metal3", source_bar), "G": ("Metal2", gate_bus), "B": ("Metal1", body_bus)}
     if labels:
-        for name, (metal, box) in switch.terminals.items():
-            draw.pin(cell, tech, metal, box, name)
+        draw.pins(cell, tech, switch.terminals)
     return switch
 
 
