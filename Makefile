@@ -3,9 +3,9 @@
 PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv \
 	mos_nhv_nf8_l10 mos_phv_nf16_l10 mos_phv_w05 mos_nhv_w05 stack_phv_7 ratio_nhv pair_phv_cg \
 	ring_p_nmos ring_nw_nmos
-CELLS := $(PRIMITIVE_CELLS)
+CELLS := $(PRIMITIVE_CELLS) comparator
 # cells with a schematic and no layout yet
-SCHEMATIC_CELLS := comparator
+SCHEMATIC_CELLS :=
 BENCHES := ron pair mirror comparator
 
 # the kit comes from the environment; stop before xschem is handed a path under /
@@ -55,9 +55,10 @@ test: build
 
 # guard rings and body ties of the built cells; RINGS_cell is the number of closed rings it holds.
 # It reads the layouts and remakes none, so a fault that rebuilds one cell has it checked alone.
-RING_CELLS := $(PRIMITIVE_CELLS)
+RING_CELLS := $(PRIMITIVE_CELLS) comparator
 RINGS_ring_p_nmos := 1
 RINGS_ring_nw_nmos := 2
+RINGS_comparator := 2
 rings: $(VENV)/installed
 	@status=0; $(foreach cell,$(RING_CELLS),$(PYTHON) -m aldlay.ringcheck build/gds/$(cell).gds --rings $(or $(RINGS_$(cell)),0) || status=1;) exit $$status
 

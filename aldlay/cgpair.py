@@ -76,9 +76,9 @@ def draw_common_gate(cell, model, unit_width, unit_length, units, pattern=None, 
     return pair
 
 
-def from_netlist(path, cell_name, first, second, pattern=None, diode="B", **options):
-    """A new layout holding cell_name: instances first (A) and second (B) of the schematic netlist,
-    with the unit of first and as many units as its fingers."""
+def from_netlist(path, cell_name, first, second, pattern=None, diode="B", into=None, **options):
+    """A new layout holding cell_name (or the cell into): instances first (A) and second (B) of
+    the schematic netlist, with the unit of first and as many units as its fingers."""
     one, other = netlist.device(path, cell_name, first), netlist.device(path, cell_name, second)
     if (one.model, one.width, one.length, one.fingers) != (other.model, other.width, other.length, other.fingers):
         raise netlist.NetlistError(f"{first} and {second} in {path} are not the same device")
@@ -88,8 +88,7 @@ def from_netlist(path, cell_name, first, second, pattern=None, diode="B", **opti
         if (found.nets[0] == found.nets[1]) != (diode == letter):
             state = "is" if found.nets[0] == found.nets[1] else "is not"
             raise netlist.NetlistError(f"{found.name} in {path} {state} a diode, against diode={diode!r}")
-    layout = draw.new_layout()
-    cell = layout.create_cell(cell_name)
+    layout, cell = draw.target(cell_name, into)
     unit = round(one.width / one.fingers, 6)
     pair = draw_common_gate(cell, one.model, unit, one.length, one.fingers, pattern, diode, **options)
     return layout, cell, pair

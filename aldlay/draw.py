@@ -6,14 +6,15 @@ import klayout.db as db
 
 from .tech import DBU
 
-METALS = ("Metal1", "Metal2", "Metal3")
-VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 
 # cut rules by kit name: size, space, space in a large array, rows and columns above which it holds
 CUTS = {
     "Cont": ("Cnt_a", "Cnt_b", "Cnt_b1", 4),
     "Via1": ("V1_a", "V1_b", "V1_b1", 3),
     "Via2": ("Vn_a", "Vn_b", "Vn_b1", 3),
+    "Via3": ("Vn_a", "Vn_b", "Vn_b1", 3),
 }
 
 # Enclosure of a via by the metal below and the metal above, side and endcap. The kit's table has
@@ -21,6 +22,7 @@ CUTS = {
 VIA_ENCLOSURE = {
     "Via1": (("V1_c", "V1_c1"), ("Mn_c", "Vn_c1")),
     "Via2": (("Vn_c", "Vn_c1"), ("Mn_c", "Vn_c1")),
+    "Via3": (("Vn_c", "Vn_c1"), ("Mn_c", "Vn_c1")),
 }
 
 
@@ -28,6 +30,14 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
     return layout
+
+
+def target(cell_name, into=None):
+    """The layout and cell to draw into: into and its layout, or a new layout holding cell_name."""
+    if into is not None:
+        return into.layout(), into
+    layout = new_layout()
+    return layout, layout.create_cell(cell_name)
 
 
 def layer_index(layout, tech, name, purpose="drawing"):

@@ -306,10 +306,10 @@ def draw_mos(cell, model, width, length, fingers=1, straps="both", bus_width=0.5
     return device
 
 
-def from_netlist(path, cell_name, instance, **options):
-    """A new layout holding cell_name, with instance of the schematic netlist drawn at its sizes."""
+def from_netlist(path, cell_name, instance, into=None, **options):
+    """A new layout holding cell_name (or the cell into), with instance of the schematic netlist
+    drawn at its sizes."""
     found = netlist.device(path, cell_name, instance)
-    layout = draw.new_layout()
-    cell = layout.create_cell(cell_name)
+    layout, cell = draw.target(cell_name, into)
     device = draw_mos(cell, found.model, found.width, found.length, found.fingers, **options)
     return layout, cell, device

@@ -119,11 +119,10 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
     return ratio
 
 
-def from_netlist(path, cell_name, first, second, pattern=None, **options):
-    """A new layout holding cell_name: instances first (A) and second (B) of the schematic netlist
-    on the unit of first, with as many units as each device has fingers."""
+def from_netlist(path, cell_name, first, second, pattern=None, into=None, **options):
+    """A new layout holding cell_name (or the cell into): instances first (A) and second (B) of
+    the schematic netlist on the unit of first, with as many units as each device has fingers."""
     one, other, unit = matched.shared_unit(path, cell_name, first, second)
-    layout = draw.new_layout()
-    cell = layout.create_cell(cell_name)
+    layout, cell = draw.target(cell_name, into)
     ratio = draw_ratio(cell, one.model, unit, one.length, one.fingers, other.fingers, pattern, **options)
     return layout, cell, ratio

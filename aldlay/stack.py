@@ -123,11 +123,11 @@ def chain(path, cell_name, instances):
     return devices
 
 
-def from_netlist(path, cell_name, instances, **options):
-    """A new layout holding cell_name, with the chain of instances drawn as one stack at its sizes."""
+def from_netlist(path, cell_name, instances, into=None, **options):
+    """A new layout holding cell_name (or the cell into), with the chain of instances drawn as one
+    stack at its sizes."""
     devices = chain(path, cell_name, instances)
-    layout = draw.new_layout()
-    cell = layout.create_cell(cell_name)
+    layout, cell = draw.target(cell_name, into)
     unit = devices[0]
     stack = draw_stack(cell, unit.model, unit.width, unit.length, len(devices), **options)
     return layout, cell, stack

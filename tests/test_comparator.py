@@ -18,10 +18,18 @@ spec.loader.exec_module(sizing)
 
 # schematic against the sizing
 
-def test_schematic_holds_the_sizing_devices():
+def generator():
+    spec = importlib.util.spec_from_file_location("comparator_schematic", ROOT / "cells/comparator_schematic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_schematic_holds_the_sizing_devices_and_the_layout_dummies():
     devices = netlist.read_cell(NETLIST, "comparator")
-    assert set(devices) == {f"MM{name}" for name in SIZES["devices"]}
-    for name, entry in SIZES["devices"].items():
+    table = SIZES["devices"] | generator().dummies(SIZES["devices"])
+    assert set(devices) == {f"MM{name}" for name in table}
+    for name, entry in table.items():
         device = devices[f"MM{name}"]
         assert device.model == entry["model"], name
         assert device.nets == (entry["drain"], entry["gate"], entry["source"], entry["body"]), name
@@ -30,10 +38,18 @@ def test_schematic_holds_the_sizing_devices():
 
 
 def test_schematic_is_what_its_generator_types_out():
-    spec = importlib.util.spec_from_file_location("comparator_schematic", ROOT / "cells/comparator_schematic.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    assert (ROOT / "cells/comparator.sch").read_text() == generator.schematic(SIZES["devices"])
+    assert (ROOT / "cells/comparator.sch").read_text() == generator().schematic(SIZES["devices"])
+
+
+def test_dummies_are_off_and_sized_as_the_rows_draw_them():
+    table = generator().dummies(SIZES["devices"])
+    assert {name: (entry["drain"], entry["gate"], entry["source"], entry["body"], entry["width_um"], entry["fingers"])
+            for name, entry in table.items()} == {
+        "XSA": ("sense", "VSS", "VSS", "VSS", 2.0, 2),
+        "XSC": ("gate", "VSS", "VSS", "VSS", 1.0, 1),
+        "XPC": ("gate", "cathode", "cathode", "cathode", 20.0, 2),
+        "XPA": ("gate", "cathode", "anode", "cathode", 20.0, 2),
+    }
 
 
 def test_report_is_what_the_script_writes_from_its_figures():
