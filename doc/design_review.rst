@@ -68,12 +68,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - On the piezo model an on MS of about 50 ohm drops at most 7 mV, so a comparator that releases only 8 mV below VOUT never releases at the current reversal. The schematic probe gave 104 % reverse charge and VOUT fell from 1.89 to 1.56 V, while the sine source with the same offset gave 1.0 %, which reverse_charge_mc passes.
      - high
      - The trip point for a falling anode, referred to anode minus cathode, must be positive at mean minus 3 sigma over 40 samples at every corner. The piezo bench runs mismatch samples and a source that stops.
-     - The probe ``benches/review/comparator_offset/run`` (decks piezo_offset_pos and bench_offset_pos, typical corner). The comparator's sinks give a built-in offset (doc/comparator.md). ``signoff sim signoff/rectifier.toml comparator --schematic`` with 40 samples at each corner gave a falling trip of 2.15 mV or more at mean minus 3 sigma, and ``tests/test_comparator.py`` holds the hand trip point to a simulation of the schematic within a fifth. ``rectifier:spec:comparator_trip`` (no layout yet), ``rectifier:spec:piezo_reverse`` and ``unbuilt:bench:piezo:offset_samples`` hold the fix open.
+     - The comparator's sinks give a built-in offset (doc/comparator.md). The comparator bench ``benches/comparator/comparator.sch`` prints the falling trip with its sign, and its post script ``benches/comparator/post.py`` recomputes it from the raw sweep, both judged by ``signoff sim signoff/rectifier.toml comparator``. With ``--schematic`` and 40 samples at each corner it gave a falling trip of 2.15 mV or more at mean minus 3 sigma. ``tests/test_comparator.py`` holds the hand trip point to a simulation of the schematic within a fifth, and ``tests/test_comparator_post.py`` expects a gap above 1 when the rising edge is taken for the falling one. ``rectifier:spec:comparator_trip`` (no layout yet) and ``rectifier:spec:numpy_agreement_comparator`` hold the comparator's side open. The piezo source case itself was shown only by the review's probe, which has since been removed, and ``rectifier:spec:piezo_reverse`` and ``unbuilt:bench:piezo:offset_samples`` hold it open until the piezo bench exists.
    * - R12. The comparator current bench missed the worst static state and the cathode pin
      - A common-gate input stage of 0.5 uA read 0.5 uA at the three planned input states but drew 5.1 to 74 uA about 1 mV above balance, where its inverter sits at its trip point. Its bias came through the cathode pin, not the supply pin.
      - high
      - The bench sweeps the anode through balance in steps of 0.1 mV or finer and prints the largest sum of the supply and cathode pin currents.
-     - The probe ``benches/review/comparator_current/run`` (tt, ss and ff). The comparator bench ``benches/comparator/comparator.sch`` sweeps the anode coarsely from 0 V to the supply plus 100 mV and in 0.1 mV steps from 20 mV below to 30 mV above balance, up and down. On the schematic its worst static current was 0.462 to 0.583 uA over tt, ss and ff and at most 0.607 uA over 40 samples (``signoff sim signoff/rectifier.toml comparator --schematic``). ``rectifier:spec:comparator_current`` holds the row open until the comparator's layout exists.
+     - The comparator bench ``benches/comparator/comparator.sch`` sweeps the anode coarsely from 0 V to the supply plus 100 mV and in 0.1 mV steps from 20 mV below to 30 mV above balance, up and down, and its post script ``benches/comparator/post.py`` recomputes the largest draw over all four sweeps, both judged by ``signoff sim signoff/rectifier.toml comparator``. On the schematic its worst static current was 0.462 to 0.583 uA over tt, ss and ff and at most 0.607 uA over 40 samples (``signoff sim signoff/rectifier.toml comparator --schematic``). ``tests/test_comparator_post.py`` refuses a sweep that misses its span or steps more than 0.1 mV near balance and expects a gap above 1 from a figure that reads part of the sweep. ``tests/test_comparator.py`` holds the schematic to its sizing devices. ``rectifier:spec:comparator_current`` and ``rectifier:spec:numpy_agreement_comparator`` hold the row open until the comparator's layout exists.
    * - R13. The kit-rule measurement and the review table were missing from the plan
      - The specification asks for our own measurement of LU.b and the wide-line spacing rules and for this table, and no step of the plan built either.
      - medium
