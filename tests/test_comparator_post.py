@@ -122,6 +122,26 @@ def test_largest_draw_counts_in_an_early_and_a_late_plot(tmp_path, plot):
     assert figures(run(raw))["meas_gap"] > 1.0
 
 
+@pytest.mark.parametrize("cathode", [0.0, 50e-9])
+@pytest.mark.parametrize("early, late", [(1.2e-6, 0.9e-6), (0.9e-6, 1.2e-6)])
+def test_anode_current_alone_sets_the_largest_draw(tmp_path, cathode, early, late):
+    plots = read(RAW)
+    for plot in plots:
+        plot.vectors["i(vcathode)"][:] = -cathode
+    plots[0].vectors["i(vanode)"][5] = -early
+    plots[3].vectors["i(vanode)"][60] = -late
+    raw = write_raw(tmp_path / "anode.raw", plots)
+
+    peak = cathode + max(early, late)
+    assert post.peak_draw(read(raw)) == peak
+
+    # a deck that sums the cathode pin alone reads the flat cathode draw
+    cathode_only = max(float(np.max(-plot.vector("i(vcathode)"))) for plot in read(raw))
+    for value, passes in ((peak, True), (cathode_only, False)):
+        log = log_with(tmp_path, peak_draw_a=repr(value), supply_ua=repr(value * 1e6))
+        assert (figures(run(raw, log))["meas_gap"] <= 1.0) == passes
+
+
 def plot_of(anode, out):
     anode = np.array(anode, dtype=float)
     vectors = {"v(anode)": anode, "v(cathode)": np.full(len(anode), 2.0), "v(out)": np.array(out, dtype=float)}
