@@ -86,5 +86,9 @@ build/benches/%.spice: benches/$$*/$$*.sch $(wildcard cells/*.sym cells/*.sch)
 build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY) | $(VENV)/installed
 	$(PYTHON) $< build/netlist/$*.spice $@
 
+# a picture of a layout for its note; the PNG is committed together with its generator
+doc/%.png: build/gds/%.gds | $(VENV)/installed
+	$(PYTHON) -m aldlay.picture $< $@
+
 clean:
 	rm -rf build

@@ -49,6 +49,8 @@ It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --ring
 
 After the rings it runs `make kitrules`, our own measurement of two kit rules on every built layout, `python -m aldlay.rules GDS...`. For each cell it prints the worst distance from the N+ area outside NWell to a contacted P+ tie (LU.b, at most 20 um) and the least space beside a wide line on each metal (M1.e and M1.f, M2.e to M5.f, TM2.bR), each with its rule value and margin, and it fails on a violation or on a layout that it cannot read. doc/kit_rules.md gives the method. The kit's own deck still runs these rules in sign-off.
 
+`make doc/CELL.png` draws a picture of a built layout for its note with `python -m aldlay.picture GDS PNG [--width PIXELS] [--cell NAME]`. It takes its colours from the kit's KLayout layer properties, shows only the labels of the cell itself, and is 1600 pixels wide by default with the height following the cell's outline. The picture is committed next to the note. Neither `make build` nor `make test` makes it.
+
 ## The rectifier's blocks
 
 The rectifier's blocks are sized by scripts before they are drawn. So far the comparator exists as a schematic (doc/comparator.md). `python3 sizing/comparator.py` chooses its sizes from hand equations, confirms them with ngspice runs and writes sizing/comparator.json and sizing/comparator.md. `python3 cells/comparator_schematic.py` types out cells/comparator.sch from the JSON file, and a test holds the built netlist to it. Its bench, benches/comparator, sweeps the anode through balance and prints the comparator's figures, and benches/comparator/post.py recomputes two of them from the bench's raw file with our own reader, aldlay/raw.py. `signoff sim signoff/rectifier.toml comparator --schematic` runs the bench at every corner with 40 mismatch samples.
