@@ -137,13 +137,14 @@ class Half:
 
 
 def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drain_order,
-              left, right, joined=False, source_order=("S",)):
+              left, right, joined=False, source_order=("S",), line_space=None):
     """Draws one row with its lines, risers, ties and implants into cell.
 
     roles maps a unit letter to its (gate net, drain net) or (gate net, drain net, source net);
     the source is S when not given. gate_order lists the gate lines from the outermost down to
     the row, drain_order the lines from the row down, and the source lines of source_order follow
-    them. left and right list the nets of the risers at each end, outermost first. A riser spans
+    them, line_space apart (Mn.e when not given). left and right list the nets of the risers at
+    each end, outermost first. A riser spans
     its net's lines. When joined, the risers and the body verticals run on down to the middle of
     the last line, where a copy of the half turned by 180 degrees meets them; otherwise a second
     tie is drawn below the last line."""
@@ -187,7 +188,7 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
     lower_lines = {}
     for net in list(drain_order) + list(source_order):
         lower_lines[net] = (y - line, y)
-        y -= line + space
+        y -= line + (space if line_space is None else line_space)
     last = lower_lines[source_order[-1]]
     join = (last[0] + last[1]) // 2 if joined else None
     half.centre = join

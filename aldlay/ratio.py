@@ -7,6 +7,7 @@ from .tech import technology
 
 # neither device is a diode: the gate line G has its own pin
 ROLES = {"A": ("G", "DA", "S"), "B": ("G", "DB", "S")}
+LINES = ("DA", "DB", "S")
 LONGEST_SEARCH = 24
 MOST_DUMMIES = 2
 
@@ -94,12 +95,24 @@ def read_pattern(pattern, a_units, b_units):
 
 
 def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=None, labels=True,
-               common_centroid=True, tech=None):
+               common_centroid=True, lines=LINES, line_space=None, tech=None):
     """Draws a_units of device A and b_units of device B into cell, with unit sizes in um.
 
-    A pattern whose A and B centroids differ is refused unless common_centroid is False."""
+    A pattern whose A and B centroids differ is refused unless common_centroid is False. lines
+    orders the Metal2 lines below the row from the row down, and line_space (um) sets their space,
+    Mn.e by default. The two drains couple less with S between them and a wider space."""
     tech = tech or technology()
     finger, gate = matched.check(tech, model, unit_width, unit_length)
+    if isinstance(lines, str) or sorted(lines) != sorted(LINES):
+        raise ValueError(f"lines {lines!r} must order {', '.join(LINES)}")
+    space = None
+    if line_space is not None:
+        # a huge value would overflow on the grid before the drawing's reach is checked
+        if mos.number("line space", line_space) > mos.LARGEST_UM:
+            raise ValueError(f"line space {line_space:g} um is over the largest {mos.LARGEST_UM} um that aldlay draws")
+        space = mos.on_grid(tech, "line space", line_space)
+        if space < tech.nm("Mn_e"):
+            raise ValueError(f"line space {line_space:g} um is under the {tech.rule('Mn_e'):g} um of Mn.e")
     mos.whole("A units", a_units)
     mos.whole("B units", b_units)
     if pattern is None:
@@ -110,7 +123,8 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
         matched.refuse_off_centroid(tech, model, finger, gate, row, "A", "B")
 
     half = matched.draw_half(cell, tech, model, finger, gate, row, ROLES, gate_order=["G"],
-                             drain_order=["DA", "DB"], left=[], right=[])
+                             drain_order=list(lines[:-1]), left=[], right=[], source_order=(lines[-1],),
+                             line_space=space)
     ratio = Ratio(cell, model, unit_width, unit_length, a_units, b_units, row, half=half)
     ratio.terminals = {net: ("Metal2", half.lines[net][0]) for net in ("G", "DA", "DB", "S")}
     ratio.terminals["B"] = ("Metal1", half.body[0])

@@ -18,6 +18,8 @@ LINE = 300
 # a lone Metal2 or Metal3 pad must meet the Mn.d area: 0.3 by 0.48 um
 PAD = (300, 480)
 STEP = 50
+# terminals up to this long (nm) set where the long ones land
+SHORT = 10000
 
 
 class RouteError(ValueError):
@@ -48,6 +50,10 @@ def _box(box):
     return db.Box(*box)
 
 
+def inside(box, outer):
+    return outer[0] <= box[0] and box[2] <= outer[2] and outer[1] <= box[1] and box[3] <= outer[3]
+
+
 class Router:
     def __init__(self, cell, tech, band, spacing=None):
         self.cell, self.tech = cell, tech
@@ -57,7 +63,6 @@ class Router:
         self.spacing = {"Metal1": tech.nm("M1_b")}
         for metal in LEVELS[1:]:
             self.spacing[metal] = tech.nm("Mn_b") if spacing is None else spacing
-        self.slot = band[0]
         self.regions = {metal: {None: db.Region()} for metal in LEVELS}
         self.length = {}
         layout = cell.layout()
@@ -74,18 +79,30 @@ class Router:
         return box
 
     def clear(self, metal, box, net, own=None):
-        """True when box keeps its space to every shape on metal that it does not touch. Shapes of
-        unknown net that touch own (the terminal) belong to it."""
-        probe = db.Region(_box(draw.grow(box, self.spacing[metal] - 1)))
+        """True when box keeps its space to every shape of another net on metal, and joins the
+        shapes of its own net without a notch. Shapes of unknown net that touch own (the
+        terminal) belong to it."""
+        spacing = self.spacing[metal]
+        shape = db.Region(_box(box))
+        probe = db.Region(_box(draw.grow(box, spacing - 1)))
+        same = db.Region()
         for other, region in self.regions[metal].items():
-            if other == net:
-                # a shape of the same net must join this one or keep its space, to avoid a notch
-                region = region.not_interacting(db.Region(_box(box)))
-            elif other is None and own is not None:
+            if other is None and own is not None:
+                same += region.interacting(db.Region(_box(own)))
                 region = region.not_interacting(db.Region(_box(own)))
+            if other == net:
+                same += region
+                continue
             if not region.interacting(probe).is_empty():
                 return False
-        return True
+
+        # a same-net shape nearby must join this one without a gap or notch under the space
+        near = same.interacting(probe)
+        if near.is_empty():
+            return True
+        merged = (near + shape).merged()
+        errors = merged.space_check(spacing).edges()
+        return errors.interacting(probe).is_empty()
 
     def _stack(self, terminal, x, y, long_x):
         """Shapes of a via stack at (x, y) from the terminal's metal to Metal4, as (metal or cut, box)."""
@@ -133,7 +150,10 @@ class Router:
             enclosure, shapes = self._stack(terminal, x, y, long_x)
             extension = None
             box = terminal.box
-            if not (box[0] <= enclosure[0] and enclosure[2] <= box[2] and box[1] <= enclosure[1] and enclosure[3] <= box[3]):
+            if not inside(enclosure, box):
+                reach = (terminal.reach, 0) if long_x else (0, terminal.reach)
+                if not inside(enclosure, draw.grow(box, *reach)):
+                    continue
                 extension = draw.bounds(box, enclosure)
                 if not self.clear(terminal.metal, enclosure, net, own=box):
                     continue
@@ -149,13 +169,17 @@ class Router:
                 return landing
         raise RouteError(f"no room to land net {net} on {terminal.name or terminal.metal} {terminal.box}")
 
-    def route(self, net, terminals, prefer=None):
-        """Draws the trunk of net in the next slot of the band and a branch to each terminal."""
-        trunk_y = self.slot + LINE // 2
-        if trunk_y + LINE // 2 > self.band[1]:
-            raise RouteError(f"the band {self.band} holds no slot for net {net}")
-        self.slot += LINE + self.spacing["Metal3"]
+    def route(self, net, terminals, slot, prefer=None):
+        """Draws the trunk of net in slot (counted from the bottom of the band) and a branch to each terminal."""
+        trunk_y = self.band[0] + slot * (LINE + self.spacing["Metal3"]) + LINE // 2
+        if slot < 0 or trunk_y + LINE // 2 > self.band[1]:
+            raise RouteError(f"the band {self.band} holds no slot {slot} for net {net}")
 
+        # a long terminal lands near the middle of the net's short ones
+        if prefer is None:
+            short = [terminal for terminal in terminals if terminal.box[2] - terminal.box[0] <= SHORT] or terminals
+            middles = sorted((terminal.box[0] + terminal.box[2]) // 2 for terminal in short)
+            prefer = self.tech.down(middles[(len(middles) - 1) // 2])
         landings = []
         for terminal in terminals:
             if terminal.net != net:
@@ -169,7 +193,9 @@ class Router:
             landings.append(landing)
 
         xs = [landing.x for landing in landings]
-        trunk = (min(xs) - CUT // 2 - ENDCAP, trunk_y - LINE // 2, max(xs) + CUT // 2 + ENDCAP, trunk_y + LINE // 2)
+        # a trunk whose branches all meet at one x is still as long as a pad, for Mn.d
+        reach = max(CUT // 2 + ENDCAP, PAD[1] // 2 - (max(xs) - min(xs)) // 2)
+        trunk = (min(xs) - reach, trunk_y - LINE // 2, max(xs) + reach, trunk_y + LINE // 2)
         if not self.clear("Metal3", trunk, net):
             raise RouteError(f"the trunk of net {net} at y {trunk_y} nm meets another net")
         self.add("Metal3", trunk, net)

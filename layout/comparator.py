@@ -11,21 +11,31 @@ from aldlay.tech import technology
 CELL = "comparator"
 SINKS = "AAAABBBBxBAABBAAA"
 PAIR = "BxAAxB"
+# The sink row's A and B devices. Its drain lines are the sense node and the pair's gate, which
+# would couple over the whole row and slow the sense node by the pair's gain, so the source line
+# lies between them and the lines keep 1 um apart.
+SINK_DEVICES = ("MMSA", "MMSC")
+SINK_LINES = ("DA", "S", "DB")
+SINK_LINE_SPACE = 1.0
 
-# rows from the bottom, devices from the left
-ROWS = [
-    ["DN", "IB", "KB", "SP", "IN", "KN", "D1N", "D2N"],
-    ["sinks"],
-    ["stack", "IA", "KA", "pair", "DP"],
-    ["IP", "KP", "D1P", "D2P"],
-]
-PMOS_ROWS = 2
+# Regions from the bottom up, each a row of devices or of columns, a column being rows of devices
+# from the bottom. The pair sits in the middle, far from the cell edge and from the output stage
+# at the far right. The starved inverter, the keeper and the first inverter of the driver sit
+# beside the pair and below it, so the sense and decide nodes stay short. IP is drawn as two
+# halves of 8 fingers, which LVS merges.
+NMOS = [["DN", "IB", "KB", "D1N", "IN", "KN", "SP", "D2N"], ["sinks"]]
+PMOS = [[[["IP1"], ["stack", "KP"]], "IA", "KA", "D1P", "pair", [["IP2"], ["DP"]], "D2P"]]
+HALVES = {"IP1": "IP", "IP2": "IP"}
 GAP = 3000
 ROW_GAP = 1000
-# the channel between the NMOS and PMOS rows holds a Metal3 trunk for each net
+# The channel between the NMOS and PMOS rows holds a Metal3 trunk for each net, in this order from
+# the bottom. The out pin and the nets of the small switches are routed first, as they leave the
+# router little choice, and the nets of long buses last.
 NETS = ["VSS", "nbias", "gate", "sense", "starve_n", "keep_n", "decide", "drive", "out", "starve_p", "keep_p",
         "pbias", "cathode"]
+ROUTE_FIRST = ["out", "gate", "sense", "decide", "starve_n", "keep_n", "starve_p", "keep_p", "cathode", "drive"]
 TRUNK_PITCH = 540
+CHANNEL_MARGIN = 500
 # Metal1 that a gate bar or body tie may grow sideways to find room for its vias
 REACH = 3000
 
@@ -53,95 +63,128 @@ class Placed:
 
 
 def draw_devices(layout, path):
+    """Draws every device group of the netlist in its own cell, with the net of each terminal."""
     devices = netlist.read_cell(path, CELL)
     placed = {}
 
     def child(name):
         return layout.create_cell(f"{CELL}_{name}")
 
+    def keep(name, drawn, nets):
+        placed[name] = Placed(name, layout, drawn)
+        placed[name].nets = nets
+
     units = [f"MMR{index}" for index in range(7, 0, -1)]
     _, _, drawn = stack.from_netlist(path, CELL, units, into=child("stack"), straps="top", labels=False)
-    placed["stack"] = Placed("stack", layout, drawn)
-    _, _, drawn = cgpair.from_netlist(path, CELL, "MMPA", "MMPC", pattern=PAIR, diode="B", into=child("pair"), labels=False)
-    placed["pair"] = Placed("pair", layout, drawn)
-    _, _, drawn = ratio.from_netlist(path, CELL, "MMSA", "MMSC", pattern=SINKS, into=child("sinks"), labels=False)
-    placed["sinks"] = Placed("sinks", layout, drawn)
-    for row in ROWS:
-        for name in row:
-            if name not in placed:
-                _, _, drawn = mos.from_netlist(path, CELL, f"MM{name}", into=child(name), straps="top", labels=False)
-                placed[name] = Placed(name, layout, drawn)
-    return devices, placed
+    first, last = devices[units[0]], devices[units[-1]]
+    keep("stack", drawn, {"D": first.nets[0], "G": first.nets[1], "S": last.nets[2], "B": first.nets[3]})
+
+    _, _, drawn = cgpair.from_netlist(path, CELL, "MMPA", "MMPC", pattern=PAIR, diode="B", into=child("pair"),
+                                      labels=False)
+    one, other = devices["MMPA"], devices["MMPC"]
+    keep("pair", drawn, {"G": one.nets[1], "DA": one.nets[0], "SA": one.nets[2], "SB": other.nets[2], "B": one.nets[3]})
+
+    _, _, drawn = ratio.from_netlist(path, CELL, *SINK_DEVICES, pattern=SINKS, into=child("sinks"), labels=False,
+                                     lines=SINK_LINES, line_space=SINK_LINE_SPACE)
+    one, other = (devices[name] for name in SINK_DEVICES)
+    keep("sinks", drawn, {"G": one.nets[1], "DA": one.nets[0], "DB": other.nets[0], "S": one.nets[2], "B": one.nets[3]})
+
+    for name in names(NMOS + PMOS):
+        if name in placed:
+            continue
+        device = devices[f"MM{HALVES.get(name, name)}"]
+        if name in HALVES:
+            drawn = mos.draw_mos(child(name), device.model, device.width / 2, device.length, device.fingers // 2,
+                                 straps="top", labels=False)
+        else:
+            _, _, drawn = mos.from_netlist(path, CELL, device.name, into=child(name), straps="top", labels=False)
+        keep(name, drawn, dict(zip("DGSB", device.nets)))
+    return placed
 
 
-def place_rows(top, placed, tech):
-    """Places the rows from the bottom up, leaving the channel between the NMOS and PMOS rows."""
+def names(entries):
+    """Every device name in a region list, a row, a column or a name."""
+    if isinstance(entries, str):
+        return [entries]
+    return [name for entry in entries for name in names(entry)]
+
+
+def extent(entry, placed):
+    """Width and height of a device or a column."""
+    if isinstance(entry, str):
+        box = placed[entry].size
+        return box[2] - box[0], box[3] - box[1]
+    rows = [row_extent(row, placed) for row in entry]
+    return max(width for width, _ in rows), sum(height for _, height in rows) + ROW_GAP * (len(rows) - 1)
+
+
+def row_extent(row, placed):
+    sizes = [extent(entry, placed) for entry in row]
+    return sum(width for width, _ in sizes) + GAP * (len(sizes) - 1), max(height for _, height in sizes)
+
+
+def put(entry, placed, x, y):
+    """Places a device or a column with its lower left corner at (x, y)."""
+    if isinstance(entry, str):
+        part = placed[entry]
+        part.x, part.y = x - part.size[0], y - part.size[1]
+        return
+    for row in entry:
+        put_row(row, placed, x, y)
+        y += row_extent(row, placed)[1] + ROW_GAP
+
+
+def put_row(row, placed, x, y):
+    for entry in row:
+        put(entry, placed, x, y)
+        x += extent(entry, placed)[0] + GAP
+
+
+def floorplan(top, placed, tech):
+    """Places the NMOS rows, the channel and the PMOS rows from the bottom up, from one left edge.
+    Returns the bottom of the channel."""
+    rows = NMOS + PMOS
     y = 0
-    outlines = []
     band = None
-    for index, row in enumerate(ROWS):
-        if index == len(ROWS) - PMOS_ROWS:
+    for index, row in enumerate(rows):
+        if index == len(NMOS):
             band = y
-            y += channel_height(tech)
-        height = max(placed[name].size[3] - placed[name].size[1] for name in row)
-        x = 0
-        for name in row:
-            part = placed[name]
-            part.x = x - part.size[0]
-            part.y = y - part.size[1]
-            top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(part.x, part.y)))
-            outlines.append(part.outline)
-            x = part.outline[2] + GAP
-        y += height + ROW_GAP
-    return band, outlines
+            y += channel_height()
+        put_row(row, placed, 0, y)
+        row_height = row_extent(row, placed)[1]
+        y += row_height + ROW_GAP
+    for part in placed.values():
+        top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(part.x, part.y)))
+    return band
 
 
-def channel_height(tech):
-    """Room for the trunks, with the N-well ring and its clearances below the PMOS rows."""
-    guard = ring.least_space(tech, "nwell") + 500 + tech.nm("NW_e") + 2000
-    return max(len(NETS) * TRUNK_PITCH + 2000, guard + 2000)
+def channel_height():
+    """Room for the trunks and a margin to the terminals of the rows on either side."""
+    return len(NETS) * TRUNK_PITCH + 2 * CHANNEL_MARGIN
 
 
-def centre_rows(placed, width):
-    """Each row centred in the widest row, so the long rows set the cell's width."""
-    for row in ROWS:
-        left = min(placed[name].outline[0] for name in row)
-        right = max(placed[name].outline[2] for name in row)
-        shift = (width - (right - left)) // 2 - left
-        shift -= shift % 10
-        for name in row:
-            placed[name].x += shift
-
-
-def join_body_to_source(top, tech, placed, devices):
-    """Vias from the body tie to the source bus of every device whose source is on its body net."""
+def join_body_to_source(top, tech, placed):
+    """Vias from the body tie to the source of every device whose source is on its body net. A
+    matched row brings its body out on a Metal1 vertical at its left end and meets its source line."""
     for name, part in placed.items():
-        if name in ("stack", "pair", "sinks"):
-            continue
-        device = devices[f"MM{name}"]
-        if device.nets[2] != device.nets[3]:
-            continue
-        tie, bus = part.box("B")[1], part.box("S")[1]
-        overlap = (max(tie[0], bus[0]), max(tie[1], bus[1]), min(tie[2], bus[2]), min(tie[3], bus[3]))
-        draw.via(top, tech, "Metal1", "Metal2", overlap, endcap_axis="x")
-
-    # the stack's far end is on the cathode, as is its body
-    tie, bus = placed["stack"].box("B")[1], placed["stack"].box("S")[1]
-    draw.via(top, tech, "Metal1", "Metal2", (max(tie[0], bus[0]), max(tie[1], bus[1]), min(tie[2], bus[2]), min(tie[3], bus[3])),
-             endcap_axis="x")
-
-    # the matched rows bring their body out on a Metal1 vertical at the left end
-    for name, source in (("sinks", "S"), ("pair", "SB")):
-        body, line = placed[name].box("B")[1], placed[name].box(source)[1]
-        landing = (body[0], line[1], body[2], line[3])
-        draw.via(top, tech, "Metal1", "Metal2", landing, endcap_axis="y")
-        draw.rect(top, tech, "Metal2", (body[0], line[1], line[0] + 1, line[3]))
+        nets = part.nets
+        if name in ("sinks", "pair"):
+            source = "S" if "S" in nets else "SB"
+            if nets[source] != nets["B"]:
+                continue
+            body, line = part.box("B")[1], part.box(source)[1]
+            draw.via(top, tech, "Metal1", "Metal2", (body[0], line[1], body[2], line[3]), endcap_axis="y")
+            draw.rect(top, tech, "Metal2", (body[0], line[1], line[0] + 1, line[3]))
+        elif nets["S"] == nets["B"]:
+            tie, bus = part.box("B")[1], part.box("S")[1]
+            overlap = (max(tie[0], bus[0]), max(tie[1], bus[1]), min(tie[2], bus[2]), min(tie[3], bus[3]))
+            draw.via(top, tech, "Metal1", "Metal2", overlap, endcap_axis="x")
 
 
 def guard(top, tech, placed):
     """An N-well ring on the cathode around the PMOS rows inside a P+ ring on VSS around the cell,
     with one NWell and one thick oxide over everything that they enclose."""
-    pmos = draw.bounds(*[placed[name].outline for row in ROWS[-PMOS_ROWS:] for name in row])
+    pmos = draw.bounds(*[placed[name].outline for name in names(PMOS)])
     everything = draw.bounds(*[part.outline for part in placed.values()])
     rect = lambda name, box: draw.rect(top, tech, name, box)
     well = ring.draw_ring(top, "nwell", tuple(value / 1000 for value in pmos), net="cathode", label=False, tech=tech)
@@ -157,15 +200,16 @@ def pins(top, tech, placed, substrate):
     """anode, cathode and out on Metal4 at the top edge. The anode and cathode reach the input pair
     on twin wires of equal length, each landing on its source line."""
     edge = substrate.outer[3]
-    size = 1000
+    size = 1500
     pair = placed["pair"]
     centre = tech.down((pair.outline[0] + pair.outline[2]) // 2)
     source_a, source_b = pair.box("SA")[1], pair.box("SB")[1]
     level_a, level_b = (source_a[1] + source_a[3]) // 2, (source_b[1] + source_b[3]) // 2
     jog = level_a - level_b
-    anode_x, cathode_x = centre + 500, centre - 1000
-    boxes = {"anode": (anode_x - size // 2, edge - size, anode_x + size // 2, edge),
-             "cathode": (cathode_x - size, edge - size, cathode_x + size // 2, edge)}
+    anode_x, cathode_x = centre + 1200, centre - 1200
+    # each pin reaches outwards from its twin, which leaves the cathode pin room for its trunk branch
+    boxes = {"anode": (anode_x - LINE, edge - size, anode_x - LINE + size, edge),
+             "cathode": (cathode_x + LINE - size, edge - size, cathode_x + LINE, edge)}
 
     lengths = {}
     for net, x, level, shift in (("anode", anode_x, level_a, jog), ("cathode", cathode_x, level_b, 0)):
@@ -185,61 +229,41 @@ def pins(top, tech, placed, substrate):
 
 
 def terminals(placed):
-    def at(name, terminal, net, reach=REACH):
-        metal, box = placed[name].box(terminal)
-        return Terminal(net, metal, box, reach, f"{name}.{terminal}")
-
-    nmos_sources = [at(name, "S", "VSS") for name in ("DN", "SP", "IN", "KN", "D1N", "D2N")]
-    pmos_sources = [at(name, "S", "cathode") for name in ("DP", "IP", "KP", "D1P", "D2P")]
-    return {
-        "VSS": nmos_sources + [at("sinks", "S", "VSS"), at("stack", "G", "VSS", REACH),
-                               at("IB", "B", "VSS", REACH), at("KB", "B", "VSS", REACH)],
-        "nbias": [at("stack", "D", "nbias"), at("DN", "D", "nbias"), at("DN", "G", "nbias", REACH),
-                  at("SP", "G", "nbias", REACH), at("sinks", "G", "nbias"), at("IN", "G", "nbias", REACH),
-                  at("KN", "G", "nbias", REACH)],
-        "pbias": [at("SP", "D", "pbias"), at("DP", "D", "pbias"), at("DP", "G", "pbias", REACH),
-                  at("IP", "G", "pbias", REACH), at("KP", "G", "pbias", REACH)],
-        "gate": [at("pair", "G", "gate"), at("sinks", "DB", "gate")],
-        "sense": [at("pair", "DA", "sense"), at("sinks", "DA", "sense"), at("IA", "G", "sense", REACH),
-                  at("IB", "G", "sense", REACH), at("KA", "D", "sense"), at("KB", "D", "sense")],
-        "starve_p": [at("IP", "D", "starve_p"), at("IA", "S", "starve_p")],
-        "starve_n": [at("IN", "D", "starve_n"), at("IB", "S", "starve_n")],
-        "decide": [at("IA", "D", "decide"), at("IB", "D", "decide"), at("KA", "G", "decide", REACH),
-                   at("KB", "G", "decide", REACH), at("D1P", "G", "decide", REACH), at("D1N", "G", "decide", REACH)],
-        "keep_p": [at("KP", "D", "keep_p"), at("KA", "S", "keep_p")],
-        "keep_n": [at("KN", "D", "keep_n"), at("KB", "S", "keep_n")],
-        "drive": [at("D1P", "D", "drive"), at("D1N", "D", "drive"), at("D2P", "G", "drive", REACH),
-                  at("D2N", "G", "drive", REACH)],
-        "out": [at("D2P", "D", "out"), at("D2N", "D", "out")],
-        "cathode": pmos_sources + [at("stack", "S", "cathode"), at("IA", "B", "cathode", REACH),
-                                   at("KA", "B", "cathode", REACH)],
-    }
+    """The terminals of every net, from the nets that the netlist gives each primitive. A body tie
+    joined to its source is left out, and so are the pair's sources, which the twins reach."""
+    nets = {}
+    for name, part in placed.items():
+        for terminal, net in part.nets.items():
+            if terminal == "B" and net in (part.nets.get("S"), part.nets.get("SB")):
+                continue
+            if name == "pair" and terminal in ("SA", "SB"):
+                continue
+            metal, box = part.box(terminal)
+            nets.setdefault(net, []).append(Terminal(net, metal, box, REACH, f"{name}.{terminal}"))
+    return nets
 
 
 def main(argv):
     tech = technology()
     layout = draw.new_layout()
     top = layout.create_cell(CELL)
-    devices, placed = draw_devices(layout, argv[1])
+    placed = draw_devices(layout, argv[1])
 
-    band, outlines = place_rows(top, placed, tech)
-    width = max(box[2] for box in outlines) - min(box[0] for box in outlines)
-    centre_rows(placed, width)
-    top.clear_insts()
-    for part in placed.values():
-        top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(part.x, part.y)))
-    join_body_to_source(top, tech, placed, devices)
+    band = floorplan(top, placed, tech)
+    join_body_to_source(top, tech, placed)
     well, substrate = guard(top, tech, placed)
     boxes, lengths = pins(top, tech, placed, substrate)
 
-    router = Router(top, tech, (band + 1000, band + 1000 + len(NETS) * TRUNK_PITCH))
+    router = Router(top, tech, (band + CHANNEL_MARGIN, band + CHANNEL_MARGIN + len(NETS) * TRUNK_PITCH))
     nets = terminals(placed)
     nets["VSS"].append(Terminal("VSS", "Metal1", substrate.sides["bottom"], 0, "P+ ring"))
     nets["cathode"] += [Terminal("cathode", "Metal1", well.sides["top"], 0, "N-well ring"),
                         Terminal("cathode", "Metal4", boxes["cathode"], 0, "cathode pin")]
     nets["out"].append(Terminal("out", "Metal4", boxes["out"], 0, "out pin"))
-    for net in NETS:
-        router.route(net, nets[net])
+    if set(nets) != set(NETS):
+        raise SystemExit(f"the channel holds trunks for {', '.join(NETS)}, but the netlist's nets are {', '.join(sorted(nets))}")
+    for net in ROUTE_FIRST + [net for net in NETS if net not in ROUTE_FIRST]:
+        router.route(net, nets[net], NETS.index(net))
 
     top.flatten(-1, True)
     draw.write(layout, argv[2])

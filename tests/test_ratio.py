@@ -132,3 +132,33 @@ def test_centroid_tool_passes_the_default_row(tmp_path):
     path = tmp_path / "ratio_on.gds"
     draw.write(cell.layout(), path)
     assert centroid.main([str(path), "DA", "DB", "--limit", "5"]) == 0
+
+
+def test_lines_in_the_order_given_and_the_space_given(tech):
+    drawn = ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, CELL_PATTERN, lines=("DA", "S", "DB"), line_space=1.0)
+    tops = {net: box[3] for net, (_, box) in drawn.terminals.items() if net in ratio.LINES}
+    assert tops["DA"] > tops["S"] > tops["DB"]
+    line = drawn.terminals["DA"][1][3] - drawn.terminals["DA"][1][1]
+    assert tops["DA"] - tops["S"] == tops["S"] - tops["DB"] == line + 1000
+    default = ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, CELL_PATTERN)
+    tops = {net: box[3] for net, (_, box) in default.terminals.items() if net in ratio.LINES}
+    assert tops["DA"] > tops["DB"] > tops["S"] and tops["DA"] - tops["DB"] == line + tech.nm("Mn_e")
+
+
+@pytest.mark.parametrize("lines, line_space, message", [
+    (("DA", "DB"), None, r"lines \('DA', 'DB'\) must order DA, DB, S"),
+    (("DA", "DA", "S"), None, r"must order DA, DB, S"),
+    ("DADBS", None, r"must order DA, DB, S"),
+    (ratio.LINES, 0.235, r"line space 0.235 um is under the 0.24 um of Mn.e"),
+    (ratio.LINES, 0.2425, r"line space 0.2425 um is off the 5 nm grid"),
+    (ratio.LINES, 1e308, r"line space 1e\+308 um"),
+    (ratio.LINES, 1e20, r"line space 1e\+20 um"),
+    (ratio.LINES, "1", r"line space '1' must be a finite number"),
+])
+def test_lines_refused(lines, line_space, message):
+    with pytest.raises(ValueError, match=message):
+        ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, CELL_PATTERN, lines=lines, line_space=line_space)
+
+
+def test_line_space_at_the_rule_is_drawn(tech):
+    ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, CELL_PATTERN, line_space=tech.rule("Mn_e"))
