@@ -18,13 +18,16 @@ SINK_DEVICES = ("MMSA", "MMSC")
 SINK_LINES = ("DA", "S", "DB")
 SINK_LINE_SPACE = 1.0
 
-# Regions from the bottom up, each a row of devices or of columns, a column being rows of devices
-# from the bottom. The pair sits in the middle, far from the cell edge and from the output stage
-# at the far right. The starved inverter, the keeper and the first inverter of the driver sit
-# beside the pair and below it, so the sense and decide nodes stay short. IP is drawn as two
-# halves of 8 fingers, which LVS merges.
+# Regions from the bottom up, each a list of rows of devices or of columns, a column being rows
+# of devices from the bottom. The pair sits in the middle, with IP's upper row between it and the
+# top edge and far from the output stage at the far right. The starved inverter, the keeper and
+# the first inverter of the driver sit beside the pair and below it, so the sense and decide nodes
+# stay short. The sink row is centred. IP is drawn as two halves of 8 fingers, which LVS merges.
 NMOS = [["DN", "IB", "KB", "D1N", "IN", "KN", "SP", "D2N"], ["sinks"]]
-PMOS = [[[["IP1"], ["stack", "KP"]], "IA", "KA", "D1P", "pair", [["IP2"], ["DP"]], "D2P"]]
+PMOS = [["stack", "KP", "IA", "KA", "D1P", "pair", "DP", "D2P"], ["IP1", "IP2"]]
+CENTRED = [["sinks"]]
+# the output stage keeps to the right edge, beyond the end of the sink row
+RIGHT = ("D2N", "D2P")
 HALVES = {"IP1": "IP", "IP2": "IP"}
 GAP = 3000
 ROW_GAP = 1000
@@ -141,17 +144,21 @@ def put_row(row, placed, x, y):
 
 
 def floorplan(top, placed, tech):
-    """Places the NMOS rows, the channel and the PMOS rows from the bottom up, from one left edge.
-    Returns the bottom of the channel."""
+    """Places the NMOS rows, the channel and the PMOS rows from the bottom up, from one left edge
+    or centred. Returns the bottom of the channel."""
     rows = NMOS + PMOS
+    width = max(row_extent(row, placed)[0] for row in rows)
     y = 0
     band = None
     for index, row in enumerate(rows):
         if index == len(NMOS):
             band = y
             y += channel_height()
-        put_row(row, placed, 0, y)
-        row_height = row_extent(row, placed)[1]
+        row_width, row_height = row_extent(row, placed)
+        put_row(row, placed, tech.down((width - row_width) // 2) if row in CENTRED else 0, y)
+        for name in RIGHT:
+            if name in row:
+                placed[name].x += width - placed[name].outline[2]
         y += row_height + ROW_GAP
     for part in placed.values():
         top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(part.x, part.y)))
@@ -199,7 +206,7 @@ def guard(top, tech, placed):
 def pins(top, tech, placed, substrate):
     """anode, cathode and out on Metal4 at the top edge. The anode and cathode reach the input pair
     on twin wires of equal length, each landing on its source line."""
-    edge = substrate.outer[3]
+    edge = top.bbox().top
     size = 1500
     pair = placed["pair"]
     centre = tech.down((pair.outline[0] + pair.outline[2]) // 2)
@@ -243,11 +250,13 @@ def terminals(placed):
     return nets
 
 
-def main(argv):
+def build(path):
+    """The comparator drawn from the netlist at path: its layout, the placed groups, the routed
+    length of every net and the lengths of the two input twins (nm)."""
     tech = technology()
     layout = draw.new_layout()
     top = layout.create_cell(CELL)
-    placed = draw_devices(layout, argv[1])
+    placed = draw_devices(layout, path)
 
     band = floorplan(top, placed, tech)
     join_body_to_source(top, tech, placed)
@@ -261,14 +270,20 @@ def main(argv):
                         Terminal("cathode", "Metal4", boxes["cathode"], 0, "cathode pin")]
     nets["out"].append(Terminal("out", "Metal4", boxes["out"], 0, "out pin"))
     if set(nets) != set(NETS):
-        raise SystemExit(f"the channel holds trunks for {', '.join(NETS)}, but the netlist's nets are {', '.join(sorted(nets))}")
+        raise ValueError(f"the channel holds trunks for {', '.join(NETS)}, "
+                         f"but the netlist's nets are {', '.join(sorted(nets))}")
     for net in ROUTE_FIRST + [net for net in NETS if net not in ROUTE_FIRST]:
         router.route(net, nets[net], NETS.index(net))
 
     top.flatten(-1, True)
+    return layout, placed, router.length, lengths
+
+
+def main(argv):
+    layout, _, routed, lengths = build(argv[1])
     draw.write(layout, argv[2])
     for net in NETS:
-        print(f"{net} {router.length[net] / 1000:.1f} um")
+        print(f"{net} {routed[net] / 1000:.1f} um")
     for net, length in lengths.items():
         print(f"twin {net} {length / 1000:.3f} um")
     return 0

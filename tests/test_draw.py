@@ -58,3 +58,24 @@ def test_pin(cell, tech):
 def test_empty_box_fails(cell, tech):
     with pytest.raises(ValueError, match="empty Metal1 box"):
         draw.rect(cell, tech, "Metal1", (10, 0, 10, 100))
+
+
+def test_target_is_a_new_layout_or_the_cell_given():
+    layout, cell = draw.target("fresh")
+    assert cell.name == "fresh" and cell.layout() is layout and layout.cells() == 1
+    host = layout.create_cell("host")
+    again, into = draw.target("ignored", host)
+    assert into is host and again is layout and layout.cells() == 2
+
+
+def test_primitives_from_the_netlist_draw_into_the_cell_given(tech):
+    from pathlib import Path
+
+    from aldlay import mos
+
+    netlist = Path(__file__).parent / "cases/two_devices.spice"
+    layout = draw.new_layout()
+    host = layout.create_cell("host")
+    same, cell, device = mos.from_netlist(netlist, "pair_probe", "XM1", into=host)
+    assert same is layout and cell is host and device.cell is host
+    assert count(host, tech, "Activ") > 0 and layout.cells() == 1

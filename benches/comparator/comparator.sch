@@ -26,15 +26,10 @@ C {lab_pin.sym} -300 -30 0 0 {name=p8 sig_type=std_logic lab=cathode}
 C {gnd.sym} -300 30 0 0 {name=l2 lab=GND}
 C {vsource.sym} -180 0 0 0 {name=Vanode value=\{vout\} savecurrent=false}
 C {lab_pin.sym} -180 -30 0 0 {name=p9 sig_type=std_logic lab=anode}
-C {lab_pin.sym} -180 30 0 0 {name=p10 sig_type=std_logic lab=step}
-C {vsource.sym} -180 120 0 0 {name=Vstep value="pwl(0 \{approach\} 3u \{approach\} 6u \{on_low\} 10u \{on_low\} 10.001u \{on_high\} 20u \{on_high\} 21u \{off_high\} 30u \{off_high\} 30.001u \{off_low\} 40u \{off_low\})" savecurrent=false}
-C {lab_pin.sym} -180 90 0 0 {name=p11 sig_type=std_logic lab=step}
-C {gnd.sym} -180 150 0 0 {name=l3 lab=GND}
+C {gnd.sym} -180 30 0 0 {name=l3 lab=GND}
 C {code_shown.sym} -300 240 0 0 {name=control only_toplevel=false value="
 * MLOAD is the gate of the switch MS that the comparator drives in the rectifier.
-* Vstep is zero in the sweeps and steps the anode 10 mV past each trip point in the transient.
 .param vout=2.0
-.param approach=0 on_low=0 on_high=0 off_high=0 off_low=0
 .control
 set num_threads=1
 set numdgt=10
@@ -87,23 +82,6 @@ end
 let trip_v = dc3.fall_cross - op1.v(cathode)
 let rise_v = dc2.rise_cross - op1.v(cathode)
 
-* delays, 10 mV past each trip point
-let on_low_v = rise_v - 0.01
-let on_high_v = rise_v + 0.01
-let off_high_v = trip_v + 0.01
-let off_low_v = trip_v - 0.01
-alterparam approach = -0.05
-alterparam on_low = $&on_low_v
-alterparam on_high = $&on_high_v
-alterparam off_high = $&off_high_v
-alterparam off_low = $&off_low_v
-reset
-tran 10n 40u 0 20n
-meas tran t_on when v(out)=$half fall=1 td=10u
-meas tran t_off when v(out)=$half rise=1 td=30u
-let delay_on_us = (t_on - 10.0005u) * 1e6
-let delay_off_us = (t_off - 30.0005u) * 1e6
-
 let peak_draw_a = dc4.peak_draw_a
 let trip_v = dc4.trip_v
 let supply_ua = 1e6 * peak_draw_a
@@ -112,8 +90,6 @@ let trip_rise_mv = 1000 * dc4.rise_v
 print supply_ua
 print trip_mv
 print trip_rise_mv
-print delay_on_us
-print delay_off_us
 print peak_draw_a
 print trip_v
 .endc
