@@ -68,12 +68,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - On the piezo model an on MS of about 50 ohm drops at most 7 mV, so a comparator that releases only 8 mV below VOUT never releases at the current reversal. The schematic probe gave 104 % reverse charge and VOUT fell from 1.89 to 1.56 V, while the sine source with the same offset gave 1.0 %, which reverse_charge_mc passes.
      - high
      - The trip point for a falling anode, referred to anode minus cathode, must be positive at mean minus 3 sigma over 40 samples at every corner. The piezo bench runs mismatch samples and a source that stops.
-     - The comparator's sinks give a built-in offset (doc/comparator.md). The comparator bench ``benches/comparator/comparator.sch`` prints the falling trip with its sign, and its post script ``benches/comparator/post.py`` recomputes it from the raw sweep, both judged by ``signoff sim signoff/rectifier.toml comparator``. With ``--schematic`` and 40 samples at each corner it gave a falling trip of 2.15 mV or more at mean minus 3 sigma. ``tests/test_comparator.py`` holds the hand trip point to a simulation of the schematic within a fifth, and ``tests/test_comparator_post.py`` expects a gap above 1 when the rising edge is taken for the falling one. ``rectifier:spec:comparator_trip`` (no layout yet) and ``rectifier:spec:numpy_agreement_comparator`` hold the comparator's side open. The piezo source case itself was shown only by the review's probe, which has since been removed, and ``rectifier:spec:piezo_reverse`` and ``unbuilt:bench:piezo:offset_samples`` hold it open until the piezo bench exists.
+     - The comparator's sinks give a built-in offset (doc/comparator.md). The comparator bench ``benches/comparator/comparator.sch`` prints the falling trip with its sign, and its post script ``benches/comparator/post.py`` recomputes it from the raw sweep, both judged by ``signoff sim signoff/rectifier.toml comparator``. With ``--schematic`` and 40 samples at each corner it gave a falling trip of 2.15 mV or more at mean minus 3 sigma. ``tests/test_comparator.py`` holds the hand trip point to a simulation of the schematic within a fifth, and ``tests/test_comparator_post.py`` expects a gap above 1 when the rising edge is taken for the falling one. On the extracted netlist of the comparator's layout (``layout/comparator.py``, ``signoff sim signoff/rectifier.toml comparator``) it gave 1.63 mV or more, so comparator_trip and numpy_agreement_comparator are met and have left the pending list. The piezo source case itself was shown only by the review's probe, which has since been removed, and ``rectifier:spec:piezo_reverse`` and ``unbuilt:bench:piezo:offset_samples`` hold it open until the piezo bench exists.
    * - R12. The comparator current bench missed the worst static state and the cathode pin
      - A common-gate input stage of 0.5 uA read 0.5 uA at the three planned input states but drew 5.1 to 74 uA about 1 mV above balance, where its inverter sits at its trip point. Its bias came through the cathode pin, not the supply pin.
      - high
      - The bench sweeps the anode through balance in steps of 0.1 mV or finer and prints the largest sum of the supply and cathode pin currents.
-     - The comparator bench ``benches/comparator/comparator.sch`` sweeps the anode coarsely from 0 V to the supply plus 100 mV and in 0.1 mV steps from 20 mV below to 30 mV above balance, up and down, and its post script ``benches/comparator/post.py`` recomputes the largest draw over all four sweeps, both judged by ``signoff sim signoff/rectifier.toml comparator``. On the schematic its worst static current was 0.462 to 0.583 uA over tt, ss and ff and at most 0.607 uA over 40 samples (``signoff sim signoff/rectifier.toml comparator --schematic``). ``tests/test_comparator_post.py`` refuses a sweep that misses its span or steps more than 0.1 mV near balance and expects a gap above 1 from a figure that reads part of the sweep. ``tests/test_comparator.py`` holds the schematic to its sizing devices. ``rectifier:spec:comparator_current`` and ``rectifier:spec:numpy_agreement_comparator`` hold the row open until the comparator's layout exists.
+     - The comparator bench ``benches/comparator/comparator.sch`` sweeps the anode coarsely from 0 V to the supply plus 100 mV and in 0.1 mV steps from 20 mV below to 30 mV above balance, up and down, and its post script ``benches/comparator/post.py`` recomputes the largest draw over all four sweeps, both judged by ``signoff sim signoff/rectifier.toml comparator``. On the schematic its worst static current was 0.462 to 0.583 uA over tt, ss and ff and at most 0.607 uA over 40 samples (``signoff sim signoff/rectifier.toml comparator --schematic``). ``tests/test_comparator_post.py`` refuses a sweep that misses its span or steps more than 0.1 mV near balance and expects a gap above 1 from a figure that reads part of the sweep. ``tests/test_comparator.py`` holds the schematic to its sizing devices. On the extracted netlist of the layout the worst static current is the same 0.583 uA nominal and 0.597 uA over 40 samples, so comparator_current is met and has left the pending list (doc/comparator.md).
    * - R13. The kit-rule measurement and the review table were missing from the plan
      - The specification asks for our own measurement of LU.b and the wide-line spacing rules and for this table, and no step of the plan built either.
      - medium
@@ -83,12 +83,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - With its sinks exchanged the comparator trips at -2.1 mV (sigma 0.49 mV). Printed as a magnitude, mean minus 3 sigma is +0.63 mV and the row passes, while the piezo source then gives 2.41 % reverse charge with VOUT still falling.
      - high
      - Only a figure held by a lone maximum is printed as a magnitude, so trip_mv keeps its sign. The offset_sign fault exchanges the sinks and must fail comparator_trip, and piezo_reverse is a binding project row.
-     - The bench prints trip_mv with its sign. The offset_sign fault (``tests/faults/offset_sign.patch``) exchanges the sinks in the schematic, and in ``signoff run signoff/rectifier.toml`` comparator_trip failed on the faulted schematic (-11.95 mV at mean minus 3 sigma at fast), so the fault was caught. ``tests/test_comparator.py`` shows that the exchanged sinks turn the hand falling trip negative. ``rectifier:spec:piezo_reverse`` is still open.
+     - The bench prints trip_mv with its sign. The offset_sign fault (``tests/faults/offset_sign.patch``) exchanges the sinks in the schematic and in ``layout/comparator.py``, so LVS still matches, and in ``signoff run signoff/rectifier.toml`` comparator_trip failed on the faulted layout's extracted netlist (-12.15 mV at mean minus 3 sigma at fast), so the fault was caught. ``tests/test_comparator.py`` shows that the exchanged sinks turn the hand falling trip negative. ``rectifier:spec:piezo_reverse`` is still open.
    * - R15. The comparator bench's figures had no second computation
      - ngspice reports a source's delivered current as negative, so a ``max`` over it returns the smallest draw. On a sweep with 0.25 uA static and a 10 uA peak it read -0.25 uA, which passes as a magnitude. A rising edge taken for the falling one would give a wrong trip point.
      - high
      - The bench writes its raw vectors, and a NumPy post script recomputes the largest current magnitude and the falling crossing and prints meas_gap. Its tests plant a signed max, a swapped edge and a halved current.
-     - ``benches/comparator/post.py`` with our raw reader ``aldlay/raw.py``. ``tests/test_comparator_post.py`` plants a signed max, the rising edge, a halved current, a left-out anode current and judged figures off in scale or sign, and expects a gap above 1. It fails on missing, truncated and garbled raw files, on sweeps that miss their span or step more than 0.1 mV near balance, and on a fine sweep that switches more than once. On the schematic the largest gap was 0.012 over 123 runs. ``rectifier:spec:numpy_agreement_comparator`` holds the row open until the comparator's layout exists.
+     - ``benches/comparator/post.py`` with our raw reader ``aldlay/raw.py``. ``tests/test_comparator_post.py`` plants a signed max, the rising edge, a halved current, a left-out anode current and judged figures off in scale or sign, and expects a gap above 1. It fails on missing, truncated and garbled raw files, on sweeps that miss their span or step more than 0.1 mV near balance, and on a fine sweep that switches more than once. The largest gap over 123 runs was 0.027 on the schematic and 0.0006 on the extracted netlist, so numpy_agreement_comparator is met.
    * - R16. The main-run budget could not be estimated as planned
      - Without a maximum step ngspice caps the step at the print step. Three periods of a 160-finger schematic took 0.94 s at a 100 us step and 35 s at 1 us, and a gate held low gives only about 470 time points, far fewer than the comparator's edges make. A uniform 0.1 mV sweep took 8.6 s, about 35 core-minutes over 123 runs.
      - medium
@@ -123,9 +123,9 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
      - low
      - The comparator's layout waits for the guard rings and is split into the primitive extensions it needs and the layout with its rows and fault. The rectifier is split into the sizing with its schematics, the main bench with its rows, and the NumPy integration with the faults.
-     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. Still open: ``unbuilt:rectifier:comparator``, ``unbuilt:rectifier:sizing``, ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
+     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. The comparator's layout is built too (``layout/comparator.py``, ``tests/test_comparator_layout.py``). Still open: ``unbuilt:rectifier:sizing``, ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
    * - R23. The comparator current row left out the anode pin
      - In a common-gate input stage the anode-side device takes its branch current from the anode, about 0.1 uA in the 10 kHz study. A bench that sums only the supply and cathode pins passes a comparator that draws 0.95 uA there and 0.1 uA from the anode, 1.05 uA in all from the harvester.
      - high
      - supply_ua sums the supply, cathode and anode pin currents, which is the current that leaves through VSS.
-     - supply_ua is the largest sum of the cathode and anode pin currents. The comparator has no supply pin apart from its cathode, so this is the whole current that leaves through VSS. ``tests/test_comparator_post.py`` has a case whose largest draw is set by the anode current. ``rectifier:spec:comparator_current`` holds the row open until the comparator's layout exists.
+     - supply_ua is the largest sum of the cathode and anode pin currents. The comparator has no supply pin apart from its cathode, so this is the whole current that leaves through VSS. ``tests/test_comparator_post.py`` has a case whose largest draw is set by the anode current alone. The row is met on the extracted netlist, 0.583 uA at ff.

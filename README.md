@@ -32,6 +32,7 @@ Run it with the project's interpreter from the repository root, for example `PYT
 | Common-centroid pair and current mirror | `pair.draw_pair`, `mirror.draw_mirror` | doc/matching.md |
 | Ratio row of unequal unit counts and common-gate pair | `ratio.draw_ratio`, `cgpair.draw_common_gate` | doc/matching.md |
 | P+ and N-well guard ring | `ring.draw_ring`, `ring.body_ring` | doc/guard_ring.md |
+| Routing of a cell assembled from primitives | `route.Router` | doc/comparator.md |
 
 ## Adding a cell
 
@@ -45,7 +46,7 @@ A cell has three parts, and its name is the same in all of them:
 
 `make test` also measures the four matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
 
-It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the side's own contact pitch or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
+It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell and the comparator. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the side's own contact pitch or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
 
 After the rings it runs `make kitrules`, our own measurement of two kit rules on every built layout, `python -m aldlay.rules GDS...`. For each cell it prints the worst distance from the N+ area outside NWell to a contacted P+ tie (LU.b, at most 20 um) and the least space beside a wide line on each metal (M1.e and M1.f, M2.e to M5.f, TM2.bR), each with its rule value and margin, and it fails on a violation or on a layout that it cannot read. doc/kit_rules.md gives the method. The kit's own deck still runs these rules in sign-off.
 
@@ -53,7 +54,9 @@ After the rings it runs `make kitrules`, our own measurement of two kit rules on
 
 ## The rectifier's blocks
 
-The rectifier's blocks are sized by scripts before they are drawn. So far the comparator exists as a schematic (doc/comparator.md). `python3 sizing/comparator.py` chooses its sizes from hand equations, confirms them with ngspice runs and writes sizing/comparator.json and sizing/comparator.md. `python3 cells/comparator_schematic.py` types out cells/comparator.sch from the JSON file, and a test holds the built netlist to it. Its bench, benches/comparator, sweeps the anode through balance and prints the comparator's figures, and benches/comparator/post.py recomputes two of them from the bench's raw file with our own reader, aldlay/raw.py. `signoff sim signoff/rectifier.toml comparator --schematic` runs the bench at every corner with 40 mismatch samples.
+The rectifier's blocks are sized by scripts before they are drawn. So far the comparator is built (doc/comparator.md). `python3 sizing/comparator.py` chooses its sizes from hand equations, confirms them with ngspice runs and writes sizing/comparator.json and sizing/comparator.md. `python3 cells/comparator_schematic.py` types out cells/comparator.sch from the JSON file, with the off devices that the layout's matched rows add, and a test holds the built netlist to it. layout/comparator.py draws the comparator from that netlist with the primitives above inside a P+ ring, places them in rows and joins them with `route.Router`, which gives each net a Metal3 trunk in a channel and Metal4 branches down to the terminals.
+
+Its bench, benches/comparator, sweeps the anode through balance and prints the comparator's current and trip points, and benches/comparator/post.py recomputes two of them from the bench's raw file with our own reader, aldlay/raw.py. benches/comparator_delay gives the delays into the gate of MS. `signoff sim signoff/rectifier.toml comparator` runs the bench on the extracted netlist at every corner with 40 mismatch samples, and `--schematic` runs it on the schematic.
 
 ## Sign-off
 
@@ -77,7 +80,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, the centroid and ring checks and the kit-rule measurement |
 | cells/ | xschem schematics and symbols of the test cells and the comparator, and the scripts that type out the regular ones |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
-| benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, and `pair` and `mirror`, the offset and error of the matched cells). benches/review holds the probes and timing runs of the design review, which run outside CI |
+| benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, `pair` and `mirror`, the offset and error of the matched cells, and `comparator` and `comparator_delay`). benches/review holds the probes and timing runs of the design review, which run outside CI |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases/), and deliberate test bugs (faults/) |
 | doc/ | Design notes and the design review table |

@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator drives the gate of the switch MS in the active diode. It compares the anode (node A, the source of MS) with the cathode (VOUT, the drain of MS), pulls its output low while the anode is above the cathode, and is supplied from the cathode, so it needs no supply pin of its own. Its schematic is cells/comparator.sch, which cells/comparator_schematic.py types out from the device table that sizing/comparator.py chose. The layout is not drawn yet, but every device group has a primitive that draws it (see Layout primitives below).
+The comparator drives the gate of the switch MS in the active diode. It compares the anode (node A, the source of MS) with the cathode (VOUT, the drain of MS), pulls its output low while the anode is above the cathode, and is supplied from the cathode, so it needs no supply pin of its own. Its schematic is cells/comparator.sch, which cells/comparator_schematic.py types out from the device table that sizing/comparator.py chose. layout/comparator.py draws its layout from the netlist of that schematic with aldlay's primitives, and the layout is signed off on its own in signoff/rectifier.toml before it goes into the active diode.
 
 | Pin | Meaning |
 |---|---|
@@ -45,21 +45,53 @@ The reference is a stack of seven 0.3/10 um PMOS with their gates at VSS, feedin
 
 sizing/comparator.md lists every device with its current, and tests/test_comparator.py holds the schematic's netlist to sizing/comparator.json.
 
-## Layout primitives
+## Layout
 
-The layout will be drawn only with aldlay's primitives. Each device group of the netlist has the primitive that will draw it and a primitive test cell, which `signoff run signoff/primitives.toml` passes in drc, lvs and pex. The test cells are drawn at the comparator's own sizes, except for the driver, whose wider fingers lie between those of the test cells named. The diode connections (DN, DP, PC) and the wiring between groups belong to the comparator's layout script.
+![Layout of the comparator](comparator.png)
+
+The picture is made by `make doc/comparator.png` from build/gds/comparator.gds. The cell is 223.9 by 48.3 um, 10821 um2 (the area_um2 figure of `signoff run signoff/rectifier.toml`). From the bottom up it holds:
+
+| Row | Devices, left to right |
+|---|---|
+| NMOS | DN, IB, KB, D1N, IN, KN, SP, and D2N at the right edge |
+| sinks | SA and SC in one centred row, AAAABBBBxBAABBAAA |
+| channel | one Metal3 trunk for each of the 13 routed nets |
+| PMOS | the stack R7 to R1, KP, IA, KA, D1P, the pair PA and PC (BxAAxB), DP, and D2P at the right edge |
+| PMOS, upper | IP as two halves of 8 fingers, which LVS merges into the schematic's 16 |
+
+An N-well ring on the cathode surrounds the PMOS rows under one NWell, and a P+ ring on VSS surrounds the cell, because the comparator will sit beside the switch arrays, whose terminals swing below VSS every half period. The anode, cathode and out pins are on Metal4 at the top edge, where the active diode will reach them, and VSS is the bottom side of the P+ ring. Every NMOS body is on VSS and every PMOS body on the cathode. Where a device's source is on its body net, a row of Via1 joins its body tie to its source bus. The design is never drawn with a kit PCell.
+
+Each device group is drawn by the primitive that its test cell signs off:
 
 | Group | Devices | Primitive | Test cell |
 |---|---|---|---|
 | reference stack | R1 to R7, 0.3/10 um PMOS in series | series stack, `stack.draw_stack` | stack_phv_7 (the same seven units) |
 | input pair | PA and PC, 20/1 um PMOS in 2 fingers each, PC a diode, one NWell on the cathode | common-gate pair, `cgpair.draw_common_gate`, BxAAxB | pair_phv_cg (the same devices) |
-| sinks | SA and SC, 9 and 7 units of 1/10 um NMOS on nbias | ratio row, `ratio.draw_ratio`, AAAABBBBxBAABBAAA | ratio_nhv (the same devices) |
+| sinks | SA and SC, 9 and 7 units of 1/10 um NMOS on nbias | ratio row, `ratio.draw_ratio`, AAAABBBBxBAABBAAA | ratio_nhv (the same devices, other line order) |
 | NMOS bias and current sources | DN (8 units, diode), SP (4), IN (2), KN (3), 1/10 um units | multi-finger MOS, `mos.draw_mos` | mos_nhv_nf8_l10 (DN's size) |
-| PMOS bias and current sources | DP (8 units, diode), IP (16), KP (1), 1/10 um units | multi-finger MOS, `mos.draw_mos` | mos_phv_nf16_l10 (IP's size) |
+| PMOS bias and current sources | DP (8 units, diode), IP (16, drawn as two of 8), KP (1), 1/10 um units | multi-finger MOS, `mos.draw_mos` | mos_phv_nf16_l10 (IP's size) |
 | inverter and keeper switches | IA, KA (0.5/0.5 um PMOS), IB, KB (0.5/0.5 um NMOS) | multi-finger MOS, `mos.draw_mos` | mos_phv_w05, mos_nhv_w05 (the same size) |
 | driver | D1P 1/0.5 um, D1N 0.5/0.5 um, D2P 8/0.5 um in 2 fingers, D2N 4/0.5 um | multi-finger MOS, `mos.draw_mos` | mos_nhv_w05 (D1N's size), mos_phv_w05 and mos_phv_nf8 (fingers of 0.5 and 2.5 um about D1P's 1 um and D2P's 4 um), mos_nhv_nf4 (fingers of 2.5 um for D2N's 4 um) |
 
-The matched groups keep their mismatch where it belongs. The sinks' 9 to 7 ratio sets the built-in offset, so they share one row with a common centroid, and the input pair shares one NWell and one common-centroid row. Both rows need dummies. The schematic has none, so the comparator's schematic must gain them as off devices on the body, as the test cells list them, before LVS can match its layout. The NMOS and PMOS bias devices only set the absolute currents, which the rows tolerate, so they are plain multi-finger devices.
+The matched rows need dummies, so cells/comparator_schematic.py adds them to the schematic as off devices with their gate on their body: two 1/10 um units on the sense node and one on the gate node beside the sinks, and two 20/1 um devices from the gate node to the cathode and to the anode beside the pair. The ones beside the pair see the anode at most 100 mV above their gate, so they stay below threshold.
+
+### Placement
+
+The pair sits in the middle of the cell. The upper IP row, the N-well ring and the P+ ring lie between it and the top edge, and it is 90 um from the output stage D2P and D2N at the right edge. The sink row is centred and ends 6 um short of D2N. `tests/test_comparator_layout.py` holds both matched groups at least 8 um from every cell edge, the pair at least 50 um and the sinks at least 5 um from the output stage.
+
+The starved inverter, the keeper and the first inverter of the driver (IA, KA, D1P and IB, KB, D1N) sit beside and below the pair, because the sense and decide nodes are driven by tens of nanoamps and every femtofarad of their wiring slows the comparator. The anode and cathode reach the pair's two source lines on twin Metal4 wires from the pins. The cathode twin lands on the lower line, so the anode twin takes a Metal3 jog of the same 0.53 um, and both are 22.875 um long (printed by `python layout/comparator.py NETLIST GDS`). The other connections of the cathode go through the router from its own pin.
+
+### Routing
+
+`route.Router` joins the placed primitives, which keep to Metal1 and Metal2 apart from the pair's Metal3 gate riser. Each net gets one horizontal Metal3 trunk in the channel between the NMOS and PMOS rows, and a vertical Metal4 branch runs from the trunk to each terminal, where a stack of vias lands on the terminal's metal. The router tries landings along the terminal, and along an extension of a gate bar, body tie or bus by up to 3 um, and takes the first one at which every shape it adds keeps Mn.b (M1.b on Metal1) from other nets and joins its own net without a notch. A long bus lands near the middle of its net's short terminals. The nets of the small switches and the out pin are routed first, because their terminals leave little room. `tests/test_route.py` checks the spacing and the connectivity of routed cells, a foreign line at exactly the space and 5 nm inside it, two nets on one column in both orders, a notch between branches of one net, the area of a trunk with one column, and a slot outside the channel.
+
+The routed lengths, trunk and branches, are 81 um for sense, 83 um for decide and 18 um for the pair's gate, and the longest nets are VSS (297 um) and the cathode (241 um). On the extracted netlist the wiring adds 511 fF in all (the wiring_fF figure of `signoff run signoff/rectifier.toml`). Summed over the C elements of the netlist that `signoff sim signoff/rectifier.toml comparator` extracts, of which 47 fF are on the sense node, 19 fF on decide and 46 fF on the gate node.
+
+### What the wiring does to the delay
+
+Extraction makes the comparator about four times slower (the figures below). A first layout put the sink row's drain lines DA (sense) and DB (gate) side by side at Mn.e over its whole 199 um. They coupled by 42 fF, and because the gate node holds PA's gate, a falling sense node pulled the gate down and turned PA on harder against the sinks. The off delay at tt was 2.15 us. With that coupling deleted from the extracted netlist it fell to 0.99 us, and with every capacitor on the sense node deleted to 0.43 us. The ratio row therefore takes its lines in the order DA, S, DB at 1 um spacing (`lines` and `line_space` of `ratio.draw_ratio`), which gave 1.26 us, and a 2 um spacing gained only 0.02 us more. The switches beside the pair gained about 0.1 us. What remains is mostly the sense node's own 199 um drain line, so a folded sink row is the next step for speed. These trials ran the extracted decks of `signoff sim` at tt with capacitors removed by hand, and their layouts are not kept.
+
+At 100 Hz the anode falls about 0.4 mV per microsecond near the end of a conduction, so MS opens some 0.5 mV past a trip point of 5 mV and the delay costs no reverse current. At 10 kHz it falls a hundred times faster, so the 10 kHz stretch row (judged later on the highfreq bench) will see the slower extracted comparator.
 
 ## Operating point
 
@@ -84,51 +116,59 @@ The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and test
 
 benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of a 400/1 um MS (40 fingers), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt. MLOAD has its source and drain on the cathode, so the coupling from node A into the gate of MS when MS opens is not in this bench, and the anode is never taken further than 100 mV above the cathode, where PA's source junction would start to conduct. The main bench sees both.
 
-It prints:
+benches/comparator_delay/comparator_delay.sch is the same circuit with a step source under the anode. It finds the two trip points with the fine sweeps and then steps the anode 10 mV past each in a transient. The delays are printed figures and no row, so they have their own bench, and the 120 mismatch samples of the rows run the sweeps alone.
+
+The sweep bench prints the figures below, and the delay bench prints trip_mv, trip_rise_mv, delay_on_us and delay_off_us, the time from a step of the anode to 10 mV past the rising or falling trip point to out crossing half the supply.
 
 | Figure | Meaning |
 |---|---|
 | supply_ua | largest sum of the cathode and anode pin currents over the four sweeps, the current that leaves through VSS |
 | trip_mv | anode minus cathode where out crosses half the supply in the fine sweep down, with its sign |
 | trip_rise_mv | the same in the fine sweep up |
-| delay_on_us, delay_off_us | from a step of the anode to 10 mV past the rising or falling trip point to out crossing half the supply |
 | peak_draw_a, trip_v | the two quantities behind supply_ua and trip_mv, in A and V, for the post script |
 
 The deck writes its four sweeps to comparator.raw in its run folder. benches/comparator/post.py reads it with our own raw reader (aldlay/raw.py), recomputes the largest drawn current and the interpolated falling crossing with NumPy, and prints meas_gap, the largest gap in units of its tolerance (1e-4 of the value plus 1 nA or 1 uV). It compares both the quantities (peak_draw_a, trip_v) and the judged figures (supply_ua, trip_mv). It refuses a raw file whose sweeps run the wrong way, miss their span or step more than 0.1 mV within 20 mV of balance, and a fine sweep in which out switches other than once, which would mean that the state flipped where it should hold. Its tests (tests/test_comparator_post.py) use a small deck of ideal elements whose answers are known by construction, tests/cases/comparator_raw.py, and plant a signed max, the rising edge in place of the falling one, a halved current, a left-out anode current and judged figures off in scale or sign, each of which must give a gap above 1.
 
-## Figures on the schematic
+## Figures
 
-All at 27 C and a 2.0 V supply, from `signoff sim signoff/rectifier.toml comparator --schematic`, which runs the nominal deck and 40 fixed-seed samples at each corner (123 runs in 45 s on 8 cores, 5.4 core-minutes of user time, against the 5 core-minutes that the budget gives the comparator rows):
+All at 27 C and a 2.0 V supply. The extracted figures come from `signoff sim signoff/rectifier.toml comparator` and the schematic ones from the same command with `--schematic`. Each runs the nominal deck and 40 fixed-seed samples at each corner. The delays come from `signoff sim signoff/rectifier.toml comparator_delay`, with and without `--schematic`. The means and sigmas of the samples are taken over the trip_mv that each sample's run printed.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| supply_ua, nominal (uA) | 0.521 | 0.462 | 0.583 | at most 1.0 |
-| trip_mv, nominal (mV) | 5.25 | 5.25 | 5.35 | |
-| trip_mv, mean minus 3 sigma of 40 samples (mV) | 2.17 | 2.15 | 2.20 | above 0 |
-| trip_mv, sigma of 40 samples (mV) | 1.03 | 1.03 | 1.04 | |
-| trip_rise_mv, nominal (mV) | 14.75 | 14.65 | 14.85 | |
-| delay_on_us, nominal | 0.53 | 0.57 | 0.51 | printed |
-| delay_off_us, nominal | 0.33 | 0.40 | 0.28 | printed |
+| Figure | Extracted tt | ss | ff | Schematic tt | ss | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| supply_ua, nominal (uA) | 0.521 | 0.462 | 0.583 | 0.521 | 0.462 | 0.583 | at most 1.0 |
+| supply_ua, worst of 40 samples (uA) | 0.533 | 0.474 | 0.597 | 0.543 | 0.481 | 0.607 | |
+| trip_mv, nominal (mV) | 5.25 | 5.25 | 5.35 | 5.25 | 5.25 | 5.35 | |
+| trip_mv, mean of 40 samples (mV) | 4.82 | 4.78 | 4.86 | 5.27 | 5.23 | 5.32 | |
+| trip_mv, sigma of 40 samples (mV) | 1.05 | 1.05 | 1.06 | 1.03 | 1.03 | 1.04 | |
+| trip_mv, mean minus 3 sigma (mV) | 1.67 | 1.63 | 1.67 | 2.17 | 2.15 | 2.20 | above 0 |
+| trip_rise_mv, nominal (mV) | 14.75 | 14.65 | 14.85 | 14.75 | 14.65 | 14.85 | |
+| delay_on_us, nominal | 1.65 | 1.75 | 1.56 | 0.55 | 0.58 | 0.52 | printed |
+| delay_off_us, nominal | 1.27 | 1.54 | 1.04 | 0.33 | 0.41 | 0.27 | printed |
+| meas_gap, worst of 123 runs | 0.0006 | | | 0.027 | | | at most 1 |
 
-One run took 2.3 to 3.4 s on one idle core in repeats of the same deck: about 0.5 s to load the models, 1 s for the four sweeps and 0.7 s for the transient, and the post script adds 0.2 s. So the comparator rows cost 5 to 7 core-minutes, at or over their budget. The worst meas_gap over all 123 runs was 0.012 (limit 1.0). The worst sample drew 0.607 uA (ff). The rows stay in signoff/pending until they are met on the extracted netlist of the layout. The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, so the hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the schematic, which gave -11.95 mV at mean minus 3 sigma at fast. The fault rebuilds only the comparator's netlist, because signoff puts the cell's netlist in place of the copy in the bench deck.
+The three rows comparator_current, comparator_trip and numpy_agreement_comparator are met on the extracted netlist. The extraction adds capacitance only (`parasitics` is left at its default), so the nominal current and trip points do not move. The mean of the samples moves by -0.45 mV (tt and ss) and -0.46 mV (ff), under the 1 mV at which a shift would need a closer look. The extracted netlist holds one device for each finger, so the two runs draw their 40 samples over different device lists and see different sets of draws. The standard error of each mean is 1.05 mV over the square root of 40, 0.17 mV, so the shift is about two standard errors of the difference, and the sigmas agree within 2 %.
+
+The rows on the extracted netlist took 37 s on 8 cores and 4.5 core-minutes of user time with the extraction, against the 5 core-minutes that the budget gives them. On the schematic they took 18 s and 2.1 core-minutes. One extracted sweep run takes 2.4 s on one core and one schematic run 1.2 s, because the extracted netlist has 82 devices in place of 30. The delay transient takes another 1.7 s extracted, which is why it runs only on the three nominal decks of its own bench. Before that split the extracted rows cost 10.1 core-minutes.
+
+The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, with their dummies, and makes the cathode side the sink row's A device in the layout script, so LVS still matches. The hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. Its build is `make build/gds/comparator.gds`, which remakes the netlist and the layout. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the extracted netlist of the faulted layout, which gave -12.15 mV at mean minus 3 sigma at fast. The fault took 43 s of that run on 8 cores, and the whole run 86 s and 9.7 core-minutes of user time.
 
 ## Other supplies and temperatures
 
-The rows hold at a 2.0 V supply and 27 C only. The reference is a PMOS stack with its gates at VSS, so its current grows roughly with the square of the supply, and the built-in offset is U_T ln(8.5/7), so it grows with absolute temperature. Nominal runs without mismatch (`signoff sim signoff/rectifier.toml comparator --schematic --samples 0 --at vout=1.8,3.0` and `--at temp=-40,85`) gave:
+The rows hold at a 2.0 V supply and 27 C only. The reference is a PMOS stack with its gates at VSS, so its current grows roughly with the square of the supply, and the built-in offset is U_T ln(8.5/7), so it grows with absolute temperature. Nominal runs of the schematic without mismatch (`signoff sim signoff/rectifier.toml comparator --schematic --samples 0 --at vout=1.8,3.0` and `--at temp=-40,85`, and the same for comparator_delay) gave:
 
 | Condition | supply_ua, tt / ss / ff (uA) | trip_mv, tt (mV) | trip_rise_mv, tt (mV) | delay_off_us, tt |
 |---|---|---|---|---|
-| 1.8 V, 27 C | 0.382 / 0.335 / 0.433 | 5.15 | | 0.41 |
+| 1.8 V, 27 C | 0.382 / 0.335 / 0.433 | 5.15 | 14.55 | 0.43 |
 | 2.0 V, 27 C | 0.521 / 0.462 / 0.583 | 5.25 | 14.75 | 0.33 |
-| 3.0 V, 27 C | 1.474 / 1.351 / 1.596 | 5.65 | | 0.14 |
-| 2.0 V, -40 C | 0.649 / 0.572 / 0.728 | 4.25 | 11.95 | 0.24 |
-| 2.0 V, 85 C | 0.446 / 0.398 / 0.497 | 6.15 | 17.25 | 0.38 |
+| 3.0 V, 27 C | 1.474 / 1.351 / 1.596 | 5.65 | 16.15 | 0.15 |
+| 2.0 V, -40 C | 0.649 / 0.572 / 0.728 | 4.25 | 11.95 | 0.25 |
+| 2.0 V, 85 C | 0.446 / 0.398 / 0.497 | 6.15 | 17.25 | 0.39 |
 
-At 3.0 V the comparator draws about 1.5 uA, three times as much as at 2.0 V. That is about 1 % of the 150 uA load current at 3.0 V, which the 3.0 V efficiency will carry, but it is no row yet. At -40 C the falling trip drops to about 4.2 mV, so with the sigma of 1.03 mV seen at 27 C mean minus 3 sigma would be near 1.1 mV. No mismatch samples were run at these conditions, which belong to the crossings study.
+At 3.0 V the comparator draws about 1.5 uA, three times as much as at 2.0 V. That is about 1 % of the 150 uA load current at 3.0 V, which the 3.0 V efficiency will carry, but it is no row yet. At -40 C the falling trip drops to about 4.2 mV, so with the sigma of 1.03 mV seen at 27 C mean minus 3 sigma would be near 1.1 mV. No mismatch samples were run at these conditions, and the extracted netlist was run at 2.0 V and 27 C only. Both belong to the crossings study.
 
 ## Speed and 10 kHz
 
-The off delay is mostly the fall of the sense node. While MS conducts, PA is in triode and its drain sits near the anode, and at the falling trip the sense node has to fall by about one PMOS threshold before the starved inverter turns. The pull-down is the sink current minus what PA still carries, (9 - 0.5) u (1 - exp(-10 mV / U_T)), about 43 nA at 10 mV overdrive, and the simulated delays imply about 22 fF on the sense node at every corner (sizing/comparator.md). So the delay scales with the bias current and with the size of the input pair, whose channel hangs on the sense node while PA is in triode.
+The off delay is mostly the fall of the sense node. While MS conducts, PA is in triode and its drain sits near the anode, and at the falling trip the sense node has to fall by about one PMOS threshold before the starved inverter turns. The pull-down is the sink current minus what PA still carries, (9 - 0.5) u (1 - exp(-10 mV / U_T)), about 43 nA at 10 mV overdrive, and the simulated delays imply about 22 fF on the sense node at every corner (sizing/comparator.md). So the delay scales with the bias current and with the size of the input pair, whose channel hangs on the sense node while PA is in triode. The figures of this section are for the schematic. The layout adds about 47 fF of wiring to the sense node, and the extracted off delay is 1.27 us at tt (see Layout).
 
 What was tried, each measured with the delay bench of sizing/comparator.py and the 10 kHz deck of the timing run below at the 100 ns step (typical unless named). The earlier rows came from a scratch script that put a changed device table into those two decks, which is not kept, and the trip spreads from 40-sample runs of the sizing script's sweep.
 

@@ -65,6 +65,10 @@ Two odd counts can never be common-centroid in a row of equal pitches, because t
 | model, unit_width, unit_length | as for the pair | as for the pair |
 | a_units, b_units | units of A and of B | whole numbers of at least 1, and no more than keep the row within 1000 um |
 | pattern | one row over A, B and x | A and B units as given, no x at an end or beside another x, A and B meeting only on source columns, common-centroid unless common_centroid=False |
+| lines | order of the lines below the row, from the row down | DA, DB and S in any order, ("DA", "DB", "S") by default |
+| line_space | space between those lines (um) | Mn.e (0.24 um) by default, at least Mn.e, on the 5 nm grid, at most 1000 um |
+
+Over a long row the two drain lines couple along their whole length. In the comparator the sink row is 199 um long and its drains are the sense node and the pair's gate, which coupled by 42 fF at the default order and space. The comparator therefore draws the row with lines=("DA", "S", "DB") and line_space=1.0, so the source line shields the two drains from each other (doc/comparator.md).
 
 ## Common-gate pair
 

@@ -17,7 +17,7 @@ The comparator must turn MS off while v(A) is still above v(VOUT). In other word
 
 With the piezoelectric source model (125 uA peak at 200 Hz, 25 nF and 1 Mohm) the drop across an on switch of about 50 ohm is at most 6 to 7 mV. If the comparator releases MS only once A is 8 mV below VOUT, it never releases it at the current reversal. The cross-coupled first stage, now fed from VOUT, holds its state, and each half period takes back the charge of the one before. The second design review showed this with a schematic probe at the typical corner, which has since been removed. With the piezo source and the comparator releasing 8 mV below VOUT, the reverse charge in periods 2 and 3 was 104 % of the forward charge, and VOUT fell from 1.889 V to 1.558 V over ten periods, close to a bare RC decay of the load. The same offset on the main bench's sine source gave a reverse share of only 1.0 %, which the reverse_charge_mc row would pass. With no offset or an offset of the other sign the reverse charge was below 0.01 nC a period.
 
-So the turn-off threshold is a design requirement of the comparator. Two project rows in the rectifier configuration hold it, and both stand in the pending list until the comparator's layout and the piezo bench exist. comparator_trip takes the trip point with its sign from the comparator bench over 40 samples at each corner and asks for mean minus 3 sigma above 0, and numpy_agreement_comparator checks that trip point against a NumPy recomputation of the raw sweep. piezo_reverse takes the reverse share on the piezo source over 40 samples at each corner, once while the source runs and once after it stops. Until the piezo bench is written, nothing in the repository runs the piezo case above.
+So the turn-off threshold is a design requirement of the comparator. Two project rows in the rectifier configuration hold it. comparator_trip is met on the extracted netlist of the comparator's layout (doc/comparator.md), and piezo_reverse stands in the pending list until the piezo bench exists. comparator_trip takes the trip point with its sign from the comparator bench over 40 samples at each corner and asks for mean minus 3 sigma above 0, and numpy_agreement_comparator checks that trip point against a NumPy recomputation of the raw sweep. piezo_reverse takes the reverse share on the piezo source over 40 samples at each corner, once while the source runs and once after it stops. Until the piezo bench is written, nothing in the repository runs the piezo case above.
 
 ### Static supply current
 
