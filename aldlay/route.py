@@ -175,6 +175,12 @@ class Router:
         if slot < 0 or trunk_y + LINE // 2 > self.band[1]:
             raise RouteError(f"the band {self.band} holds no slot {slot} for net {net}")
 
+        if not terminals:
+            raise RouteError(f"net {net} has no terminal to route")
+        for terminal in terminals:
+            if terminal.metal not in LEVELS:
+                raise RouteError(f"terminal {terminal.name} is on {terminal.metal}, which is none of {', '.join(LEVELS)}")
+
         # a long terminal lands near the middle of the net's short ones
         if prefer is None:
             short = [terminal for terminal in terminals if terminal.box[2] - terminal.box[0] <= SHORT] or terminals

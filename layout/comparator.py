@@ -39,15 +39,15 @@ NETS = ["VSS", "nbias", "gate", "sense", "starve_n", "keep_n", "decide", "drive"
 ROUTE_FIRST = ["out", "gate", "sense", "decide", "starve_n", "keep_n", "starve_p", "keep_p", "cathode", "drive"]
 TRUNK_PITCH = 540
 CHANNEL_MARGIN = 500
-# Metal1 that a gate bar or body tie may grow sideways to find room for its vias
+# how far a terminal's metal may grow sideways to find room for its vias
 REACH = 3000
 
 
 class Placed:
     """A primitive drawn in its own cell and placed in the top cell at (x, y)."""
 
-    def __init__(self, name, layout, drawn):
-        self.name, self.drawn = name, drawn
+    def __init__(self, name, drawn, nets):
+        self.name, self.drawn, self.nets = name, drawn, nets
         self.cell = drawn.cell
         box = self.cell.bbox()
         self.size = (box.left, box.bottom, box.right, box.top)
@@ -74,8 +74,7 @@ def draw_devices(layout, path):
         return layout.create_cell(f"{CELL}_{name}")
 
     def keep(name, drawn, nets):
-        placed[name] = Placed(name, layout, drawn)
-        placed[name].nets = nets
+        placed[name] = Placed(name, drawn, nets)
 
     units = [f"MMR{index}" for index in range(7, 0, -1)]
     _, _, drawn = stack.from_netlist(path, CELL, units, into=child("stack"), straps="top", labels=False)
@@ -97,6 +96,8 @@ def draw_devices(layout, path):
             continue
         device = devices[f"MM{HALVES.get(name, name)}"]
         if name in HALVES:
+            if device.fingers % 2:
+                raise netlist.NetlistError(f"{device.name} has {device.fingers} fingers, which do not split in two halves")
             drawn = mos.draw_mos(child(name), device.model, device.width / 2, device.length, device.fingers // 2,
                                  straps="top", labels=False)
         else:

@@ -92,3 +92,12 @@ def test_netlist_without_the_comparator_fails(tmp_path):
     other.write_text(NETLIST.read_text().replace(".subckt comparator ", ".subckt nokit_cell "))
     with pytest.raises(netlist.NetlistError, match="has no subcircuit comparator"):
         script.build(other)
+
+
+def test_odd_finger_count_of_a_split_device_fails(tmp_path):
+    changed = tmp_path / "comparator.spice"
+    text = NETLIST.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("MMIP "))
+    changed.write_text(text.replace(line, line.replace("w=16u", "w=15u").replace("ng=16", "ng=15")))
+    with pytest.raises(netlist.NetlistError, match="MMIP has 15 fingers, which do not split in two halves"):
+        script.build(changed)

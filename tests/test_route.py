@@ -135,6 +135,16 @@ def test_slot_outside_the_band_fails(slot):
         Router(cell, TECH, (10000, 12000)).route("a", terminals, slot)
 
 
+def test_net_without_terminals_fails():
+    with pytest.raises(RouteError, match="net a has no terminal to route"):
+        Router(new_cell(), TECH, BAND).route("a", [], 0)
+
+
+def test_terminal_on_an_unknown_metal_fails():
+    with pytest.raises(RouteError, match="terminal pad is on Metal9, which is none of Metal1"):
+        Router(new_cell(), TECH, BAND).route("a", [Terminal("a", "Metal9", (0, 0, 600, 500), 0, "pad")], 0)
+
+
 def test_terminal_of_another_net_fails():
     cell = new_cell()
     with pytest.raises(RouteError, match="terminal b is on net b, not a"):
