@@ -59,7 +59,7 @@ The picture is made by `make doc/comparator.png` from build/gds/comparator.gds. 
 | PMOS | the stack R7 to R1, KP, IA, KA, D1P, the pair PA and PC (BxAAxB), DP, and D2P at the right edge |
 | PMOS, upper | IP as two halves of 8 fingers, which LVS merges into the schematic's 16 |
 
-An N-well ring on the cathode surrounds the PMOS rows under one NWell, and a P+ ring on VSS surrounds the cell, because the comparator will sit beside the switch arrays, whose terminals swing below VSS every half period. The anode, cathode and out pins are on Metal4 at the top edge, where the active diode will reach them, and VSS is the bottom side of the P+ ring. Every NMOS body is on VSS and every PMOS body on the cathode. Where a device's source is on its body net, a row of Via1 joins its body tie to its source bus. The design is never drawn with a kit PCell.
+An N-well ring on the cathode surrounds the PMOS rows under one NWell, and a P+ ring on VSS surrounds the cell, because the comparator will sit beside the switch arrays, whose terminals swing below VSS every half period. The anode, cathode and out pins are on Metal4 at the top edge, where the active diode will reach them, and VSS is the bottom side of the P+ ring. Every NMOS body is on VSS and every PMOS body on the cathode. Where a device's source is on its body net, a row of Via1 joins its body tie to its source bus. No cell of the kit is used.
 
 Each device group is drawn by the primitive that its test cell signs off:
 
@@ -85,13 +85,13 @@ The starved inverter, the keeper and the first inverter of the driver (IA, KA, D
 
 `route.Router` joins the placed primitives, which keep to Metal1 and Metal2 apart from the pair's Metal3 gate riser. Each net gets one horizontal Metal3 trunk in the channel between the NMOS and PMOS rows, and a vertical Metal4 branch runs from the trunk to each terminal, where a stack of vias lands on the terminal's metal. The router tries landings along the terminal, and along an extension of a gate bar, body tie or bus by up to 3 um, and takes the first one at which every shape it adds keeps Mn.b (M1.b on Metal1) from other nets and joins its own net without a notch. A long bus lands near the middle of its net's short terminals. The nets of the small switches and the out pin are routed first, because their terminals leave little room. `tests/test_route.py` checks the spacing and the connectivity of routed cells, a foreign line at exactly the space and 5 nm inside it, two nets on one column in both orders, a notch between branches of one net, the area of a trunk with one column, and a slot outside the channel.
 
-The routed lengths, trunk and branches, are 81 um for sense, 83 um for decide and 18 um for the pair's gate, and the longest nets are VSS (297 um) and the cathode (241 um). On the extracted netlist the wiring adds 511 fF in all (the wiring_fF figure of `signoff run signoff/rectifier.toml`). Summed over the C elements of the netlist that `signoff sim signoff/rectifier.toml comparator` extracts, of which 47 fF are on the sense node, 19 fF on decide and 46 fF on the gate node.
+The routed lengths, trunk and branches, are 81 um for sense, 83 um for decide and 18 um for the pair's gate, and the longest nets are VSS (297 um) and the cathode (241 um). On the extracted netlist the wiring adds 511 fF in all (the wiring_fF figure of `signoff run signoff/rectifier.toml`). Summed over the C elements of the netlist that `signoff sim signoff/rectifier.toml comparator` extracts, 47 fF are on the sense node, 19 fF on decide and 46 fF on the gate node.
 
 ### What the wiring does to the delay
 
-Extraction makes the comparator about four times slower (the figures below). A first layout put the sink row's drain lines DA (sense) and DB (gate) side by side at Mn.e over its whole 199 um. They coupled by 42 fF, and because the gate node holds PA's gate, a falling sense node pulled the gate down and turned PA on harder against the sinks. The off delay at tt was 2.15 us. With that coupling deleted from the extracted netlist it fell to 0.99 us, and with every capacitor on the sense node deleted to 0.43 us. The ratio row therefore takes its lines in the order DA, S, DB at 1 um spacing (`lines` and `line_space` of `ratio.draw_ratio`), which gave 1.26 us, and a 2 um spacing gained only 0.02 us more. The switches beside the pair gained about 0.1 us. What remains is mostly the sense node's own 199 um drain line, so a folded sink row is the next step for speed. These trials ran the extracted decks of `signoff sim` at tt with capacitors removed by hand, and their layouts are not kept.
+Extraction makes the comparator about four times slower (the figures below). A first layout put the sink row's drain lines DA (sense) and DB (gate) side by side at Mn.e over its whole 199 um. They coupled by 42 fF, and because the gate node holds PA's gate, a falling sense node pulled the gate down and turned PA on harder against the sinks. The off delay at tt was 2.15 us. With that coupling deleted from the extracted netlist it fell to 0.99 us, and with every capacitor on the sense node deleted to 0.43 us. The ratio row therefore takes its lines in the order DA, S, DB at 1 um spacing (`lines` and `line_space` of `ratio.draw_ratio`), which gave 1.26 us, and a 2 um spacing gained only 0.02 us more. The switches beside the pair gained about 0.1 us. What remains is mostly the sense node's own 199 um drain line, so a folded sink row is the next step for speed. These trials ran the extracted tt deck of `signoff sim` with those capacitors deleted from its netlist, and neither the trial decks nor their layouts are kept.
 
-At 100 Hz the anode falls about 0.4 mV per microsecond near the end of a conduction, so MS opens some 0.5 mV past a trip point of 5 mV and the delay costs no reverse current. At 10 kHz it falls a hundred times faster, so the 10 kHz stretch row (judged later on the highfreq bench) will see the slower extracted comparator.
+At 100 Hz and 2.0 V the input, and with it the anode, falls about 0.4 mV per microsecond near the end of a conduction (2 pi 100 Hz times 2 V times a cosine of about 0.3), so MS opens some 0.5 mV past a trip point of 5 mV and the delay costs no reverse current. At 10 kHz it falls a hundred times faster, so the 10 kHz stretch row (judged later on the highfreq bench) will see the slower extracted comparator.
 
 ## Operating point
 
@@ -148,7 +148,7 @@ All at 27 C and a 2.0 V supply. The extracted figures come from `signoff sim sig
 
 The three rows comparator_current, comparator_trip and numpy_agreement_comparator are met on the extracted netlist. The extraction adds capacitance only (`parasitics` is left at its default), so the nominal current and trip points do not move. The mean of the samples moves by -0.45 mV (tt and ss) and -0.46 mV (ff), under the 1 mV at which a shift would need a closer look. The extracted netlist holds one device for each finger, so the two runs draw their 40 samples over different device lists and see different sets of draws. The standard error of each mean is 1.05 mV over the square root of 40, 0.17 mV, so the shift is about two standard errors of the difference, and the sigmas agree within 2 %.
 
-The rows on the extracted netlist took 37 s on 8 cores and 4.5 core-minutes of user time with the extraction, against the 5 core-minutes that the budget gives them. On the schematic they took 18 s and 2.1 core-minutes. One extracted sweep run takes 2.4 s on one core and one schematic run 1.2 s, because the extracted netlist has 82 devices in place of 30. The delay transient takes another 1.7 s extracted, which is why it runs only on the three nominal decks of its own bench. Before that split the extracted rows cost 10.1 core-minutes.
+The rows on the extracted netlist took 37 s on 8 cores and 4.5 core-minutes of user time with the extraction, against the 5 core-minutes that the budget gives them. On the schematic they took 18 s and 2.1 core-minutes. One extracted sweep run takes 2.4 s on one core and one schematic run 1.2 s, because the extracted netlist has 85 devices (one for each finger) in place of 30. The delay transient takes another 1.7 s extracted, which is why it runs only on the three nominal decks of its own bench. Before that split the extracted rows cost 10.1 core-minutes.
 
 The offset_sign fault (tests/faults/offset_sign.patch) exchanges the two sinks in the schematic, with their dummies, and makes the cathode side the sink row's A device in the layout script, so LVS still matches. The hand falling trip becomes U_T ln(6.5/9) = -8.4 mV. Its build is `make build/gds/comparator.gds`, which remakes the netlist and the layout. `signoff run signoff/rectifier.toml` caught it through comparator_trip on the extracted netlist of the faulted layout, which gave -12.15 mV at mean minus 3 sigma at fast. The fault took 43 s of that run on 8 cores, and the whole run 86 s and 9.7 core-minutes of user time.
 
