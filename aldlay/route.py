@@ -129,8 +129,7 @@ class Router:
         middle = self.tech.down((box[1] + box[3]) // 2 if long_x else (box[0] + box[2]) // 2)
         start = self.tech.up(low - terminal.reach)
         places = list(range(start - start % STEP, high + terminal.reach + 1, STEP))
-        inside = lambda place: low <= place <= high
-        places.sort(key=lambda place: (not inside(place), abs(place - aim(long_x, low, high))))
+        places.sort(key=lambda place: (not low <= place <= high, abs(place - aim(long_x, low, high))))
         for place in places:
             yield (place, middle) if long_x else (middle, place), long_x
 

@@ -171,20 +171,25 @@ def channel_height():
     return len(NETS) * TRUNK_PITCH + 2 * CHANNEL_MARGIN
 
 
+def body_source(part):
+    """The source terminal that the body tie of part joins, or None when they are on two nets."""
+    source = "SB" if "SB" in part.nets else "S"
+    return source if part.nets.get(source) == part.nets["B"] else None
+
+
 def join_body_to_source(top, tech, placed):
     """Vias from the body tie to the source of every device whose source is on its body net. A
     matched row brings its body out on a Metal1 vertical at its left end and meets its source line."""
     for name, part in placed.items():
-        nets = part.nets
+        source = body_source(part)
+        if source is None:
+            continue
         if name in ("sinks", "pair"):
-            source = "S" if "S" in nets else "SB"
-            if nets[source] != nets["B"]:
-                continue
             body, line = part.box("B")[1], part.box(source)[1]
             draw.via(top, tech, "Metal1", "Metal2", (body[0], line[1], body[2], line[3]), endcap_axis="y")
             draw.rect(top, tech, "Metal2", (body[0], line[1], line[0] + 1, line[3]))
-        elif nets["S"] == nets["B"]:
-            tie, bus = part.box("B")[1], part.box("S")[1]
+        else:
+            tie, bus = part.box("B")[1], part.box(source)[1]
             overlap = (max(tie[0], bus[0]), max(tie[1], bus[1]), min(tie[2], bus[2]), min(tie[3], bus[3]))
             draw.via(top, tech, "Metal1", "Metal2", overlap, endcap_axis="x")
 
@@ -242,7 +247,7 @@ def terminals(placed):
     nets = {}
     for name, part in placed.items():
         for terminal, net in part.nets.items():
-            if terminal == "B" and net in (part.nets.get("S"), part.nets.get("SB")):
+            if terminal == "B" and body_source(part):
                 continue
             if name == "pair" and terminal in ("SA", "SB"):
                 continue
