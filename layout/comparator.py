@@ -209,7 +209,7 @@ def guard(top, tech, placed):
     return well, substrate
 
 
-def pins(top, tech, placed, substrate):
+def pins(top, tech, placed):
     """anode, cathode and out on Metal4 at the top edge. The anode and cathode reach the input pair
     on twin wires of equal length, each landing on its source line."""
     edge = top.bbox().top
@@ -267,7 +267,7 @@ def build(path):
     band = floorplan(top, placed, tech)
     join_body_to_source(top, tech, placed)
     well, substrate = guard(top, tech, placed)
-    boxes, lengths = pins(top, tech, placed, substrate)
+    boxes, lengths = pins(top, tech, placed)
 
     router = Router(top, tech, (band + CHANNEL_MARGIN, band + CHANNEL_MARGIN + len(NETS) * TRUNK_PITCH))
     nets = terminals(placed)
