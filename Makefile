@@ -5,7 +5,7 @@ PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nh
 	ring_p_nmos ring_nw_nmos
 CELLS := $(PRIMITIVE_CELLS) comparator
 # cells with a schematic and no layout yet
-SCHEMATIC_CELLS :=
+SCHEMATIC_CELLS := first_stage active_diode rectifier
 BENCHES := ron pair mirror comparator comparator_delay
 
 # the kit comes from the environment; stop before xschem is handed a path under /
@@ -71,14 +71,19 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# xschem wants its user folder, and runs started together can fail without it
-build/netlist/%.spice: cells/%.sch
+# cells that a schematic places, and theirs in turn
+subcells = $(foreach cell,$(shell sed -n 's|^C {cells/\([A-Za-z0-9_]*\)\.sym}.*|\1|p' cells/$(1).sch),$(cell) $(call subcells,$(cell)))
+
+.SECONDEXPANSION:
+
+# A netlist holds the subcircuits of its sub-cells, so it is remade when their schematics or symbols change.
+# xschem wants its user folder, and runs started together can fail without it.
+build/netlist/%.spice: cells/%.sch $$(foreach cell,$$(call subcells,$$*),cells/$$(cell).sch cells/$$(cell).sym)
 	mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D) $<
 	test -s $@
 
 # a testbench finds the cell symbols from the repository root
-.SECONDEXPANSION:
 build/benches/%.spice: benches/$$*/$$*.sch $(wildcard cells/*.sym cells/*.sch)
 	mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) $<

@@ -58,6 +58,8 @@ The rectifier's blocks are sized by scripts before they are drawn. So far the co
 
 Its bench, benches/comparator, sweeps the anode through balance and prints the comparator's current and trip points, and benches/comparator/post.py recomputes two of them from the bench's raw file with our own reader, aldlay/raw.py. benches/comparator_delay gives the delays into the gate of MS. `signoff sim signoff/rectifier.toml comparator` runs the bench on the extracted netlist at every corner with 40 mismatch samples, and `--schematic` runs it on the schematic.
 
+The rest of the rectifier has schematics but no layout yet. `python3 cells/rectifier_schematics.py` types out cells/first_stage.sch, cells/active_diode.sch and cells/rectifier.sch, with the symbols of the two stages, from the device table in sizing/rectifier.json. It stops with an error on a table that lacks one of MP1, MP2, MN1, MN2 and MS or puts a device in the wrong cell. The rectifier's netlist is remade whenever the schematic or symbol of a cell inside it changes.
+
 ## Sign-off
 
 The sign-off is the `signoff` command, a required tool that must be on the PATH. `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/rectifier.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
@@ -78,7 +80,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 | Folder | Contents |
 |---|---|
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, the centroid and ring checks and the kit-rule measurement |
-| cells/ | xschem schematics and symbols of the test cells and the comparator, and the scripts that type out the regular ones |
+| cells/ | xschem schematics and symbols of the test cells, the comparator and the rectifier's stages, and the scripts that type out the regular ones |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
 | benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, `pair` and `mirror`, the offset and error of the matched cells, and `comparator` and `comparator_delay`). benches/review holds the probes and timing runs of the design review, which run outside CI |
 | signoff/ | Sign-off configurations, locked limits and the pending list |

@@ -1,6 +1,6 @@
 # Rectifier design notes
 
-The rectifier is the two-stage full-wave rectifier of "Low Power High Performance Voltage Rectifier for Autonomous Microsystems" (section 3). The first stage is the negative voltage converter of section 3.1: two cross-coupled PMOS pass the higher input to node A and two cross-coupled NMOS tie the lower input to VSS. The second stage is the active diode of section 3.2: a PMOS switch MS from A to VOUT whose gate is driven by a comparator supplied from VOUT. Only the comparator's schematic and its bench exist so far (doc/comparator.md). This note collects the requirements that the comparator and its benches must meet beyond the locked rows, so that they are designed in from the start.
+The rectifier is the two-stage full-wave rectifier of "Low Power High Performance Voltage Rectifier for Autonomous Microsystems" (section 3). The first stage is the negative voltage converter of section 3.1: two cross-coupled PMOS pass the higher input to node A and two cross-coupled NMOS tie the lower input to VSS. The second stage is the active diode of section 3.2: a PMOS switch MS from A to VOUT whose gate is driven by a comparator supplied from VOUT. The comparator is laid out (doc/comparator.md), and the two stages and the whole rectifier have schematics (cells/first_stage.sch, cells/active_diode.sch and cells/rectifier.sch) but no layout yet. Node A is a net of its own name inside the rectifier, so a testbench can probe it. This note collects the requirements that the comparator and its benches must meet beyond the locked rows, so that they are designed in from the start.
 
 ## Comparator
 
