@@ -53,7 +53,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - Arrays that just meet the switch rows (115, 115 and 29 ohm) give about 150 mV with an ideal comparator at the slow corner, before wiring and the real comparator's offset and delay.
      - high
      - A sizing script sizes the rectifier for 135 mV or less on the schematic at the slow corner. It prefers shorter channels to wider devices and takes the margin mainly from the first stage, because a strong MS turns comparator offset into reverse current.
-     - ``unbuilt:rectifier:sizing`` and ``rectifier:spec:output_drop_2v0``. The extracted 400/2 arrays add 0.33 ohm of wiring each (``doc/switch_array.md``). A path of three arrays then gains about 1 ohm on about 259 ohm, which scales the 150 mV above by roughly 0.6 mV, small against the 15 mV kept for wiring and the real comparator.
+     - ``sizing/rectifier.py`` chose MP1 and MP2 of 140/0.5 um, MN1 and MN2 of 80/0.5 um and MS of 140/0.5 um, with MS never stronger than a first-stage PMOS, and gives 123.8 mV at ss and 27 C on the schematic with the real comparator. ``tests/test_rectifier_sizing.py`` holds its hand model to a closed-form peak detector and its hand check to 20 %. ``rectifier:spec:output_drop_2v0`` stays open until the main bench runs. The extracted 400/2 arrays add 0.33 ohm of wiring each (``doc/switch_array.md``). A path of three arrays then gains about 1 ohm on about 259 ohm, which scales the 150 mV above by roughly 0.6 mV, small against the 15 mV kept for wiring and the real comparator.
    * - R9. The stretch benches would print unsettled figures
      - The output time constant is about 5 periods at 1 kHz, 50 at 10 kHz and 24 on the piezo model, so a start from the 100 Hz value is far from steady state. A 50 mV start error moves the piezo efficiency by about 3 points.
      - medium
@@ -103,7 +103,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The sizing output gave only average and RMS currents, while ``draw_switch`` has one ``peak_current`` for bars, straps and cuts. A cold start at 3.0 V drives about 9 mA through the storage capacitor at 100 Hz and up to about 26 mA through fast 400/1 and 200/1 devices at the crest or at 10 kHz. With that peak a 400/1 array of 20 fingers a row is refused (22.8 mA on ten 1.14 um straps), and with the RMS figure its cuts are checked at only about 1 mA.
      - high
      - The sizing output also gives each large device's largest drain current over cold starts from 0 V at 3.0 V, 100 Hz and 10 kHz at the fast corner. The switch generator will take the RMS current for bars and straps and the peak current for contacts and vias.
-     - ``unbuilt:rectifier:sizing``. ``draw_switch`` still takes one ``peak_current`` for all three, which the test arrays leave at its default of 15 mA. ``switch.peak_capacity`` gives the largest peak current that an array accepts before it is drawn, and ``tests/test_switch.py`` holds it for the 400/2 arrays at 42.8 mA in two rows, with 42.81 mA refused.
+     - sizing/rectifier.json gives each large device's mean and RMS current at 3.0 V and ff and its largest over four cold starts at 100 Hz and 10 kHz (21.4 mA in MN2, 13.75 mA in MS). ``unbuilt:rectifier:rectifier`` holds the layout that will use them. ``draw_switch`` still takes one ``peak_current`` for all three, which the test arrays leave at its default of 15 mA. ``switch.peak_capacity`` gives the largest peak current that an array accepts before it is drawn, and ``tests/test_switch.py`` holds it for the 400/2 arrays at 42.8 mA in two rows, with 42.81 mA refused.
    * - R19. The switch_width fault could not be built once the layout follows it
      - The patch cuts MS twentyfold in the schematic, and the layout script then draws 20 um of switch with the clean design's peak current. The generator refuses 6 mA on 20 drain contacts, so the fault's build fails and counts as no catch.
      - high
@@ -113,7 +113,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The path loses about 14 mV more at ss and 85 C, so a point sized to 135 mV at ss and 27 C gives about 149 mV there on the schematic, and about 164 mV with the 15 mV kept for wiring and the comparator.
      - high
      - The sizing target is 135 mV or less at ss and 85 C on the schematic.
-     - ``unbuilt:rectifier:sizing`` and ``unbuilt:study:crossings``.
+     - ``sizing/rectifier.py`` sizes for 135 mV or less at ss and 85 C and gives 133.6 mV there (136.3 mV by hand). ``unbuilt:study:crossings``.
    * - R21. The tie-contact check missed a tie whose metal is cut
      - In switch_nhv_400 each row's tie reaches the body bus through one Metal1 stub. Without it the contacts keep their pitch, LU.b still counts the tie and LVS sees one substrate net, so the row's body hangs on the substrate.
      - medium
@@ -123,7 +123,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
      - low
      - The comparator's layout waits for the guard rings and is split into the primitive extensions it needs and the layout with its rows and fault. The rectifier is split into the sizing with its schematics, the main bench with its rows, and the NumPy integration with the faults.
-     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. The comparator's layout is built too (``layout/comparator.py``, ``tests/test_comparator_layout.py``). Still open: ``unbuilt:rectifier:sizing``, ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
+     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. The comparator's layout is built too (``layout/comparator.py``, ``tests/test_comparator_layout.py``). The rectifier's sizing and its three schematics are built (``sizing/rectifier.py``, ``cells/rectifier_schematics.py``). Still open: ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
    * - R23. The comparator current row left out the anode pin
      - In a common-gate input stage the anode-side device takes its branch current from the anode, about 0.1 uA in the 10 kHz study. A bench that sums only the supply and cathode pins passes a comparator that draws 0.95 uA there and 0.1 uA from the anode, 1.05 uA in all from the harvester.
      - high

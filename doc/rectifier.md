@@ -2,6 +2,101 @@
 
 The rectifier is the two-stage full-wave rectifier of "Low Power High Performance Voltage Rectifier for Autonomous Microsystems" (section 3). The first stage is the negative voltage converter of section 3.1: two cross-coupled PMOS pass the higher input to node A and two cross-coupled NMOS tie the lower input to VSS. The second stage is the active diode of section 3.2: a PMOS switch MS from A to VOUT whose gate is driven by a comparator supplied from VOUT. The comparator is laid out (doc/comparator.md), and the two stages and the whole rectifier have schematics (cells/first_stage.sch, cells/active_diode.sch and cells/rectifier.sch) but no layout yet. Node A is a net of its own name inside the rectifier, so a testbench can probe it. This note collects the requirements that the comparator and its benches must meet beyond the locked rows, so that they are designed in from the start.
 
+## Sizing
+
+The rectifier is sized by `python3 sizing/rectifier.py`, which needs `make build/netlist/comparator.spice` first and writes sizing/rectifier.json and sizing/rectifier.md. Every figure in this section comes from that script's run on the schematic with the real comparator, unless it says otherwise. The schematics carry the sizes from the JSON file, and tests/test_rectifier_schematics.py holds the netlists to it.
+
+| Device | W/L (um) | Fingers of 10 um | Array (um2, estimate) |
+|---|---|---|---|
+| MP1, MP2 | 140/0.5 | 14 | 243 each |
+| MN1, MN2 | 80/0.5 | 8 | 158 each |
+| MS | 140/0.5 | 14 | 243 |
+
+The five arrays take about 1044 um2 in all. The estimate draws each array with `switch.draw_switch` in the row count nearest to square, with its buses sized for 5 mA. It leaves out the wiring between the arrays, the guard rings and the comparator.
+
+### Why these sizes
+
+The tight row is the output drop (150 mV at 2.0 V). We size for 135 mV or less at ss and 85 C on the schematic, which keeps about 15 mV for wiring and for the comparator's offset and delay at the slow and hot crossing. At the slow corner and 27 C the same point gives 123.8 mV, and at ss and 85 C it gives 133.6 mV.
+
+The drop has two parts. The storage node discharges into the load between conduction pulses, so even an ideal path loses about half the ripple (about 75 mV peak to peak, so about 40 mV). The rest is the path resistance, because the load current of about 95 uA flows only in two windows of about 1 ms each period, with peaks near 0.7 mA. The path is one first-stage PMOS, MS and one first-stage NMOS in series, and each conducts with about VOUT on its gate.
+
+The script sweeps W and L of each device type over 0.5, 1 and 2 um channels and up to 15000 um2 of arrays. For each total area it keeps the point with the least path resistance at ss and 85 C. Short channels win clearly. Halving L from 1 to 0.5 um halves the resistance of a finger, while the array only shrinks, because a finger of 10 um costs about L plus 0.38 um of row length. So every point on the front uses L = 0.5 um, close to the kit's shortest sg13_hv gate, and the paper's 400/2 um for every device takes 7304 um2 and still drops 160.9 mV at ss and 85 C.
+
+MS is never allowed to conduct better than a first-stage PMOS. A strong MS turns every millivolt of comparator offset into reverse current, so the drop margin should come from the first stage. Below that limit the least area is reached with MS as strong as MP1, which is where the chosen point sits. We then take the least area whose simulated drop at ss and 85 C meets 135 mV. The next smaller point on the front (120/0.5 um PMOS) gives 144.3 mV.
+
+A 60 mV drop at the slow corner would need every width about 6 times larger, about 6200 um2 of arrays (55.5 mV simulated at ss and 27 C). The ripple alone takes about two thirds of such a drop.
+
+### On-resistance
+
+A DC sweep of one 10 um unit of each type and length at |VDS| 50 mV gives the resistance per corner, scaled by the number of fingers. At |VGS| 1.865 V, the gate drive while the path conducts at 2.0 V:
+
+| Condition | NMOS 0.5 um (kohm um) | PMOS 0.5 um (kohm um) | MP1 + MN1 + MS (ohm) |
+|---|---|---|---|
+| tt, 27 C | 2.57 | 10.00 | 175 |
+| ss, 27 C | 2.81 | 11.50 | 199 |
+| ff, 27 C | 2.35 | 8.76 | 155 |
+| ss, 85 C | 3.48 | 12.76 | 226 |
+
+The 1 um and 2 um units and the other corners are in sizing/rectifier.md.
+
+### Hand model
+
+The script's hand model treats the first stage and MS as resistors that follow their gate drive (the input difference for the first stage, VOUT for MS). MS closes a delay after A rises above VOUT by the comparator's rising trip and opens a delay after its own drop falls under the falling trip, with the trips and delays of sizing/comparator.json. The comparator's supply and the charge of MS's gate (about 0.44 pF, 1.7 pC a period) come out of VOUT. The model solves the storage node period by period until it settles.
+
+The hand drop at ss and 85 C is 136.3 mV against 133.6 mV simulated. The script stops if the two differ by more than 20 %, so a factor of 2 in the resistance or a lost conduction window fails it. It gives the conduction window within about 1 % of the simulation (1010 against 1003 us a half period at tt). Its efficiency is about 0.5 points below the simulation at every corner, a gap that we have not traced.
+
+### Figures of the chosen point
+
+Settled runs of the schematic, each started from the hand model's end value and run in rounds of three periods (every run below settled in its first or second round):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| drop at 2.0 V (mV) | 114.5 | 123.8 | 106.5 |
+| efficiency at 2.0 V (%) | 95.26 | 94.89 | 95.56 |
+| reverse share at 2.0 V (%) | 0.0002 | 0.0002 | 0.0002 |
+| drop at 3.0 V (mV) | 139.8 | 155.7 | 129.4 |
+| efficiency at 3.0 V (%) | 95.94 | 95.53 | 96.20 |
+| start value of VOUT at 2.0 V (V) | 1.88331 | 1.87410 | 1.89111 |
+| start value of VOUT at 3.0 V (V) | 2.85619 | 2.84064 | 2.86640 |
+
+The start values are the VOUT at the end of the last settled period, which the main bench will take as its start table. The efficiency rows have wide margins (80 and 75 %). Note that the drop is only held at 2.0 V, and at 3.0 V it is larger because the load current is larger.
+
+For information, the switch_width fault (MS cut twentyfold to one 7 um finger) settles at 69.9 % and 672.6 mV at 2.0 V at typical, and at 77.3 % and 763.6 mV at 3.0 V. So it misses efficiency_2v0 and output_drop_2v0 by a wide margin on the clean design.
+
+### Device currents
+
+| Device | Mean (mA) | RMS (mA) | Largest (mA) |
+|---|---|---|---|
+| MP1, MP2 | 0.072 | 0.265 | 21.0 |
+| MN1, MN2 | 0.072 | 0.265 | 21.4 |
+| MS | 0.144 | 0.374 | 13.8 |
+
+Mean and RMS are taken over a settled period at 3.0 V and the fast corner. The largest is over cold starts from 0 V at 3.0 V and the fast corner, at 100 Hz and 10 kHz, each started at the sine's zero and at its crest. The first stage carries more than MS's channel at a cold start. The rest most likely reaches VOUT through MS's body diode (A to the N-well on VOUT) while the storage node is nearly empty, but the script does not save the diode current. The layout will size the switch buses from the RMS figure and check the contacts and vias against the largest.
+
+### Simulator options
+
+Node A floats whenever every switch is off, and the two sources float on their 1 Gohm midpoint. ngspice then stops with a timestep too small as MS turns on, in different runs for different option sets. `python3 sizing/rectifier.py --option-trial` runs every candidate at ss and 85 C, ss and tt at 2.0 V and tt and ff at 3.0 V with three option sets and prints the runs that stop:
+
+| Option set | Runs that stopped (of 75) |
+|---|---|
+| `method=gear rshunt=1e12 cshunt=10f` | 4 (tt at 2.0 V and 3.0 V, ff at 3.0 V) |
+| `method=gear rshunt=1e12 cshunt=100f` | 0 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=100f` | 0 |
+
+On this list both sets with 100 fF ran every run. We keep the tighter reltol, which had also run every run of an earlier and coarser candidate list while the script was being written, where 100 fF at the default reltol stopped some. That earlier list is not kept, so only the table above can be remade.
+
+The settled runs therefore use `.option method=gear reltol=1e-4 rshunt=1e12 cshunt=100f`. The 100 fF shunt slows the comparator's high-impedance nodes, so the script repeats two chosen runs with 10 fF from the same start. The drop moved by 0.07 mV at tt and 0.19 mV at ss and 85 C, and efficiency by 0.006 points or less. The cold starts stopped with this set at 100 Hz and ran only with a 1 pF shunt, which they use. Before the storage node charges the comparator has no supply and MS stays on, so the peak is set by the path and the storage capacitor. At 10 kHz, where both sets ran, MS's largest current was 13.75 mA in both.
+
+### Run cost
+
+One settled run of three periods at tt and 2.0 V took 5.2 s on one core with 5544 time points, with the five large devices as single multi-finger instances. The whole script ran 87 transients, 11.0 core-minutes, and took 5.0 minutes on 8 workers. The 60 mV point and the fault are included. `--option-trial` adds | Option set | Runs that stopped (of 75) |
+|---|---|
+| `method=gear rshunt=1e12 cshunt=10f` | 4 (tt at 2.0 V and 3.0 V, ff at 3.0 V) |
+| `method=gear rshunt=1e12 cshunt=100f` | 0 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=100f` | 0 |
+
+On this list both sets with 100 fF ran every run. We keep the tighter reltol, which had also run every run of an earlier and coarser candidate list while the script was being written, where 100 fF at the default reltol stopped some. That earlier list is not kept, so only the table above can be remade.COST.
+
 ## Comparator
 
 | Pin | Meaning |
