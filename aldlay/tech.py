@@ -30,6 +30,14 @@ def kit_root(pdk_root=None, kit=KIT):
     return root
 
 
+def spiceinit(pdk_root=None, kit=KIT):
+    """The kit's ngspice setup, which a run folder needs as its .spiceinit"""
+    path = kit_root(pdk_root, kit) / "libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise KitError(f"no ngspice setup of the kit at {path}")
+    return path
+
+
 def nm(value_um):
     return int(round(value_um / DBU))
 

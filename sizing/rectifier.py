@@ -21,6 +21,8 @@ from pathlib import Path
 
 import numpy
 
+from aldlay import draw, switch, tech
+
 ROOT = Path(__file__).resolve().parent.parent
 JSON_OUT = ROOT / "sizing/rectifier.json"
 REPORT_OUT = ROOT / "sizing/rectifier.md"
@@ -118,8 +120,6 @@ def array_area(model, fingers, length):
     """Bounding box in um2 of the array that aldlay draws, in the row count nearest to square"""
     key = model, fingers, length
     if key not in _areas:
-        from aldlay import draw, switch
-
         best = None
         for rows in (count for count in range(1, 9) if fingers % count == 0):
             layout = draw.new_layout()
@@ -242,16 +242,6 @@ def agrees(simulated, hand, share=HAND_SHARE):
 
 # simulation
 
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SystemExit("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise SystemExit(f"no ngspice setup of the kit at {path}")
-    return path
-
-
 def comparator_subcircuit():
     """The comparator's schematic netlist, whose kit devices ngspice calls as subcircuits"""
     if not COMPARATOR_NETLIST.is_file():
@@ -265,7 +255,7 @@ def comparator_subcircuit():
 def simulate(deck, folder, names):
     """Run one deck in its own folder on one thread and return the printed figures that names lists"""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
+    shutil.copy(tech.spiceinit(), folder / ".spiceinit")
     (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.monotonic()

@@ -43,6 +43,15 @@ def test_missing_kit_fails(monkeypatch):
         kit.kit_root()
 
 
+def test_kit_without_an_ngspice_setup_fails(tmp_path):
+    assert kit.spiceinit().name == ".spiceinit"
+    with pytest.raises(KitError, match="no kit nokit"):
+        kit.spiceinit(kit="nokit")
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(KitError, match="no ngspice setup"):
+        kit.spiceinit(pdk_root=tmp_path)
+
+
 def test_garbled_or_missing_tables_fail(tmp_path):
     with pytest.raises(KitError, match="cannot read the rule table"):
         read_rules(CASES / "garbled_rules.json")
