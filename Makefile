@@ -6,7 +6,7 @@ PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nh
 CELLS := $(PRIMITIVE_CELLS) comparator
 # cells with a schematic and no layout yet
 SCHEMATIC_CELLS := first_stage active_diode rectifier
-BENCHES := ron pair mirror comparator comparator_delay
+BENCHES := ron pair mirror comparator comparator_delay main
 
 # the kit comes from the environment; stop before xschem is handed a path under /
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)

@@ -20,9 +20,9 @@ SIDES = {
     "first_stage": {"IN1": "left", "IN2": "right", "A": "top", "VSS": "bottom"},
     "active_diode": {"A": "left", "VOUT": "right", "VSS": "bottom"},
     "comparator": {"anode": "left", "cathode": "top", "out": "right", "VSS": "bottom"},
+    "rectifier": {"IN1": "left", "IN2": "top", "VOUT": "right", "VSS": "bottom"},
 }
-PINS = {"first_stage": tuple(SIDES["first_stage"]), "active_diode": tuple(SIDES["active_diode"]),
-        "rectifier": ("IN1", "IN2", "VOUT", "VSS")}
+PINS = {cell: tuple(SIDES[cell]) for cell in ("first_stage", "active_diode", "rectifier")}
 INTERNAL = {"first_stage": (), "active_diode": ("gate",), "rectifier": ("A",)}
 COMPARATOR = {"anode": "A", "cathode": "VOUT", "out": "gate", "VSS": "VSS"}
 
@@ -157,6 +157,7 @@ def files(table):
         "cells/active_diode.sch": active_diode(table),
         "cells/active_diode.sym": symbol("active_diode"),
         "cells/rectifier.sch": rectifier(table),
+        "cells/rectifier.sym": symbol("rectifier"),
     }
 
 

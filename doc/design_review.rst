@@ -23,7 +23,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The faulted output settles near 1.49 V, but a bench that starts it at the clean 1.87 V reads 81 to 87 % after a few periods. A strong MS of about 60 ohm cut twentyfold still gives about 84 % when settled.
      - high
      - Every transient bench settles by count, up to 16 periods, until the period-mean change is under a quarter of the settled limit. The same patch gets a second entry on output_drop_2v0. The sizing script reports what the cut does, and the design is never weakened so that the fault shows.
-     - ``unbuilt:bench:main``, ``unbuilt:fault:switch_width`` and ``unbuilt:fault:switch_width_drop``.
+     - The main bench (``benches/main/main.sch``) settles by count in rounds of three periods from the sizing's start table, up to 16 periods, and prints its periods. ``tests/test_main_bench.py`` runs it on a diode bridge: a start 1.2 V off settles by restarts, and a run that never settles stops at 16 periods and still prints. The sizing report gives the cut switch 69.9 % and 672.6 mV at typical and 2.0 V (``doc/rectifier.md``). The faults are not planted yet: ``unbuilt:fault:switch_width`` and ``unbuilt:fault:switch_width_drop``.
    * - R3. The NumPy agreement rows could not fail on small figures
      - reverse_pct (0.005 to 0.02 %) and drift_pct (about 0.002 %) lie under a floor of 0.01 points, so a doubled reverse integral or two swapped periods still gave a gap under 1.
      - high
@@ -48,12 +48,12 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - About 150 main-run equivalents at an estimated 25 to 50 s each on the extracted netlist come to about 80 minutes on 2 cores.
      - high
      - Budgets are stated in core-minutes, the main run must cost 12 s or less on one core, decks save only the vectors that the figures use, and the first extracted transient is timed in step 2. CI prints the time of each stage.
-     - ``.ci/run`` prints each stage's time. ``benches/review/switch_timing/run`` timed three periods of the extracted switch_phv_400 (40 devices, 318 resistors) on one core at 1.46 s with a 10 us maximum step and 0.17 s with 100 us. Scaled to about 240 instances, the rectifier would need about 9 s for three periods at 10 us, so the main run fits its 12 s only with a carefully chosen step (``doc/switch_array.md``). CI has not been run on a 2-core machine.
+     - ``.ci/run`` prints each stage's time. ``benches/review/switch_timing/run`` timed three periods of the extracted switch_phv_400 (40 devices, 318 resistors) on one core at 1.46 s with a 10 us maximum step and 0.17 s with 100 us. Scaled to about 240 instances, the rectifier would need about 9 s for three periods at 10 us, so the main run fits its 12 s only with a carefully chosen step (``doc/switch_array.md``). On the schematic one main run took 3.7 s on one core (7665 time points, 3 periods, 10 us maximum step), and the rectifier's three benches took 15.8 core-minutes of user time for 252 runs (``signoff sim signoff/rectifier.toml BENCH --schematic``, ``doc/rectifier.md``). The same main run took 8.5 s on a slower machine of this kind, so the extracted run's 12 s is not assured. CI has not been run on a 2-core machine.
    * - R8. The output drop margin was gone before layout
      - Arrays that just meet the switch rows (115, 115 and 29 ohm) give about 150 mV with an ideal comparator at the slow corner, before wiring and the real comparator's offset and delay.
      - high
      - A sizing script sizes the rectifier for 135 mV or less on the schematic at the slow corner. It prefers shorter channels to wider devices and takes the margin mainly from the first stage, because a strong MS turns comparator offset into reverse current.
-     - ``sizing/rectifier.py`` chose MP1 and MP2 of 140/0.5 um, MN1 and MN2 of 80/0.5 um and MS of 140/0.5 um, with MS never stronger than a first-stage PMOS, and gives 123.8 mV at ss and 27 C on the schematic with the real comparator. ``tests/test_rectifier_sizing.py`` holds its hand model to a closed-form peak detector and its hand check to 20 %. ``rectifier:spec:output_drop_2v0`` stays open until the main bench runs. The extracted 400/2 arrays add 0.33 ohm of wiring each (``doc/switch_array.md``). A path of three arrays then gains about 1 ohm on about 259 ohm, which scales the 150 mV above by roughly 0.6 mV, small against the 15 mV kept for wiring and the real comparator.
+     - ``sizing/rectifier.py`` chose MP1 and MP2 of 140/0.5 um, MN1 and MN2 of 80/0.5 um and MS of 140/0.5 um, with MS never stronger than a first-stage PMOS, and gives 123.8 mV at ss and 27 C on the schematic with the real comparator. ``tests/test_rectifier_sizing.py`` holds its hand model to a closed-form peak detector and its hand check to 20 %. The main bench gives 123.79 mV at the slow corner and 2.0 V on the schematic, and at most 124.18 mV over 40 samples there (``signoff sim signoff/rectifier.toml main --schematic``). ``rectifier:spec:output_drop_2v0`` stays open until the extracted layout meets it. The extracted 400/2 arrays add 0.33 ohm of wiring each (``doc/switch_array.md``). A path of three arrays then gains about 1 ohm on about 259 ohm, which scales the 150 mV above by roughly 0.6 mV, small against the 15 mV kept for wiring and the real comparator.
    * - R9. The stretch benches would print unsettled figures
      - The output time constant is about 5 periods at 1 kHz, 50 at 10 kHz and 24 on the piezo model, so a start from the 100 Hz value is far from steady state. A 50 mV start error moves the piezo efficiency by about 3 points.
      - medium
@@ -93,7 +93,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - Without a maximum step ngspice caps the step at the print step. Three periods of a 160-finger schematic took 0.94 s at a 100 us step and 35 s at 1 us, and a gate held low gives only about 470 time points, far fewer than the comparator's edges make. A uniform 0.1 mV sweep took 8.6 s, about 35 core-minutes over 123 runs.
      - medium
      - Every transient deck states its step and maximum step and shows once that a ten times finer step moves its figures by less than a tenth of their margin. Step 6 times three periods of the rectifier schematic with the real comparator and split switches. The comparator sweep is coarse with a fine window around balance, budgeted at 5 core-minutes.
-     - ``benches/review/rectifier_timing/run`` times three periods of the rectifier schematic with this comparator and all 160 switch fingers as devices on one core (typical, 2.0 V, ``tran 1u 30m 0 10u``, gear, rshunt 1e12, cshunt 10 fF): 15.7 s and 3338 time points, over the 12 s of the budget, with 13.3 s of the 14.7 s analysis in evaluating the finger devices. A ten times finer maximum step moved the efficiency by less than 0.001 points, the drop by 0.02 mV and reverse_pct by 0.0001 points (doc/comparator.md). The comparator bench's 123 runs took 5.4 core-minutes of user time on a shared machine, over the 5 budgeted. ``unbuilt:bench:main`` holds the main run's budget open.
+     - ``benches/review/rectifier_timing/run`` times three periods of the rectifier schematic with this comparator and all 160 switch fingers as devices on one core (typical, 2.0 V, ``tran 1u 30m 0 10u``, gear, rshunt 1e12, cshunt 10 fF): 15.7 s and 3338 time points, over the 12 s of the budget, with 13.3 s of the 14.7 s analysis in evaluating the finger devices. A ten times finer maximum step moved the efficiency by less than 0.001 points, the drop by 0.02 mV and reverse_pct by 0.0001 points (doc/comparator.md). The comparator bench's 123 runs took 5.4 core-minutes of user time on a shared machine, over the 5 budgeted, and 3.2 core-minutes on another machine of this kind. The main bench states a 10 us maximum step. Each corner at 2.0 and 3.0 V with a ten times finer step moved the efficiency by 0.001 points or less, the drop by 0.03 mV or less and the reverse share by 3.4e-7 points or less, under a tenth of each margin. Its schematic run took 3.7 s on one core (``doc/rectifier.md``). The budget of the extracted run stays open with ``unbuilt:rectifier:rectifier``.
    * - R17. The LU.b measurement could miss a worst point inside the area
      - The kit's deck flags an N+ area only when no part of it is within 20 um of a tie. A 41 by 41 um area in a closed ring at 0.5 um passes it with its centre 21 um from the ring, and a script that looks only at vertices and edge points reports 0.5 um.
      - medium
@@ -123,7 +123,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
      - low
      - The comparator's layout waits for the guard rings and is split into the primitive extensions it needs and the layout with its rows and fault. The rectifier is split into the sizing with its schematics, the main bench with its rows, and the NumPy integration with the faults.
-     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. The comparator's layout is built too (``layout/comparator.py``, ``tests/test_comparator_layout.py``). The rectifier's sizing and its three schematics are built (``sizing/rectifier.py``, ``cells/rectifier_schematics.py``). Still open: ``unbuilt:bench:main`` and ``unbuilt:check:numpy_integration``.
+     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. The comparator's layout is built too (``layout/comparator.py``, ``tests/test_comparator_layout.py``). The rectifier's sizing and its three schematics are built (``sizing/rectifier.py``, ``cells/rectifier_schematics.py``). The main bench is built too (``benches/main/main.sch``, ``tests/test_main_bench.py``). Still open: ``unbuilt:check:numpy_integration``.
    * - R23. The comparator current row left out the anode pin
      - In a common-gate input stage the anode-side device takes its branch current from the anode, about 0.1 uA in the 10 kHz study. A bench that sums only the supply and cathode pins passes a comparator that draws 0.95 uA there and 0.1 uA from the anode, 1.05 uA in all from the harvester.
      - high

@@ -59,7 +59,7 @@ Settled runs of the schematic, each started from the hand model's end value and 
 | start value of VOUT at 2.0 V (V) | 1.88331 | 1.87410 | 1.89111 |
 | start value of VOUT at 3.0 V (V) | 2.85619 | 2.84064 | 2.86640 |
 
-The start values are the VOUT at the end of the last settled period, which the main bench will take as its start table. The efficiency rows have wide margins (80 and 75 %). Note that the drop is only held at 2.0 V, and at 3.0 V it is larger because the load current is larger.
+The start values are the VOUT at the end of the last settled period, which the main bench takes as its start table (benches/main/start_table.py). The efficiency rows have wide margins (80 and 75 %). Note that the drop is only held at 2.0 V, and at 3.0 V it is larger because the load current is larger.
 
 For information, the switch_width fault (MS cut twentyfold to one 7 um finger) settles at 69.9 % and 672.6 mV at 2.0 V at typical, and at 77.3 % and 763.6 mV at 3.0 V. So it misses efficiency_2v0 and output_drop_2v0 by a wide margin on the clean design.
 
@@ -89,13 +89,94 @@ The settled runs therefore use `.option method=gear reltol=1e-4 rshunt=1e12 cshu
 
 ### Run cost
 
-One settled run of three periods at tt and 2.0 V took 5.2 s on one core with 5544 time points, with the five large devices as single multi-finger instances. The whole script ran 87 transients, 11.0 core-minutes, and took 5.0 minutes on 8 workers. The 60 mV point and the fault are included. `--option-trial` adds | Option set | Runs that stopped (of 75) |
-|---|---|
-| `method=gear rshunt=1e12 cshunt=10f` | 4 (tt at 2.0 V and 3.0 V, ff at 3.0 V) |
-| `method=gear rshunt=1e12 cshunt=100f` | 0 |
-| `method=gear reltol=1e-4 rshunt=1e12 cshunt=100f` | 0 |
+One settled run of three periods at tt and 2.0 V took 5.2 s on one core with 5544 time points, with the five large devices as single multi-finger instances. The whole script ran 87 transients, 11.0 core-minutes, and took 5.0 minutes on 8 workers. The 60 mV point and the fault are included. `--option-trial` adds 75 runs for each of the three option sets in the table above; their time was not recorded.
 
-On this list both sets with 100 fF ran every run. We keep the tighter reltol, which had also run every run of an earlier and coarser candidate list while the script was being written, where 100 fF at the default reltol stopped some. That earlier list is not kept, so only the table above can be remade.COST.
+## Main bench
+
+benches/main/main.sch is the testbench of the rows efficiency_2v0, efficiency_3v0, output_drop_2v0, reverse_charge, reverse_charge_mc and settled. Two sine sources of half the amplitude each, at 100 Hz, drive IN1 and IN2 in series, and their midpoint is tied to ground through 1 Gohm, so the input floats as a transducer does. VSS is ground. VOUT carries the 5 uF storage capacitor and the 20 kohm load behind a 0 V source, Vpin, that measures the pin current. xschem writes it to build/benches/main.spice with the rectifier's schematic netlist below it.
+
+### Settling
+
+The control script settles by count. It starts VOUT (and the load node) at the start table's value for the corner, which it tells from the kit's hv NMOS oxide factor (1.00 at tt, 1.04 at ss, 0.96 at ff), taken linearly between the 2.0 V and 3.0 V entries. A corner that is none of the three stops the run with an error and no figure. The start table is typed into the schematic by benches/main/start_table.py from the settled runs of the sizing, and a test holds the schematic to sizing/rectifier.json.
+
+A round runs three periods from its start, and the last round takes what is left of the 16, two to four periods. The run stops when the period-mean VOUT of the last two periods differs by less than 0.0125 % of the amplitude, a quarter of the settled row's 0.05 %. Otherwise the next round starts from the last period-end VOUT plus the sum of the geometric series of the period-end steps, where the ratio of the last two steps lies between 0 and 0.95, and never outside 0 V to the amplitude. The rounds stop at 16 periods in all, and a run that reaches the cap still prints its figures, so that the settled row catches it. The control script keeps numbers between rounds in ngspice set variables, which hold six significant digits: 30 uV at most at 3 V, against the settle limit of 375 uV there.
+
+tests/test_main_bench.py runs the bench's own lines on a diode bridge in place of the rectifier, which needs no kit. A start 1.2 V off settles by restarts inside the cap, a settled start stops after three periods, a 3 Hz current into VOUT keeps the run from settling until the cap of 16 periods and it still prints, each corner takes its own start, and the bridge's charge and output energy agree with the load's within 0.2 %, so a factor of 2 or a wrong window fails.
+
+### What it prints
+
+Over the last period of the last round, as `name = number`:
+
+| Name | Meaning |
+|---|---|
+| efficiency_pct | 100 times energy_out over energy_in (equation 1, at the pins) |
+| drop_mv | 1000 times the amplitude minus vout_last |
+| reverse_pct | 100 times charge_reverse over charge_forward, a magnitude |
+| drift_pct | 100 times the magnitude of vout_last minus vout_prev, over the amplitude |
+| periods, rounds | periods and rounds that the run took |
+| energy_in | integral of v(IN1, IN2) times the current that Vin1 delivers |
+| energy_out | integral of v(VOUT) times the pin current through Vpin |
+| charge_forward, charge_reverse | integral of the magnitude of Vin1's current while the source delivers power, and while it takes power back |
+| area_prev, area_last, vout_prev, vout_last | integral of v(VOUT) over the second-last and last periods, and the period means |
+
+It writes main.raw with only the five vectors that these use: v(in1), v(in2), v(vout), i(vin1) and i(vpin), for the NumPy integration of the next step.
+
+### Step and options
+
+The deck states a maximum step of a thousandth of a period (10 us) and a print step of a tenth of that. `signoff sim signoff/rectifier.toml main --schematic --samples 0 --at amplitude=2.0,3.0 --at steps_per_period=1000,10000` ran each corner at both amplitudes with the bench's step and one ten times finer. The finer step moved the efficiency by 0.001 points or less, the drop by 0.03 mV or less, the reverse share by 3.4e-7 points or less and the drift by 5e-5 points or less. Each is under a tenth of its margin (1.49 points, 2.6 mV, 0.2 points and 0.005 points). Because that command sets the amplitude by `--at`, its rows mix the two amplitudes, and it reports output_drop_2v0 as missed at 155.7 mV, which is the 3.0 V drop. The drop row holds at 2.0 V only.
+
+Node A floats whenever every switch is off, so ngspice stops some runs with a timestep too small as MS turns on. `python3 benches/main/option_trial.py` (after `make build`) runs all 126 runs of `signoff sim signoff/rectifier.toml main --schematic` once for each candidate option set and writes benches/main/option_trial.md, from which this table is copied:
+
+| Option set | Runs that stopped | Least efficiency (%) | Greatest drop (mV) | Greatest reverse share (%) | Most periods | Wall time (s) |
+|---|---|---|---|---|---|---|
+| `method=trap reltol=1e-4 rshunt=1e12 cshunt=100f` | 3 of 126: fast_amplitude_2.0_sample_17, typical_amplitude_2.0_sample_18, typical_amplitude_2.0_sample_40 | 94.869 | 155.695 | 0.0696897 | 3 | 49 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=100f` | 2 of 126: fast_amplitude_2.0_sample_2, fast_amplitude_2.0_sample_35 | 94.8688 | 155.668 | 0.000228422 | 3 | 59 |
+| `method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=100f` (the bench's) | 0 of 126 | 94.869 | 155.665 | 0.000228822 | 3 | 87 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=200f` | 2 of 126: fast_amplitude_2.0_sample_40, typical_amplitude_2.0_sample_23 | 94.861 | 155.669 | 0.01651 | 3 | 76 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=300f` | 1 of 126: typical_amplitude_2.0_sample_39 | 94.8513 | 155.695 | 0.0603189 | 3 | 68 |
+| `method=gear reltol=1e-4 rshunt=1e10 cshunt=100f` | 1 of 126: typical_amplitude_2.0_sample_4 | 94.851 | 155.686 | 5.14814e-05 | 3 | 70 |
+
+Only the bench's set, Gear with reltol 1e-4, trtol 1 and a 100 fF shunt, ran every run. Trapezoidal integration also gave a reverse share of 0.07 % in its worst run, and the 200 fF and 300 fF shunts 0.017 % and 0.06 %, against 0.00023 % with the bench's set. We take these as numerical artefacts at the floating node A, but have not traced them. The choice holds for these 126 runs only, with no retry. A run that stops on another corner, sample or netlist would need a new trial. The sizing's own runs (section Simulator options above) use the same set without trtol.
+
+### Figures on the schematic
+
+From `signoff sim signoff/rectifier.toml main --schematic`, which ran the three corners at 2.0 and 3.0 V and 40 mismatch samples at each corner at 2.0 V:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| efficiency at 2.0 V (%) | 95.259 | 94.893 | 95.565 | 80 or more |
+| efficiency at 3.0 V (%) | 95.940 | 95.526 | 96.205 | 75 or more |
+| drop at 2.0 V (mV) | 114.44 | 123.79 | 106.52 | 150 or less |
+| drop at 3.0 V (mV, no row) | 139.82 | 155.66 | 129.37 | |
+| reverse share at 2.0 V (%) | 0.00019957 | 0.00018938 | 0.00020919 | 2 or less |
+| reverse share at 3.0 V (%) | 0.00022028 | 0.00021188 | 0.00022882 | |
+| drift, largest of both amplitudes (%) | 5e-05 | 0 | 0 | 0.05 or less |
+
+| 40 samples at 2.0 V | tt | ss | ff |
+|---|---|---|---|
+| efficiency (%) | 95.232 to 95.292 | 94.869 to 94.924 | 95.534 to 95.601 |
+| drop (mV) | 113.89 to 114.86 | 123.26 to 124.18 | 105.93 to 106.98 |
+| reverse share (%) | 0.00019689 to 0.00020922 | 0.00018661 to 0.00020478 | 0.00020677 to 0.00021661 |
+| drift (%) | 0 to 0.00065 | 0 to 0.0009 | 0 to 0.00045 |
+
+The worst reverse share over the samples is 0.00021661 % at ff, sample 11. Every run settled in its first round of three periods, because the start table comes from settled runs of the same schematic. So efficiency_2v0, efficiency_3v0, output_drop_2v0, reverse_charge, reverse_charge_mc and settled are met on the schematic at all three corners. They stay in the pending list until the rectifier's layout exists and its extracted netlist meets them. numpy_agreement is not measured yet, because the bench has no NumPy post script.
+
+The reverse share is four orders of magnitude under its limit on this sine source. The piezo source, where the comparator's turn-off matters most, has no bench yet (section Turn-off while A is still above VOUT below). The drop at 2.0 V keeps 26 mV of margin at ss and 27 C. The sizing kept 15 mV at ss and 85 C for wiring and the comparator, and over the samples the drop spreads by about 1 mV.
+
+### Run cost
+
+One main run at tt and 2.0 V, a copy of the run folder that `signoff sim signoff/rectifier.toml main --schematic` left, run again with `taskset -c 0 ngspice -b run.sp` and signoff's .spiceinit on an otherwise idle machine, took 3.7 s three times (3.66, 3.73 and 3.68 s): 7665 time points (6088 accepted, 1577 rejected), 21877 iterations and 3 periods. The same run took 8.5 s on another machine of this kind in an earlier session, so the time varies by more than a factor of 2 between machines.
+
+The user time of the whole rectifier specification on the schematic, each `signoff sim signoff/rectifier.toml BENCH --schematic` run under `time` on 8 cores:
+
+| Bench | Runs | Wall time | User time (core-minutes) |
+|---|---|---|---|
+| main | 126 | 1 min 38 s | 12.5 |
+| comparator | 123 | 27 s | 3.2 |
+| comparator_delay | 3 | 3 s | 0.1 |
+| all | | 2 min 8 s | 15.8 |
+
+The main runs take about 6 s each in user time when 8 share the machine, against 3.7 s alone. If the user time carries over, the 2 cores of CI need about 8 minutes of wall time for the rectifier's simulations on the schematic. CI on 2 cores has not been run. The extracted main run has a budget of 12 s on one core. The schematic run takes 3.7 s here and 8.5 s on the slower machine, and the design review's timing of the schematic with all 160 switch fingers as separate devices took 15.7 s for three periods at a 10 us step. So the budget is not safe on a slow machine once extraction adds its resistors and capacitors. The first extracted run must be timed as soon as the layout exists, and the step check repeated on it.
 
 ## Comparator
 
