@@ -1,4 +1,5 @@
-"""Reader for ngspice raw files, binary or ASCII, with every plot that a file holds in order."""
+"""Reader for ngspice raw files, binary or ASCII, with every plot that a file holds in order, and a
+trapezoidal integral over a time window."""
 
 import re
 from dataclasses import dataclass
@@ -33,6 +34,39 @@ class Plot:
             if key.lower() == name.lower():
                 return self.vectors[key]
         raise RawError(f"{self.path}: plot {self.index} ({self.name}) holds no vector {name}")
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values over time from start to stop. Each end that falls between two
+    points takes the value interpolated linearly there, so the window need not lie on points."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise RawError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if len(time) < 2:
+        raise RawError(f"{len(time)} points are too few to integrate")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise RawError("time or values hold a number that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise RawError("time runs backwards")
+    if not start < stop:
+        raise RawError(f"the window {start:.9g} to {stop:.9g} s is empty or reversed")
+    if start < time[0] or stop > time[-1]:
+        raise RawError(f"the window {start:.9g} to {stop:.9g} s is not covered by the data, "
+                       f"which runs from {time[0]:.9g} to {time[-1]:.9g} s")
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([edge(time, values, start)], values[inside], [edge(time, values, stop)]))
+    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2))
+
+
+def edge(time, values, moment):
+    """values at moment, from the last point at or before it and the first point after it"""
+    before = int(np.searchsorted(time, moment, side="right")) - 1
+    if time[before] == moment or before == len(time) - 1:
+        return float(values[before])
+    fraction = (moment - time[before]) / (time[before + 1] - time[before])
+    return float(values[before] + fraction * (values[before + 1] - values[before]))
 
 
 def read(path):

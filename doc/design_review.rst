@@ -28,7 +28,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - reverse_pct (0.005 to 0.02 %) and drift_pct (about 0.002 %) lie under a floor of 0.01 points, so a doubled reverse integral or two swapped periods still gave a gap under 1.
      - high
      - The post script compares the quantities behind the figures (energies, charges and signed period means) at 0.01 % with floors of 1e-7 of the input energy or forward charge and 1 uV. Its tests plant each of the four errors and expect a gap above 1.
-     - ``unbuilt:check:numpy_integration`` and ``rectifier:spec:numpy_agreement``.
+     - ``benches/main/post.py`` integrates the main bench's quantities from its raw file with ``aldlay/raw.py``. ``tests/test_main_post.py`` runs it on stand-in runs in which the deck doubles the reverse integral (gap 2.26), cuts the window to half a period (4995), takes the source current with the wrong sign (1.0e7) and exchanges the two period means on a drifting run (92). A quantity moved by 1.01 tolerances gives a gap above 1 and one moved by 0.99 does not. On the schematic the largest gap over 126 runs was 0.0112 (``signoff sim signoff/rectifier.toml main --schematic``). ``rectifier:spec:numpy_agreement`` stays open until the extracted layout meets it.
    * - R4. The first landing would have failed CI
      - The locked list's bare ``primitives:*`` and ``rectifier:*`` rows cover nothing in sign-off, so every missing bench failed the run, and ``make`` asked for a rectifier configuration that did not exist.
      - high
@@ -93,7 +93,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - Without a maximum step ngspice caps the step at the print step. Three periods of a 160-finger schematic took 0.94 s at a 100 us step and 35 s at 1 us, and a gate held low gives only about 470 time points, far fewer than the comparator's edges make. A uniform 0.1 mV sweep took 8.6 s, about 35 core-minutes over 123 runs.
      - medium
      - Every transient deck states its step and maximum step and shows once that a ten times finer step moves its figures by less than a tenth of their margin. Step 6 times three periods of the rectifier schematic with the real comparator and split switches. The comparator sweep is coarse with a fine window around balance, budgeted at 5 core-minutes.
-     - ``benches/review/rectifier_timing/run`` times three periods of the rectifier schematic with this comparator and all 160 switch fingers as devices on one core (typical, 2.0 V, ``tran 1u 30m 0 10u``, gear, rshunt 1e12, cshunt 10 fF): 15.7 s and 3338 time points, over the 12 s of the budget, with 13.3 s of the 14.7 s analysis in evaluating the finger devices. A ten times finer maximum step moved the efficiency by less than 0.001 points, the drop by 0.02 mV and reverse_pct by 0.0001 points (doc/comparator.md). The comparator bench's 123 runs took 5.4 core-minutes of user time on a shared machine, over the 5 budgeted, and 3.2 core-minutes on another machine of this kind. The main bench states a 10 us maximum step. Each corner at 2.0 and 3.0 V with a ten times finer step moved the efficiency by 0.001 points or less, the drop by 0.03 mV or less and the reverse share by 3.4e-7 points or less, under a tenth of each margin. Its schematic run took 3.7 s on one core (``doc/rectifier.md``). The budget of the extracted run stays open with ``unbuilt:rectifier:rectifier``.
+     - ``benches/review/rectifier_timing/run`` times three periods of the rectifier schematic with this comparator and all 160 switch fingers as devices on one core (typical, 2.0 V, ``tran 1u 30m 0 10u``, gear, rshunt 1e12, cshunt 10 fF): 15.7 s and 3338 time points, over the 12 s of the budget, with 13.3 s of the 14.7 s analysis in evaluating the finger devices. A ten times finer maximum step moved the efficiency by less than 0.001 points, the drop by 0.02 mV and reverse_pct by 0.0001 points (doc/comparator.md). The comparator bench's 123 runs took 5.4 core-minutes of user time on a shared machine, over the 5 budgeted, and 3.2 core-minutes on another machine of this kind. The main bench states a 10 us maximum step. Each corner at 2.0 and 3.0 V with a ten times finer step moved the efficiency by 0.001 points or less, the drop by 0.03 mV or less and the reverse share by 2.5e-7 points or less, under a tenth of each margin. Its schematic run took 3.7 s on one core (``doc/rectifier.md``). The budget of the extracted run stays open with ``unbuilt:rectifier:rectifier``.
    * - R17. The LU.b measurement could miss a worst point inside the area
      - The kit's deck flags an N+ area only when no part of it is within 20 um of a tie. A 41 by 41 um area in a closed ring at 0.5 um passes it with its centre 21 um from the ring, and a script that looks only at vertices and edge points reports 0.5 um.
      - medium
@@ -123,7 +123,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
      - low
      - The comparator's layout waits for the guard rings and is split into the primitive extensions it needs and the layout with its rows and fault. The rectifier is split into the sizing with its schematics, the main bench with its rows, and the NumPy integration with the faults.
-     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. The comparator's layout is built too (``layout/comparator.py``, ``tests/test_comparator_layout.py``). The rectifier's sizing and its three schematics are built (``sizing/rectifier.py``, ``cells/rectifier_schematics.py``). The main bench is built too (``benches/main/main.sch``, ``tests/test_main_bench.py``). Still open: ``unbuilt:check:numpy_integration``.
+     - The primitive extensions are built: ``tests/test_stack.py``, ``tests/test_ratio.py`` and ``tests/test_cgpair.py``, and the test cells stack_phv_7, ratio_nhv and pair_phv_cg with the plain devices at the comparator's sizes in ``signoff/primitives.toml``. The comparator's layout is built too (``layout/comparator.py``, ``tests/test_comparator_layout.py``). The rectifier's sizing and its three schematics are built (``sizing/rectifier.py``, ``cells/rectifier_schematics.py``). The main bench and its NumPy check are built too (``benches/main/main.sch``, ``benches/main/post.py``, ``tests/test_main_bench.py``, ``tests/test_main_post.py``). Still open: ``unbuilt:rectifier:rectifier``, the layout of the rectifier.
    * - R23. The comparator current row left out the anode pin
      - In a common-gate input stage the anode-side device takes its branch current from the anode, about 0.1 uA in the 10 kHz study. A bench that sums only the supply and cathode pins passes a comparator that draws 0.95 uA there and 0.1 uA from the anode, 1.05 uA in all from the harvester.
      - high

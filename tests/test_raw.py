@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aldlay.raw import RawError, read
+from aldlay.raw import RawError, integral, read
 
 CASES = Path(__file__).parent / "cases"
 BINARY = CASES / "comparator_sweep.raw"
@@ -120,3 +120,46 @@ def test_garbled_ascii_value(tmp_path):
 def test_ascii_point_without_its_index(tmp_path):
     with pytest.raises(RawError, match="plot 1: point 1 starts with"):
         read(damaged(tmp_path, ASCII, lambda data: data.replace(b"\n 1\t", b"\n\t", 1)))
+
+
+# trapezoidal integral over a window
+
+TIME = np.array([0.0, 1.0, 1.5, 3.0, 4.0])
+
+
+def test_integral_of_a_line_is_exact_on_and_between_points():
+    line = 2.0 * TIME + 1.0
+    assert integral(TIME, line, 1.0, 3.0) == pytest.approx(10.0, rel=1e-15)
+    assert integral(TIME, line, 0.25, 3.5) == pytest.approx(3.5 ** 2 + 3.5 - 0.25 ** 2 - 0.25, rel=1e-15)
+    assert integral(TIME, line, 0.0, 4.0) == pytest.approx(20.0, rel=1e-15)
+
+
+def test_integral_inside_one_step():
+    assert integral(TIME, 2.0 * TIME, 3.25, 3.75) == pytest.approx(3.75 ** 2 - 3.25 ** 2, rel=1e-15)
+
+
+def test_integral_follows_the_trapezoids_of_a_curve():
+    # the trapezoids of t squared over 0, 1 and 1.5 give 0.5 + 0.8125
+    assert integral(TIME, TIME ** 2, 0.0, 1.5) == pytest.approx(1.3125, rel=1e-15)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (-0.1, 2.0, "not covered by the data, which runs from 0 to 4 s"),
+    (1.0, 4.1, "not covered by the data"),
+    (2.0, 2.0, "empty or reversed"),
+    (3.0, 2.0, "empty or reversed"),
+])
+def test_integral_refuses_a_window_the_data_does_not_cover(start, stop, message):
+    with pytest.raises(RawError, match=message):
+        integral(TIME, TIME, start, stop)
+
+
+@pytest.mark.parametrize("time, values, message", [
+    (TIME, TIME[:-1], "differ in shape"),
+    (TIME[:1], TIME[:1], "too few to integrate"),
+    (np.array([0.0, 2.0, 1.0, 3.0, 4.0]), TIME, "time runs backwards"),
+    (TIME, np.array([0.0, 1.0, np.nan, 3.0, 4.0]), "not finite"),
+])
+def test_integral_refuses_damaged_data(time, values, message):
+    with pytest.raises(RawError, match=message):
+        integral(time, values, 1.0, 2.0)

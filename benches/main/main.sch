@@ -173,23 +173,42 @@ let p_in = v(in1, in2) * -i(vin1)
 let p_out = v(vout) * i(vpin)
 let forward_rate = abs(i(vin1)) * (p_in gt 0)
 let reverse_rate = abs(i(vin1)) * (p_in lt 0)
-meas tran energy_in integ p_in from=$&t_last to=$&t_end
-meas tran energy_out integ p_out from=$&t_last to=$&t_end
-meas tran charge_forward integ forward_rate from=$&t_last to=$&t_end
-meas tran charge_reverse integ reverse_rate from=$&t_last to=$&t_end
-meas tran area_prev integ v(vout) from=$&t_prev to=$&t_last
-meas tran area_last integ v(vout) from=$&t_last to=$&t_end
-let vout_prev = area_prev / period_v
-let vout_last = area_last / period_v
+
+* integ() is a running trapezoidal integral, read at the window's ends. meas integ is not used here,
+* because it switches to Simpson's rule wherever three steps are equal, which differs from a
+* trapezoidal integral of the same points by about 1e-4 of the energies at the bench's step.
+let running_in = integ(p_in)
+let running_out = integ(p_out)
+let running_forward = integ(forward_rate)
+let running_reverse = integ(reverse_rate)
+let running_vout = integ(v(vout))
+meas tran in_start find running_in at=$&t_last
+meas tran in_end find running_in at=$&t_end
+meas tran out_start find running_out at=$&t_last
+meas tran out_end find running_out at=$&t_end
+meas tran forward_start find running_forward at=$&t_last
+meas tran forward_end find running_forward at=$&t_end
+meas tran reverse_start find running_reverse at=$&t_last
+meas tran reverse_end find running_reverse at=$&t_end
+meas tran vout_first find running_vout at=$&t_prev
+meas tran vout_middle find running_vout at=$&t_last
+meas tran vout_end find running_vout at=$&t_end
+let energy_in = in_end - in_start
+let energy_out = out_end - out_start
+let charge_forward = forward_end - forward_start
+let charge_reverse = reverse_end - reverse_start
+let vout_prev = (vout_middle - vout_first) / period_v
+let vout_last = (vout_end - vout_middle) / period_v
+
 let efficiency_pct = 100 * energy_out / energy_in
 let drop_mv = 1000 * (amplitude_v - vout_last)
 let reverse_pct = 100 * charge_reverse / charge_forward
 let drift_pct = 100 * abs(vout_last - vout_prev) / amplitude_v
 let periods = $used
 let start_last = $start
-* the meas lines above print the energies and charges; these are the rest
 let rounds = $rounds
 print efficiency_pct drop_mv reverse_pct drift_pct periods rounds
+print energy_in energy_out charge_forward charge_reverse
 print vout_prev vout_last start_last t_last t_end
 write main.raw v(in1) v(in2) v(vout) i(vin1) i(vpin)
 .endc

@@ -60,7 +60,7 @@ Its bench, benches/comparator, sweeps the anode through balance and prints the c
 
 The rest of the rectifier has schematics but no layout yet. `python3 sizing/rectifier.py` (after `make build/netlist/comparator.spice`) sizes the first stage and MS against the output drop at ss and 85 C, with a hand model and ngspice runs of the rectifier with the comparator's schematic, and writes sizing/rectifier.json and sizing/rectifier.md (doc/rectifier.md explains the choice). `python3 cells/rectifier_schematics.py` types out cells/first_stage.sch, cells/active_diode.sch and cells/rectifier.sch, with the symbols of the two stages, from the device table in sizing/rectifier.json. It stops with an error on a table that lacks one of MP1, MP2, MN1, MN2 and MS or puts a device in the wrong cell. The same script writes the rectifier's own symbol, cells/rectifier.sym, for the testbenches. The rectifier's netlist is remade whenever the schematic or symbol of a cell inside it changes.
 
-The main bench, benches/main, drives the rectifier from a floating 100 Hz sine and loads VOUT with 5 uF and 20 kohm. It starts VOUT from a start table that `python3 benches/main/start_table.py` types into the schematic from sizing/rectifier.json, runs until the period-mean VOUT has settled (at most 16 periods), and prints efficiency, drop, reverse share and drift with the energies and charges they are made of. `signoff sim signoff/rectifier.toml main --schematic` runs it on the schematic at every corner, at 2.0 and 3.0 V and with 40 mismatch samples at 2.0 V. `python3 benches/main/option_trial.py` (after `make build`) repeats those runs for each candidate simulator option set and writes benches/main/option_trial.md. doc/rectifier.md gives the bench's figures and run cost.
+The main bench, benches/main, drives the rectifier from a floating 100 Hz sine and loads VOUT with 5 uF and 20 kohm. It starts VOUT from a start table that `python3 benches/main/start_table.py` types into the schematic from sizing/rectifier.json, runs until the period-mean VOUT has settled (at most 16 periods), and prints efficiency, drop, reverse share and drift with the energies and charges they are made of. Its post script, benches/main/post.py, integrates those energies and charges again from the bench's raw file with NumPy and prints meas_gap, and `python3 tests/cases/main_post/make_cases.py` (after `make build`) remakes the script's test cases. `signoff sim signoff/rectifier.toml main --schematic` runs it on the schematic at every corner, at 2.0 and 3.0 V and with 40 mismatch samples at 2.0 V. `python3 benches/main/option_trial.py` (after `make build`) repeats those runs for each candidate simulator option set and writes benches/main/option_trial.md. doc/rectifier.md gives the bench's figures and run cost.
 
 ## Sign-off
 

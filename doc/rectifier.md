@@ -117,13 +117,32 @@ Over the last period of the last round, as `name = number`:
 | energy_in | integral of v(IN1, IN2) times the current that Vin1 delivers |
 | energy_out | integral of v(VOUT) times the pin current through Vpin |
 | charge_forward, charge_reverse | integral of the magnitude of Vin1's current while the source delivers power, and while it takes power back |
-| area_prev, area_last, vout_prev, vout_last | integral of v(VOUT) over the second-last and last periods, and the period means |
+| vout_prev, vout_last | mean of v(VOUT) over the second-last and the last period, with its sign |
 
-It writes main.raw with only the five vectors that these use: v(in1), v(in2), v(vout), i(vin1) and i(vpin), for the NumPy integration of the next step.
+The integrals are trapezoidal. Each is a running integral from ngspice's integ() function, read by meas find at the two ends of the window. We do not use meas integ, because it switches to Simpson's rule wherever three steps are equal. On the same time points, that differs from a trapezoidal integral by up to 1.1e-4 of the energies at the bench's step, which is as large as the tolerance of the NumPy check below. The settle test inside the rounds still uses meas integ, because it only compares two period means.
+
+It writes main.raw with only the five vectors that these use: v(in1), v(in2), v(vout), i(vin1) and i(vpin).
+
+### NumPy check
+
+benches/main/post.py runs after every main run. It reads main.raw with our reader (aldlay/raw.py) and integrates the same six quantities with the trapezoidal rule. The windows are the last 10 ms of the data and the 10 ms before, with each end interpolated linearly. It then prints meas_gap, the largest ratio of the difference from what the deck printed to the quantity's tolerance. The tolerance is 0.01 % of the NumPy value plus a floor: 1e-7 of the input energy for the energies, 1e-7 of the forward charge for the charges, and 1 uV for the period means. A gap of 1 or less agrees. The script exits non-zero on a missing, empty, truncated or garbled raw file, on a vector that the deck did not save, on data shorter than two periods, and on a quantity that the deck did not print. It takes its window from the data and the 10 ms period, and never from the deck's printed times, so a deck that integrates over the wrong window is caught.
+
+The test cases (tests/cases/main_post, made by its make_cases.py) are runs of the bench's own lines on the diode bridge of tests/test_main_bench.py at 250 steps a period. Each deck error below changes only what the deck prints, and the script checks that the raw vectors are unchanged:
+
+| Case | Deck error | meas_gap |
+|---|---|---|
+| settled | none | 0.0065 |
+| drifting (3 Hz current into VOUT, 16 periods) | none | 0.011 |
+| doubled_reverse | reverse charge integrated twice over | 2.26 |
+| half_window | last-period window cut to its second half | 4995 |
+| swapped_sign | source current taken with the wrong sign | 1.0e7 |
+| swapped_periods | the two period means exchanged, on the drifting run | 92 |
+
+The doubled reverse charge only just passes 1, because the bridge takes back little charge. Its floor is 1e-7 of a forward charge that is about 1e5 times larger. tests/test_main_post.py also moves each quantity by 0.99 and 1.01 tolerances, and checks that the largest gap wins in either order. It integrates 1.5 V at 100 Hz into 1 kohm (sine_resistor.raw) over one period, on and off the time points, and gets the closed form of 11.25 uJ within 0.01 %.
 
 ### Step and options
 
-The deck states a maximum step of a thousandth of a period (10 us) and a print step of a tenth of that. `signoff sim signoff/rectifier.toml main --schematic --samples 0 --at amplitude=2.0,3.0 --at steps_per_period=1000,10000` ran each corner at both amplitudes with the bench's step and one ten times finer. The finer step moved the efficiency by 0.001 points or less, the drop by 0.03 mV or less, the reverse share by 3.4e-7 points or less and the drift by 5e-5 points or less. Each is under a tenth of its margin (1.49 points, 2.6 mV, 0.2 points and 0.005 points). Because that command sets the amplitude by `--at`, its rows mix the two amplitudes, and it reports output_drop_2v0 as missed at 155.7 mV, which is the 3.0 V drop. The drop row holds at 2.0 V only.
+The deck states a maximum step of a thousandth of a period (10 us) and a print step of a tenth of that. `signoff sim signoff/rectifier.toml main --schematic --samples 0 --at amplitude=2.0,3.0 --at steps_per_period=1000,10000` ran each corner at both amplitudes with the bench's step and one ten times finer. The finer step moved the efficiency by 0.001 points or less, the drop by 0.03 mV or less, the reverse share by 2.5e-7 points or less and the drift by 6.7e-5 points or less. Each is under a tenth of its margin (1.49 points, 2.6 mV, 0.2 points and 0.005 points). Because that command sets the amplitude by `--at`, its rows mix the two amplitudes, and it reports output_drop_2v0 as missed at 155.7 mV, which is the 3.0 V drop. The drop row holds at 2.0 V only.
 
 Node A floats whenever every switch is off, so ngspice stops some runs with a timestep too small as MS turns on. `python3 benches/main/option_trial.py` (after `make build`) runs all 126 runs of `signoff sim signoff/rectifier.toml main --schematic` once for each candidate option set and writes benches/main/option_trial.md, from which this table is copied:
 
@@ -145,21 +164,23 @@ From `signoff sim signoff/rectifier.toml main --schematic`, which ran the three 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | efficiency at 2.0 V (%) | 95.259 | 94.893 | 95.565 | 80 or more |
-| efficiency at 3.0 V (%) | 95.940 | 95.526 | 96.205 | 75 or more |
+| efficiency at 3.0 V (%) | 95.940 | 95.526 | 96.204 | 75 or more |
 | drop at 2.0 V (mV) | 114.44 | 123.79 | 106.52 | 150 or less |
 | drop at 3.0 V (mV, no row) | 139.82 | 155.66 | 129.37 | |
-| reverse share at 2.0 V (%) | 0.00019957 | 0.00018938 | 0.00020919 | 2 or less |
-| reverse share at 3.0 V (%) | 0.00022028 | 0.00021188 | 0.00022882 | |
-| drift, largest of both amplitudes (%) | 5e-05 | 0 | 0 | 0.05 or less |
+| reverse share at 2.0 V (%) | 0.00019947 | 0.00018932 | 0.00020914 | 2 or less |
+| reverse share at 3.0 V (%) | 0.00022026 | 0.00021189 | 0.00022871 | |
+| drift, largest of both amplitudes (%) | 5e-05 | 0 | 5e-05 | 0.05 or less |
+| meas_gap at 2.0 V | 0.0033 | 0.0043 | 0.0039 | 1 or less |
+| meas_gap at 3.0 V | 0.0087 | 0.0112 | 0.0051 | 1 or less |
 
 | 40 samples at 2.0 V | tt | ss | ff |
 |---|---|---|---|
 | efficiency (%) | 95.232 to 95.292 | 94.869 to 94.924 | 95.534 to 95.601 |
 | drop (mV) | 113.89 to 114.86 | 123.26 to 124.18 | 105.93 to 106.98 |
-| reverse share (%) | 0.00019689 to 0.00020922 | 0.00018661 to 0.00020478 | 0.00020677 to 0.00021661 |
-| drift (%) | 0 to 0.00065 | 0 to 0.0009 | 0 to 0.00045 |
+| reverse share (%) | 0.00019683 to 0.00020915 | 0.00018654 to 0.00020469 | 0.00020669 to 0.00021663 |
+| drift (%) | 0 to 0.0007 | 0 to 0.0008 | 5e-05 to 0.00045 |
 
-The worst reverse share over the samples is 0.00021661 % at ff, sample 11. Every run settled in its first round of three periods, because the start table comes from settled runs of the same schematic. So efficiency_2v0, efficiency_3v0, output_drop_2v0, reverse_charge, reverse_charge_mc and settled are met on the schematic at all three corners. They stay in the pending list until the rectifier's layout exists and its extracted netlist meets them. numpy_agreement is not measured yet, because the bench has no NumPy post script.
+The worst reverse share over the samples is 0.00021663 % at ff, sample 11. The largest meas_gap over all 126 runs is 0.0112, at ss and 3.0 V. Every run settled in its first round of three periods, because the start table comes from settled runs of the same schematic. So efficiency_2v0, efficiency_3v0, output_drop_2v0, reverse_charge, reverse_charge_mc, settled and numpy_agreement are met on the schematic at all three corners. They stay in the pending list until the rectifier's layout exists and its extracted netlist meets them.
 
 The reverse share is four orders of magnitude under its limit on this sine source. The piezo source, where the comparator's turn-off matters most, has no bench yet (section Turn-off while A is still above VOUT below). The drop at 2.0 V keeps 26 mV of margin at ss and 27 C. The sizing kept 15 mV at ss and 85 C for wiring and the comparator, and over the samples the drop spreads by about 1 mV.
 
