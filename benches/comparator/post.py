@@ -3,8 +3,6 @@
 
 import argparse
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import numpy as np
 # signoff may start us with a python3 that does not have the project installed
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from aldlay.raw import RawError, read  # noqa: E402
+from aldlay.runlog import RunLogError, printed, read_log, run_files  # noqa: E402
 
 VECTORS = ("v(anode)", "v(cathode)", "v(out)", "i(vcathode)", "i(vanode)")
 RELATIVE = 1e-4
@@ -29,20 +28,6 @@ SLACK = 1e-9
 
 class PostError(Exception):
     pass
-
-
-def printed(text, name):
-    """The last number that the deck printed as 'name = number'"""
-    lines = re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", text, re.MULTILINE)
-    if not lines:
-        raise PostError(f"the deck did not print {name}")
-    try:
-        value = float(lines[-1])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise PostError(f"the deck did not print a number for {name}: {lines[-1].strip()!r}")
-    return value
 
 
 def load(path):
@@ -114,29 +99,19 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--raw", type=Path, help="default $SIGNOFF_DIR/comparator.raw")
     parser.add_argument("--log", type=Path, help="default $SIGNOFF_DIR/run.log")
-    options = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    for name, default in (("raw", "comparator.raw"), ("log", "run.log")):
-        if getattr(options, name) is None:
-            if not folder:
-                raise PostError(f"SIGNOFF_DIR is not set and --{name} is not given")
-            setattr(options, name, Path(folder) / default)
-    return options
+    return run_files(parser.parse_args(argv), {"raw": "comparator.raw", "log": "run.log"})
 
 
 def main(argv=None):
     try:
         options = arguments(argv)
-        try:
-            text = options.log.read_text(errors="replace")
-        except OSError as error:
-            raise PostError(f"{options.log}: cannot read the log ({error.strerror})") from None
+        text = read_log(options.log)
         deck = {name: printed(text, name) for name in FLOOR}
 
         plots = load(options.raw)
         numpy = {"peak_draw_a": peak_draw(plots), "trip_v": falling_trip(plots[2])}
         numpy.update(supply_ua=numpy["peak_draw_a"] * SCALE["supply_ua"], trip_mv=numpy["trip_v"] * SCALE["trip_mv"])
-    except (PostError, RawError) as error:
+    except (PostError, RawError, RunLogError) as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1
 

@@ -4,8 +4,6 @@ meas_gap, the largest disagreement with what the deck printed, in tolerances."""
 
 import argparse
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import numpy as np
 # signoff may start us with a python3 that does not have the project installed
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from aldlay.raw import RawError, integral, read  # noqa: E402
+from aldlay.runlog import RunLogError, printed, read_log, run_files  # noqa: E402
 
 VECTORS = ("time", "v(in1)", "v(in2)", "v(vout)", "i(vin1)", "i(vpin)")
 QUANTITIES = ("energy_in", "energy_out", "charge_forward", "charge_reverse", "vout_prev", "vout_last")
@@ -25,20 +24,6 @@ PERIOD = 0.01
 
 class PostError(Exception):
     pass
-
-
-def printed(text, name):
-    """The first number of the last line that the deck printed as 'name = number'"""
-    lines = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S*)", text, re.MULTILINE)
-    if not lines:
-        raise PostError(f"the deck did not print {name}")
-    try:
-        value = float(lines[-1])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise PostError(f"the deck did not print a number for {name}: {lines[-1]!r}")
-    return value
 
 
 def load(path):
@@ -93,13 +78,7 @@ def arguments(argv):
     parser.add_argument("--raw", type=Path, help="default $SIGNOFF_DIR/main.raw")
     parser.add_argument("--log", type=Path, help="default $SIGNOFF_DIR/run.log")
     parser.add_argument("--period", type=float, default=PERIOD, help="source period in s (default 0.01)")
-    options = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    for name, default in (("raw", "main.raw"), ("log", "run.log")):
-        if getattr(options, name) is None:
-            if not folder:
-                raise PostError(f"SIGNOFF_DIR is not set and --{name} is not given")
-            setattr(options, name, Path(folder) / default)
+    options = run_files(parser.parse_args(argv), {"raw": "main.raw", "log": "run.log"})
     if not (math.isfinite(options.period) and options.period > 0):
         raise PostError(f"the period must be a positive number of seconds, not {options.period}")
     return options
@@ -108,14 +87,11 @@ def arguments(argv):
 def main(argv=None):
     try:
         options = arguments(argv)
-        try:
-            text = options.log.read_text(errors="replace")
-        except OSError as error:
-            raise PostError(f"{options.log}: cannot read the log ({error.strerror})") from None
+        text = read_log(options.log)
         deck = {name: printed(text, name) for name in QUANTITIES}
         numpy = quantities(load(options.raw), options.period)
         result = gaps(numpy, deck)
-    except (PostError, RawError) as error:
+    except (PostError, RawError, RunLogError) as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1
 

@@ -197,7 +197,7 @@ The user time of the whole rectifier specification on the schematic, each `signo
 | comparator_delay | 3 | 3 s | 0.1 |
 | all | | 2 min 8 s | 15.8 |
 
-The main runs take about 6 s each in user time when 8 share the machine, against 3.7 s alone. If the user time carries over, the 2 cores of CI need about 8 minutes of wall time for the rectifier's simulations on the schematic. CI on 2 cores has not been run. The extracted main run has a budget of 12 s on one core. The schematic run takes 3.7 s here and 8.5 s on the slower machine, and the design review's timing of the schematic with all 160 switch fingers as separate devices took 15.7 s for three periods at a 10 us step. So the budget is not safe on a slow machine once extraction adds its resistors and capacitors. The first extracted run must be timed as soon as the layout exists, and the step check repeated on it.
+The main runs take about 6 s each in user time when 8 share the machine, against 3.7 s alone. The table's main run was made before the NumPy post script was added. With the post script the same command took 1 min 51 s and 10.4 core-minutes, while other runs shared the machine, so the post script adds little to the cost. If the user time carries over, the 2 cores of CI need about 8 minutes of wall time for the rectifier's simulations on the schematic. CI on 2 cores has not been run. The extracted main run has a budget of 12 s on one core. The schematic run takes 3.7 s here and 8.5 s on the slower machine, and the design review's timing of the schematic with all 160 switch fingers as separate devices took 15.7 s for three periods at a 10 us step. So the budget is not safe on a slow machine once extraction adds its resistors and capacitors. The first extracted run must be timed as soon as the layout exists, and the step check repeated on it.
 
 ## Comparator
 
