@@ -23,7 +23,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The faulted output settles near 1.49 V, but a bench that starts it at the clean 1.87 V reads 81 to 87 % after a few periods. A strong MS of about 60 ohm cut twentyfold still gives about 84 % when settled.
      - high
      - Every transient bench settles by count, up to 16 periods, until the period-mean change is under a quarter of the settled limit. The same patch gets a second entry on output_drop_2v0. The sizing script reports what the cut does, and the design is never weakened so that the fault shows.
-     - The main bench (``benches/main/main.sch``) settles by count in rounds of three periods from the sizing's start table, up to 16 periods, and prints its periods. ``tests/test_main_bench.py`` runs it on a diode bridge: a start 1.2 V off settles by restarts, and a run that never settles stops at 16 periods and still prints. The sizing report gives the cut switch 69.9 % and 672.6 mV at typical and 2.0 V (``doc/rectifier.md``). The faults are not planted yet: ``unbuilt:fault:switch_width`` and ``unbuilt:fault:switch_width_drop``.
+     - The main bench (``benches/main/main.sch``) settles by count in rounds of three periods from the sizing's start table, up to 16 periods, and prints its periods. ``tests/test_main_bench.py`` runs it on a diode bridge: a start 1.2 V off settles by restarts, and a run that never settles stops at 16 periods and still prints. The sizing report gives the cut switch 69.9 % and 672.6 mV at typical and 2.0 V (``doc/rectifier.md``). Both entries are planted with ``tests/faults/switch_width.patch`` and judged on the schematic until the layout exists. ``signoff run signoff/rectifier.toml --only faults`` caught switch_width by efficiency_2v0 at 68.35 % and switch_width_drop by output_drop_2v0 at 703.3 mV, both at ss, and every faulted run settled within 12 periods (Rectifier design notes, section Planted faults).
    * - R3. The NumPy agreement rows could not fail on small figures
      - reverse_pct (0.005 to 0.02 %) and drift_pct (about 0.002 %) lie under a floor of 0.01 points, so a doubled reverse integral or two swapped periods still gave a gap under 1.
      - high
@@ -108,7 +108,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - The patch cuts MS twentyfold in the schematic, and the layout script then draws 20 um of switch with the clean design's peak current. The generator refuses 6 mA on 20 drain contacts, so the fault's build fails and counts as no catch.
      - high
      - The patch also divides MS's currents in the sizing output by twenty, so the faulted copy draws.
-     - ``unbuilt:fault:switch_width`` and ``unbuilt:fault:switch_width_drop``.
+     - ``tests/faults/switch_width.patch`` sets MS to one 7 um finger in the sizing output as in the schematic and divides its mean, RMS and largest currents there by twenty. No layout reads them yet, so the faulted copy has not been drawn: ``unbuilt:rectifier:rectifier``.
    * - R20. Sizing for 135 mV at the slow corner left the slow and hot crossing over the drop row
      - The path loses about 14 mV more at ss and 85 C, so a point sized to 135 mV at ss and 27 C gives about 149 mV there on the schematic, and about 164 mV with the 15 mV kept for wiring and the comparator.
      - high

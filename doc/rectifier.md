@@ -178,6 +178,24 @@ The user time of the whole rectifier specification on the schematic, each `signo
 
 The main runs take about 6 s each in user time when 8 share the machine, against 3.7 s alone. If the user time carries over, the 2 cores of CI need about 8 minutes of wall time for the rectifier's simulations on the schematic. CI on 2 cores has not been run. The extracted main run has a budget of 12 s on one core. The schematic run takes 3.7 s here and 8.5 s on the slower machine, and the design review's timing of the schematic with all 160 switch fingers as separate devices took 15.7 s for three periods at a 10 us step. So the budget is not safe on a slow machine once extraction adds its resistors and capacitors. The first extracted run must be timed as soon as the layout exists, and the step check repeated on it.
 
+### Planted faults
+
+Three faults of the rectifier configuration are judged on the main bench. switch_width cuts MS to one 7 um finger (tests/faults/switch_width.patch) and is judged twice, on efficiency_2v0 and, as switch_width_drop, on output_drop_2v0. comparator_swap exchanges the comparator's anode and cathode in the active diode (tests/faults/comparator_swap.patch), which also moves the comparator's supply onto node A. MS then conducts for much of the time that VOUT is above node A, and the forward charge passes through MS's body diode. Their build is `make build/netlist/rectifier.spice`. The bench deck is not remade, because signoff puts the rectifier's schematic netlist ahead of the deck and ngspice ignores the deck's own copies of first_stage and active_diode as redefinitions.
+
+Until the rectifier has a layout, signoff judges these faults on the schematic items (efficiency_2v0/schematic and so on), which pass on the clean design. `signoff run signoff/rectifier.toml --only faults` caught all three at every corner. The figures at 2.0 V, from that run and from `signoff sim signoff/rectifier.toml main --schematic --samples 0` on a patched copy of the project, which gave the same values:
+
+| Figure at 2.0 V | tt | ss | ff | Row |
+|---|---|---|---|---|
+| efficiency, switch_width (%) | 69.89 | 68.35 | 71.38 | at least 80 |
+| drop, switch_width (mV) | 672.6 | 703.3 | 641.0 | at most 150 |
+| reverse share, comparator_swap (%) | 35.02 | 25.31 | 44.78 | at most 2 |
+| periods run, switch_width | 9 | 9 | 12 | |
+| periods run, comparator_swap | 6 | 16 | 9 | |
+
+No faulted run stopped. The comparator_swap run at ss reached the cap of 16 periods with a drift of 0.124 %, so its figure is not settled, but the row fails at tt and ff on settled runs as well. Note that the cut switch still meets efficiency_3v0, with 76.04 % at ss against 75 %, so that row would not catch it.
+
+The faults check, offset_sign included, took 10 min 15 s of wall time and 31.5 core-minutes of user time on 8 shared cores. The four faulted copies ran side by side in 82 to 223 s each. Most of the time went to the clean run of the whole specification, which signoff makes to see which items pass without the faults (530 s).
+
 ## Comparator
 
 | Pin | Meaning |
