@@ -148,14 +148,14 @@ Node A floats whenever every switch is off, so ngspice stops some runs with a ti
 
 | Option set | Runs that stopped | Least efficiency (%) | Greatest drop (mV) | Greatest reverse share (%) | Most periods | Wall time (s) |
 |---|---|---|---|---|---|---|
-| `method=trap reltol=1e-4 rshunt=1e12 cshunt=100f` | 3 of 126: fast_amplitude_2.0_sample_17, typical_amplitude_2.0_sample_18, typical_amplitude_2.0_sample_40 | 94.869 | 155.695 | 0.0696897 | 3 | 49 |
-| `method=gear reltol=1e-4 rshunt=1e12 cshunt=100f` | 2 of 126: fast_amplitude_2.0_sample_2, fast_amplitude_2.0_sample_35 | 94.8688 | 155.668 | 0.000228422 | 3 | 59 |
-| `method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=100f` (the bench's) | 0 of 126 | 94.869 | 155.665 | 0.000228822 | 3 | 87 |
-| `method=gear reltol=1e-4 rshunt=1e12 cshunt=200f` | 2 of 126: fast_amplitude_2.0_sample_40, typical_amplitude_2.0_sample_23 | 94.861 | 155.669 | 0.01651 | 3 | 76 |
-| `method=gear reltol=1e-4 rshunt=1e12 cshunt=300f` | 1 of 126: typical_amplitude_2.0_sample_39 | 94.8513 | 155.695 | 0.0603189 | 3 | 68 |
-| `method=gear reltol=1e-4 rshunt=1e10 cshunt=100f` | 1 of 126: typical_amplitude_2.0_sample_4 | 94.851 | 155.686 | 5.14814e-05 | 3 | 70 |
+| `method=trap reltol=1e-4 rshunt=1e12 cshunt=100f` | 3 of 126: fast_amplitude_2.0_sample_17, typical_amplitude_2.0_sample_18, typical_amplitude_2.0_sample_40 | 94.8694 | 155.696 | 0.0695685 | 3 | 61 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=100f` | 2 of 126: fast_amplitude_2.0_sample_2, fast_amplitude_2.0_sample_35 | 94.8686 | 155.668 | 0.000228493 | 3 | 63 |
+| `method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=100f` (the bench's) | 0 of 126 | 94.8688 | 155.665 | 0.000228709 | 3 | 95 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=200f` | 2 of 126: fast_amplitude_2.0_sample_40, typical_amplitude_2.0_sample_23 | 94.8608 | 155.669 | 0.016511 | 3 | 76 |
+| `method=gear reltol=1e-4 rshunt=1e12 cshunt=300f` | 1 of 126: typical_amplitude_2.0_sample_39 | 94.8513 | 155.696 | 0.0616995 | 3 | 87 |
+| `method=gear reltol=1e-4 rshunt=1e10 cshunt=100f` | 1 of 126: typical_amplitude_2.0_sample_4 | 94.8509 | 155.685 | 5.15251e-05 | 3 | 61 |
 
-Only the bench's set, Gear with reltol 1e-4, trtol 1 and a 100 fF shunt, ran every run. Trapezoidal integration also gave a reverse share of 0.07 % in its worst run, and the 200 fF and 300 fF shunts 0.017 % and 0.06 %, against 0.00023 % with the bench's set. We take these as numerical artefacts at the floating node A, but have not traced them. The choice holds for these 126 runs only, with no retry. A run that stops on another corner, sample or netlist would need a new trial. The sizing's own runs (section Simulator options above) use the same set without trtol.
+Only the bench's set, Gear with reltol 1e-4, trtol 1 and a 100 fF shunt, ran every run. Trapezoidal integration also gave a reverse share of 0.07 % in its worst run, and the 200 fF and 300 fF shunts 0.017 % and 0.062 %, against 0.00023 % with the bench's set. We take these as numerical artefacts at the floating node A, but have not traced them. The choice holds for these 126 runs only, with no retry. A run that stops on another corner, sample or netlist would need a new trial. The sizing's own runs (section Simulator options above) use the same set without trtol. The wall times are rough, because other runs shared the machine during the trial.
 
 ### Figures on the schematic
 
