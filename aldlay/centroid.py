@@ -1,14 +1,8 @@
 """Gate centroids of two nets in a layout, to show that a matched pair is common-centroid.
 
-A gate channel is GatPoly AND Activ. A channel belongs to net N when a source/drain diffusion
-beside it (Activ minus GatPoly, touching the channel) is on N. A channel whose gate poly is on the
-net of a body tie is a dummy and is left out. The body ties are the P+ taps (Activ under pSD outside
-NWell) and the N+ taps (Activ not under pSD inside NWell). A diode-connected device has its gate
-on its own drain, which is no tie net, so it counts. The centroid of a net is the
-area-weighted mean of its channels' centroids, and nets are named by the labels on the Metal1 to
-Metal5 text layers.
-
-    python -m aldlay.centroid GDS NET NET [--cell NAME] [--limit NM]
+The layout's connectivity is extracted, and each gate channel is given to the net of the diffusion
+beside it. The centroid of a net is the area-weighted mean of its channels, leaving out the dummies
+whose gates sit on a body tie.
 """
 
 import argparse

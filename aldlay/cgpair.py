@@ -57,6 +57,8 @@ def draw_common_gate(cell, model, unit_width, unit_length, units, pattern=None, 
     if diode not in DIODES:
         raise ValueError(f"diode {diode!r} must be one of None, 'A' or 'B'")
     if pattern is None:
+        # the default row holds two dummies besides the units, and a huge one is refused before it is built
+        mos.within_reach("units a side", units, matched.row_length(tech, model, finger, gate, 2 * units + 2))
         pattern = default_pattern(units)
     nets = roles(diode)
     row = read_pattern(pattern, units, diode)

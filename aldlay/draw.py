@@ -6,6 +6,7 @@ import klayout.db as db
 
 from .tech import DBU
 
+LARGEST_COORDINATE = 2 ** 31 - 1  # KLayout's coordinates are 32-bit database units
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 

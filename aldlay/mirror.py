@@ -97,8 +97,10 @@ def draw_mirror(cell, model, unit_width, unit_length, input_units, output_units,
     A pattern whose input and output centroids differ is refused unless common_centroid is False."""
     tech = tech or technology()
     finger, gate = matched.check(tech, model, unit_width, unit_length)
-    mos.whole("input units", input_units)
-    mos.whole("output units", output_units)
+    # each count alone first, so a huge one is named
+    for name, units in (("input units", input_units), ("output units", output_units)):
+        mos.whole(name, units)
+        mos.within_reach(name, units, matched.row_length(tech, model, finger, gate, units))
     total = input_units + output_units
     mos.within_reach("input and output units", total, matched.row_length(tech, model, finger, gate, total))
     if pattern is None:

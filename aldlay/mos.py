@@ -5,7 +5,7 @@ import numbers
 from dataclasses import dataclass, field
 
 from . import draw, netlist
-from .tech import nm, technology
+from .tech import DBU, nm, technology
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 STRAPS = ("top", "bottom", "both")
@@ -13,6 +13,10 @@ STRAPS = ("top", "bottom", "both")
 # No primitive is drawn longer or taller than this, which keeps every coordinate far inside
 # KLayout's range and a mistyped size from drawing for minutes.
 LARGEST_UM = 1000
+
+# Past 2**53 nm a float no longer holds every grid point, and near 1e305 um the value overflows on
+# its way to the grid. A value that large is refused by name before any other check trips on it.
+GRID_LIMIT_NM = 2 ** 53
 
 
 @dataclass
@@ -44,6 +48,19 @@ def number(name, value, unit="um"):
     return float(value)
 
 
+def within_grid(name, shown, value_um):
+    """Refuses a finite value in um too large to put on the grid."""
+    if abs(value_um) / DBU > GRID_LIMIT_NM:
+        raise ValueError(f"{name} {shown} lies far outside the largest {LARGEST_UM} um that aldlay draws")
+
+
+def grid_number(name, value):
+    """value as a float in um that nm() can put on the grid, or ValueError naming it"""
+    value = number(name, value)
+    within_grid(name, f"{value:g} um", value)
+    return value
+
+
 def model_name(model):
     if not isinstance(model, str) or model not in MODELS:
         raise ValueError(f"device type {model!r} is unknown; aldlay draws {', '.join(MODELS)}")
@@ -58,7 +75,7 @@ def within_reach(name, value, extent_nm):
 
 
 def on_grid(tech, name, value_um):
-    value_um = number(name, value_um)
+    value_um = grid_number(name, value_um)
     if abs(value_um / (tech.grid * 1e-3) - round(value_um / (tech.grid * 1e-3))) > 1e-6:
         raise ValueError(f"{name} {value_um:g} um is off the {tech.grid} nm grid")
     return nm(value_um)
@@ -116,8 +133,12 @@ def check(tech, model, width, length, fingers, straps, bus_width=0.5):
     whole("fingers", fingers)
     total = on_grid(tech, "width", width)
     gate = on_grid(tech, "length", length)
-    bus = tech.up(nm(number("bus width", bus_width)))
+    bus = tech.up(nm(grid_number("bus width", bus_width)))
     (least, _), (shortest, longest) = kit_range(tech, model)
+    check_length(model, "length", length, gate, shortest, longest)
+
+    # the fingers set the length of the row, so a huge count is refused before the width is judged by it
+    within_reach("fingers", fingers, FingerPlan(tech, model, least, gate, fingers, straps).activ[2])
     widest, reason = widest_finger(tech, model, straps)
     units = f"{fingers} finger{'s' * (fingers > 1)}"
     if total < fingers * least:
@@ -128,12 +149,10 @@ def check(tech, model, width, length, fingers, straps, bus_width=0.5):
                          f"for {units} ({widest / 1000:g} um a finger, {reason})")
     if total % fingers or (total // fingers) % tech.grid:
         raise ValueError(f"width {width:g} um in {fingers} fingers gives a finger width off the {tech.grid} nm grid")
-    check_length(model, "length", length, gate, shortest, longest)
     if bus < tech.nm("Mn_a"):
         raise ValueError(f"bus width {bus_width:g} um is under the Metal2 minimum {tech.nm('Mn_a') / 1000:g} um")
 
-    # the fingers set the length of the row, and the two buses most of its height
-    within_reach("fingers", fingers, FingerPlan(tech, model, least, gate, fingers, straps).activ[2])
+    # the two buses set most of the height
     within_reach("bus width", f"{bus_width:g} um", 2 * bus + total // fingers)
     return total // fingers, gate, bus
 

@@ -107,14 +107,15 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
         raise ValueError(f"lines {lines!r} must order {', '.join(LINES)}")
     space = None
     if line_space is not None:
-        # a huge value would overflow on the grid before the drawing's reach is checked
+        # the row's reach leaves out the lines below it, so their space is held to the largest drawing here
         if mos.number("line space", line_space) > mos.LARGEST_UM:
             raise ValueError(f"line space {line_space:g} um is over the largest {mos.LARGEST_UM} um that aldlay draws")
         space = mos.on_grid(tech, "line space", line_space)
         if space < tech.nm("Mn_e"):
             raise ValueError(f"line space {line_space:g} um is under the {tech.rule('Mn_e'):g} um of Mn.e")
-    mos.whole("A units", a_units)
-    mos.whole("B units", b_units)
+    for name, units in (("A units", a_units), ("B units", b_units)):
+        mos.whole(name, units)
+        mos.within_reach(name, units, matched.row_length(tech, model, finger, gate, units))
     if pattern is None:
         pattern = default_pattern(a_units, b_units)
     row = read_pattern(pattern, a_units, b_units)

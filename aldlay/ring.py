@@ -100,6 +100,8 @@ def _enclosed(tech, around):
         edges = list(around)
     if len(edges) != 4:
         raise ValueError(f"the enclosed box {around!r} needs left, bottom, right and top")
+    for value in edges:
+        mos.within_grid("around", around, mos.number("enclosed box edge", value))
     box = tuple(mos.on_grid(tech, "enclosed box edge", value) for value in edges)
     if box[2] <= box[0] or box[3] <= box[1]:
         raise ValueError(f"the enclosed box {around!r} is empty")
@@ -165,6 +167,14 @@ def draw_ring(cell, kind, around, space=None, width=0.5, pitch=0.36, net=None, l
     mos.within_reach("enclosed box", around, span + 2 * (least_space(tech, kind, inside) + width_nm))
     if space is not None:
         mos.within_reach("space", f"{space:g} um", span + 2 * (space_nm + width_nm))
+
+    # A small box far from the origin passes the checks above, but KLayout raises a TypeError
+    # for a coordinate past its 32-bit range, and the implant reaches beyond the ring.
+    farthest = max(abs(edge) for edge in draw.grow(outer, max(tech.nm("pSD_c1"), tech.nm("NW_e"))))
+    if farthest > draw.LARGEST_COORDINATE:
+        raise ValueError(f"around puts an edge of the ring {farthest / 1000:.3f} um from the origin, past the "
+                         f"{draw.LARGEST_COORDINATE / 1000:.3f} um that a KLayout coordinate reaches")
+
     ring = Ring(cell, kind, net, outer, inner, width_nm, pitch_nm, space_nm, sides=_sides(outer, inner))
     implant, enclosure = ("pSD", tech.nm("pSD_c1")) if kind == "p" else ("NWell", tech.nm("NW_e"))
     for name, side in ring.sides.items():
@@ -187,7 +197,7 @@ def join(ring, box, spread=5.0, tech=None):
     Each strap stays under the wide-line width of M1.e, so the box keeps the plain M1.b space to
     its neighbours. Straps are placed at both ends of the box and at most spread um apart."""
     tech = tech or technology()
-    if not mos.number("spread", spread) > 0:
+    if not mos.grid_number("spread", spread) > 0:
         raise ValueError(f"spread {spread!r} um must be above 0")
     inner = ring.inner
     if not (inner[0] <= box[0] and box[2] <= inner[2] and inner[1] <= box[1] and box[3] <= inner[3]):

@@ -1,12 +1,8 @@
-"""Our own measurement of two kit rules on a built layout: LU.b and the wide-line spacing rules.
+"""Our own measurement of LU.b and the wide-line spacing rules on a built layout.
 
-LU.b is the largest distance from any point of the N+ area outside NWell to the nearest contacted
-P+ substrate tie. We find it by branch and bound over pieces of the area, because the farthest
-point can lie inside the area or in the middle of an edge. The wide-line rules (M1.e, M1.f, Mn.e,
-Mn.f, TM2.bR) take the least space beside the wide part of a metal along a long enough run, derived
-as the kit's deck derives it.
-
-    python -m aldlay.rules GDS... [--cell NAME]
+LU.b is found by branch and bound over pieces of the N+ area, because its farthest point from a
+contacted P+ tie can lie inside the area. The wide-line rules take the least space beside the wide
+part of a metal, which is found as the kit's deck finds it.
 """
 
 import argparse

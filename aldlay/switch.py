@@ -52,6 +52,9 @@ def check(tech, model, width, length, finger_width, rows, peak_current):
         raise ValueError(f"peak current {peak_current!r} mA must be above 0")
     total = mos.on_grid(tech, "width", width)
     finger, gate = mos.unit_range(tech, model, "finger width", finger_width, "length", length)
+
+    # every row is at least a finger high, which bounds a huge count before the width is judged by it
+    mos.within_reach("rows", rows, rows * finger)
     if total < finger * rows:
         raise ValueError(f"width {width:g} um is under the minimum {finger * rows / 1000:g} um, "
                          f"one {finger_width:g} um finger in each of {rows} rows")

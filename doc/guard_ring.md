@@ -15,13 +15,13 @@ ring.draw_ring(cell, "nwell", inner, net="VDD")
 | Parameter | Meaning | Limit |
 |---|---|---|
 | kind | "p" or "nwell" | anything else raises |
-| around | the enclosed box in um (left, bottom, right, top), a klayout DBox, or a Ring drawn before | on the 5 nm grid, not empty |
+| around | the enclosed box in um (left, bottom, right, top), a klayout DBox, or a Ring drawn before | on the 5 nm grid, not empty, and the ring within 2147483.647 um of the origin (KLayout's 32-bit coordinates) |
 | space | from the box, or from the enclosed ring's Activ, to this ring's Activ (um) | at least the clearance below, which is also the default |
 | width | Activ width of the ring (um), 0.5 by default | 0.30 to 1.32 um |
 | pitch | contact pitch along a side (um), 0.36 by default | 0.36 um (twice Cnt.b) up to the pitch that keeps every gap within the ring check's 1 um (1.16 um) |
 | net | the label on the ring's Metal1 | a name, not empty |
 
-The narrowest ring holds one contact with its Activ enclosure (Cnt.a plus twice Cnt.c). The widest holds four rows of contacts across, because Cnt.b1 asks for a larger space in an array of more than four rows and four columns, and a guard ring gains nothing from a wider one. A parameter outside its limit, or a string, NaN or infinity in place of a number, raises ValueError that names it and the limit. No ring is drawn wider or taller than 1000 um.
+The narrowest ring holds one contact with its Activ enclosure (Cnt.a plus twice Cnt.c). The widest holds four rows of contacts across, because Cnt.b1 asks for a larger space in an array of more than four rows and four columns, and a guard ring gains nothing from a wider one. A parameter outside its limit, or a string, NaN or infinity in place of a number, raises ValueError that names it and the limit. No ring is drawn wider or taller than 1000 um. A small box far from the origin passes that limit, so the ring is also held inside KLayout's coordinates, which would otherwise raise a TypeError.
 
 ## Clearance
 

@@ -114,7 +114,9 @@ ratio_nhv and pair_phv_cg are drawn at the sizes of the comparator's sinks (SA a
 
 ## Gate centroids
 
-`python -m aldlay.centroid GDS NET NET [--limit NM]` extracts the connectivity of a layout with klayout.db and prints, for each of two labelled nets, the area and centroid of its gate channels and then their distance. A channel belongs to a net when the diffusion beside it is on that net, and a channel whose gate is on a body tie's net is a dummy and is left out. So the pair is measured on D1 and D2, the mirror on IN and OUT (their gates are both on IN), the ratio row on DA and DB and the common-gate pair on SA and SB. `make test` runs it on all four test cells with a limit of 5 nm, and all four give 0.000 nm. On the same units, AABB over AABB gives 4760 nm, with the D1 centroid to the left of D2's. The tests draw the 9 to 7 row as AAAAAAAAABBBBBBB and the common-gate pair as AAxBB, and the tool must fail both at 5 nm and measure 8 and 3 unit pitches (83040 nm at L = 10 um and 4140 nm at L = 1 um) in either order of the nets, the distances that the generators' own centroid arithmetic predicts.
+`python -m aldlay.centroid GDS NET NET [--cell NAME] [--limit NM]` extracts the connectivity of a layout with klayout.db and prints, for each of two labelled nets, the area and centroid of its gate channels and then their distance. The nets are named by the labels on the Metal1 to Metal5 text layers. A gate channel is GatPoly over Activ, and it belongs to a net when the diffusion beside it (Activ outside GatPoly and the ties, touching the channel) is on that net. The centroid of a net is the area-weighted mean of its channels' centroids.
+
+A channel whose gate is on a body tie's net is a dummy and is left out. The body ties are the P+ taps (Activ under pSD outside NWell) and the N+ taps (Activ not under pSD inside NWell). A diode-connected device has its gate on its own drain, which is no tie net, so its channels count. So the pair is measured on D1 and D2, the mirror on IN and OUT (their gates are both on IN), the ratio row on DA and DB and the common-gate pair on SA and SB. `make test` runs it on all four test cells with a limit of 5 nm, and all four give 0.000 nm. On the same units, AABB over AABB gives 4760 nm, with the D1 centroid to the left of D2's. The tests draw the 9 to 7 row as AAAAAAAAABBBBBBB and the common-gate pair as AAxBB, and the tool must fail both at 5 nm and measure 8 and 3 unit pitches (83040 nm at L = 10 um and 4140 nm at L = 1 um) in either order of the nets, the distances that the generators' own centroid arithmetic predicts.
 
 ## Mismatch
 

@@ -13,7 +13,7 @@
 
 The finger width must hold one contact with its Activ enclosure (Cnt.a plus twice Cnt.c, 0.30 um). Its upper limit is the kit's model range for both devices (nmosHV_maxW and pmosHV_maxW in the kit's device table, 10 um), the same limit that the switch arrays and the matched units keep. LU.a and LU.b would allow more, because the tie below the fingers keeps even a 19.42 um finger (19.57 um without a bottom strap) within reach. The length has the same 10 um ceiling (maxL).
 
-A parameter outside its limit raises ValueError, and the message names the parameter as the caller gave it and the limit (for example "width 60 um is over the maximum 40 um for 4 fingers (10 um a finger, the kit's model range)"). A string, NaN or an infinity in place of a number raises in the same way. No primitive is drawn longer or taller than 1000 um (`mos.LARGEST_UM`), which keeps a mistyped size from drawing for minutes or overrunning KLayout's coordinates. For draw_mos that bounds the finger count, about 1200 fingers at the shortest NMOS length and 96 at L = 10 um.
+A parameter outside its limit raises ValueError, and the message names the parameter as the caller gave it and the limit (for example "width 60 um is over the maximum 40 um for 4 fingers (10 um a finger, the kit's model range)"). A string, NaN or an infinity in place of a number raises in the same way. No primitive is drawn longer or taller than 1000 um (`mos.LARGEST_UM`), which keeps a mistyped size from drawing for minutes or overrunning KLayout's coordinates. For draw_mos that bounds the finger count, about 1200 fingers at the shortest NMOS length and 96 at L = 10 um. A size beyond 2**53 nm (about 9e12 um, such as 1e308) cannot be put on the grid exactly or at all, so every drawing function refuses it by name before any other check, and a finger, row or unit count is held to the 1000 um before the width is judged by it.
 
 ## Structure
 
