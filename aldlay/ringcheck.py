@@ -1,22 +1,9 @@
-"""Guard rings and body ties of a layout, judged from the drawing.
+"""Guard rings, body ties and gateless Activ of a layout, judged from the drawing.
 
-No extraction or simulation sees a missing ring side, or a tie that has lost its contacts or its
-metal, so we read every tie of the flattened cell: the P+ ties ((Activ AND pSD) NOT NWell) and the
-N+ ties ((Activ NOT pSD) AND NWell). A tie with one rectangular hole in a rectangular hull is a
-closed ring of four sides, a rectangle is a strip with one side along its length, any other shape
-without a hole is an open ring, and other shapes with holes are not judged.
-
-The largest gap of a side is the longest stretch along it, its two ends included, that no contact
-centred in the side covers. It must stay within CONTACT_GAP_UM (1.0 um) and within the side's
-contact pitch, because one lost contact at a dense pitch leaves a gap well under 1 um. The pitch is
-the most frequent step between the distinct contact starts along the side between its corners,
-and the smaller step where two are equally frequent. The corners are left out because the contact
-rows of the adjoining sides cross them at their own spacing. A side with fewer than two distinct
-starts there has no pitch, so only the fixed limit applies to it. A gap equal to a limit passes.
-A side over either limit gives one finding, against the smaller of its limits (the fixed one when
-the two are equal).
-
-The tie must also reach a labelled pin on Metal1 to Metal5 through contacts, metal and vias alone.
+Every merged P+ and N+ tie is read as a closed ring, an open ring or a strip, and each side must
+keep its contact gaps within its own pitch and 1 um and reach a labelled pin through metal. Activ
+without a gate that is no tie of its region (N+ outside NWell, P+ inside it) is reported as well.
+The design notes on guard rings give the method.
 
     python -m aldlay.ringcheck GDS [--cell NAME] [--rings N]
 """
@@ -29,7 +16,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .tech import KitError, technology
-from .wiring import LayoutError, Wiring, load, taps
+from .wiring import LayoutError, Wiring, load, region, taps
 
 CONTACT_GAP_UM = 1.0
 IMPLANTS = ("P+", "N+")
@@ -202,6 +189,16 @@ def judge_tie(shape, polygon, contacts, pins, dbu):
     return findings, details
 
 
+def stray_activ(layout, cell, tech):
+    """(polygon, implant, finding) of each piece of gateless Activ that is no tie of its region. Such
+    a piece breaks no kit rule and no net, but the devices beside it lose their close body tie."""
+    activ, implant, well = (region(layout, cell, tech, name) for name in ("Activ", "pSD", "NWell"))
+    gateless = activ.merged().not_interacting(activ & region(layout, cell, tech, "GatPoly"))
+    pieces = [((gateless - implant) - well, "N+", "Activ without a gate is N+ outside NWell"),
+              ((gateless & implant) & well, "P+", "Activ without a gate is P+ inside NWell")]
+    return [(polygon, kind, finding) for found, kind, finding in pieces for polygon in found.merged().each()]
+
+
 def judge(path, cell=None, rings=None, tech=None):
     """Every ring and tie strip of the top cell (or cell) of the layout at path, with its findings."""
     if rings is not None and rings < 0:
@@ -236,10 +233,14 @@ def judge(path, cell=None, rings=None, tech=None):
                 findings, details = judge_tie(shape, polygon, inside, connectivity.pins(kind, polygon), dbu)
                 tie = Tie(shape, kind, box, tuple(findings), details)
             judged.append(((hull.bottom, hull.left, hull.right, hull.top, kind), tie))
+    for polygon, implant, finding in stray_activ(layout, found, tech):
+        hull = polygon.bbox()
+        box = tuple(value * dbu for value in (hull.left, hull.bottom, hull.right, hull.top))
+        judged.append(((hull.bottom, hull.left, hull.right, hull.top, implant), Tie("activ", implant, box, (finding,))))
     judged.sort(key=lambda item: item[0])
 
     notes = []
-    if not judged:
+    if not any(tie.shape in ("ring", "strip") for _, tie in judged):
         notes.append("no ring and no tie strip")
     if rings is not None and closed != rings:
         notes.append(f"{plural(closed, 'closed ring')}, {rings} expected")

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from aldlay import draw, mirror, mos, pair, switch
+from aldlay import ring as ring_drawing
 from aldlay.ringcheck import CONTACT_GAP_UM, RingError, judge, main
 from aldlay.wiring import region
 
@@ -467,11 +468,13 @@ def substrate(sketch):
     strip(sketch, (0, -2000, HULL[2], -1500))
 
 
-@pytest.mark.parametrize("neighbour", [diffusion, substrate], ids=["diffusion", "substrate"])
-def test_no_path_but_metal(tech, tmp_path, neighbour):
+@pytest.mark.parametrize("neighbour, stray", [(diffusion, ["activ N+ 5.000 -2.000 8.000 0.000 um: Activ without a gate is N+ outside NWell"]),
+                                               (substrate, [])], ids=["diffusion", "substrate"])
+def test_no_path_but_metal(tech, tmp_path, neighbour, stray):
     result = check(tech, tmp_path, lambda sketch: ring(sketch, label=None), neighbour)
     assert lines(result)[-1] == f"ring P+ {um(HULL)} um: no metal reaches a labelled pin"
-    assert result.findings == 1
+    assert [line for line in lines(result) if line.startswith("activ")] == stray
+    assert result.findings == 1 + len(stray)
 
 
 # Shapes that cannot be judged
@@ -500,8 +503,167 @@ def test_no_tie(tech, tmp_path):
     sketch.box("Metal1", (0, 0, 1000, 1000))
     sketch.box("Activ", (0, 2000, 1000, 3000))
     path = sketch.write(tmp_path / "bare.gds")
-    assert judge(path).lines() == ["ringcheck rings: 0 closed rings, 0 open rings, 0 tie strips, 1 finding: no ring and no tie strip"]
+    assert judge(path).lines() == ["activ N+ 0.000 2.000 1.000 3.000 um: Activ without a gate is N+ outside NWell",
+                                   "ringcheck rings: 0 closed rings, 0 open rings, 0 tie strips, 2 findings: no ring and no tie strip"]
     assert main([str(path), "--rings", "0"]) == 1
+
+
+# Gateless Activ that is no tie of its region
+
+
+N_OUTSIDE = "Activ without a gate is N+ outside NWell"
+P_INSIDE = "Activ without a gate is P+ inside NWell"
+
+
+def strays(result):
+    return [line for line in lines(result) if line.startswith("activ ")]
+
+
+def test_diffusion_of_each_kind(tech, tmp_path):
+    def islands(sketch):
+        strip(sketch)
+        sketch.box("Activ", (0, 2000, 1000, 2500))
+        sketch.box("NWell", (3000, 1700, 6000, 2800))
+        sketch.box("Activ", (3500, 2000, 4500, 2500))
+        sketch.box("pSD", (3500, 2000, 4500, 2500))
+
+    result = check(tech, tmp_path, islands)
+    assert strays(result) == [f"activ N+ 0.000 2.000 1.000 2.500 um: {N_OUTSIDE}", f"activ P+ 3.500 2.000 4.500 2.500 um: {P_INSIDE}"]
+    assert result.findings == 2
+
+
+def test_ties_of_their_region_and_gates_pass(tech, tmp_path):
+    def clean(sketch):
+        strip(sketch)
+        strip(sketch, (0, 2000, HULL[2], 2000 + BAND), implant="N+", label="VDD")
+        # a transistor of each kind: its diffusion holds a gate
+        sketch.box("Activ", (0, 5000, 2000, 6000))
+        sketch.box("GatPoly", (900, 4800, 1100, 6200))
+        sketch.box("NWell", (2700, 4700, 5300, 6300))
+        sketch.box("Activ", (3000, 5000, 5000, 6000))
+        sketch.box("pSD", (3000, 5000, 5000, 6000))
+        sketch.box("GatPoly", (3900, 4800, 4100, 6200))
+
+    result = check(tech, tmp_path, clean)
+    assert result.findings == 0, "\n".join(result.lines())
+    assert strays(result) == []
+
+
+def test_diffusion_across_the_well_edge(tech, tmp_path):
+    def across(sketch):
+        strip(sketch)
+        sketch.box("NWell", (2000, 1500, 5000, 3500))
+        sketch.box("Activ", (1000, 2000, 4000, 2500))
+
+    result = check(tech, tmp_path, across)
+    assert strays(result) == [f"activ N+ 1.000 2.000 2.000 2.500 um: {N_OUTSIDE}"]
+
+
+def without_implant(layout, cell, tech, tie):
+    """cell flattened, with the pSD over the box tie cut away"""
+    cell.flatten(True)
+    index = draw.layer_index(layout, tech, "pSD")
+    implant = db.Region(cell.shapes(index)) - db.Region(tie.enlarged(400, 400))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(implant)
+
+
+def p_strips(layout, cell, tech):
+    activ, implant, well = (region(layout, cell, tech, name) for name in ("Activ", "pSD", "NWell"))
+    return sorted(((activ & implant) - well).merged().each(), key=lambda polygon: polygon.bbox().bottom)
+
+
+@pytest.mark.parametrize("tie", [0, 1])
+def test_pair_tie_without_its_implant(tech, tmp_path, tie):
+    layout = draw.new_layout()
+    cell = layout.create_cell("pair_nhv_cc")
+    pair.draw_pair(cell, "sg13_hv_nmos", 2, 2, 4, pattern="ABBA/BAAB")
+    strips = p_strips(layout, cell, tech)
+    assert len(strips) == 2
+    without_implant(layout, cell, tech, strips[tie].bbox())
+    path = tmp_path / "pair_nhv_cc.gds"
+    draw.write(layout, path)
+
+    result = judge(path)
+    hull = strips[tie].bbox()
+    assert strays(result) == [f"activ N+ {um((hull.left, hull.bottom, hull.right, hull.top))} um: {N_OUTSIDE}"]
+    assert result.findings == 1
+    assert sum(line.startswith("strip P+ ") and line.endswith(": ok") for line in lines(result)) == 1
+
+
+@pytest.mark.parametrize("row", [0, 1])
+def test_switch_tie_strip_without_its_implant(tech, tmp_path, row):
+    layout = draw.new_layout()
+    cell = layout.create_cell("switch_nhv_400")
+    array = switch.draw_switch(cell, "sg13_hv_nmos", 400, 2, 10, rows=2)
+    tie = db.Box(*array.row.terminals["B"][1]).moved(0, row * array.pitch)
+    [strip_polygon] = [polygon for polygon in p_strips(layout, cell, tech) if polygon.bbox().overlaps(tie)]
+    without_implant(layout, cell, tech, strip_polygon.bbox())
+    path = tmp_path / "switch_nhv_400.gds"
+    draw.write(layout, path)
+
+    result = judge(path)
+    hull = strip_polygon.bbox()
+    assert strays(result) == [f"activ N+ {um((hull.left, hull.bottom, hull.right, hull.top))} um: {N_OUTSIDE}"]
+    assert result.findings == 1
+
+
+def ring_p_nmos(layout):
+    cell = layout.create_cell("ring_p_nmos")
+    device = mos.draw_mos(cell, "sg13_hv_nmos", 10, 0.45, 4, straps="both", labels=False)
+    ring_drawing.body_ring(cell, device, net="VSS")
+    return cell
+
+
+def test_body_strip_inside_a_p_ring_without_its_implant(tech, tmp_path):
+    layout = draw.new_layout()
+    cell = ring_p_nmos(layout)
+    strips = [polygon for polygon in p_strips(layout, cell, tech) if polygon.holes() == 0]
+    assert len(strips) == 1
+    without_implant(layout, cell, tech, strips[0].bbox())
+    path = tmp_path / "ring_p_nmos.gds"
+    draw.write(layout, path)
+
+    result = judge(path, rings=1)
+    hull = strips[0].bbox()
+    stray = f"activ N+ {um((hull.left, hull.bottom, hull.right, hull.top))} um: {N_OUTSIDE}"
+    assert strays(result) == [stray]
+    assert result.findings == 1
+    assert result.closed == 1
+
+    # as make rings runs it
+    done = run(path, "--rings", 1)
+    assert done.returncode == 1 and stray in done.stdout.splitlines()
+
+
+def test_pmos_body_tie_turned_p_plus(tech, tmp_path):
+    layout = draw.new_layout()
+    cell = layout.create_cell("mos_phv_nf8")
+    mos.draw_mos(cell, "sg13_hv_pmos", 20, 1, 8, straps="top")
+    activ, implant, well = (region(layout, cell, tech, name) for name in ("Activ", "pSD", "NWell"))
+    [body] = ((activ - implant) & well).merged().each()
+    cell.shapes(draw.layer_index(layout, tech, "pSD")).insert(body.bbox().enlarged(300, 300))
+    path = tmp_path / "mos_phv_nf8.gds"
+    draw.write(layout, path)
+
+    result = judge(path)
+    hull = body.bbox()
+    assert strays(result) == [f"activ P+ {um((hull.left, hull.bottom, hull.right, hull.top))} um: {P_INSIDE}"]
+
+
+@pytest.mark.parametrize("name", ["ring_p_nmos", "ring_nw_nmos"])
+def test_rings_and_pmos_ties_of_built_cells_pass(tech, tmp_path, name):
+    layout = draw.new_layout()
+    cell = ring_p_nmos(layout) if name == "ring_p_nmos" else None
+    if cell is None:
+        cell = layout.create_cell(name)
+        device = mos.draw_mos(cell, "sg13_hv_nmos", 10, 0.45, 4, straps="both", labels=False)
+        inner = ring_drawing.body_ring(cell, device, net="VSS")
+        ring_drawing.draw_ring(cell, "nwell", inner, net="VDD")
+    path = tmp_path / f"{name}.gds"
+    draw.write(layout, path)
+    result = judge(path)
+    assert result.findings == 0, "\n".join(result.lines())
 
 
 # Broken input

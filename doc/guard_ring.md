@@ -66,7 +66,7 @@ The N-well ring of ring_nw_nmos is on its own pin VDD, which the schematic holds
 
 A merged tie shape with one rectangular hole in a rectangular hull is a closed ring with four sides. A plain rectangle is a tie strip, as every primitive draws below its devices. Any other shape is an open ring and is reported as not closed.
 
-Along each side of a ring, and along a strip, the largest stretch without a contact must stay within two limits. The first is the side's own contact pitch, so that one lost contact is seen. The check finds the pitch as the most frequent step between the contacts of the side, counted between its corners, because the rows of the adjoining sides cross the corners at their own spacing. The second is a fixed 1 um, which holds where the pitch itself is sparse or a side has too few contacts to give one. A tie without contacts is reported too. The contacts of a tie must also reach a labelled pin through Metal1 to Metal5 and their vias, since a tie whose metal is cut still passes DRC and LVS (the substrate is one net). `--rings N` gives the number of closed rings that the cell must hold. This catches two opposite sides missing, which leaves two strips that look like ties.
+Along each side of a ring, and along a strip, the largest stretch without a contact must stay within two limits. The first is the side's own contact pitch, so that one lost contact is seen. The check finds the pitch as the most frequent step between the contacts of the side, counted between its corners, because the rows of the adjoining sides cross the corners at their own spacing. The second is a fixed 1 um, which holds where the pitch itself is sparse or a side has too few contacts to give one. Where two steps are equally frequent the smaller one is the pitch. The largest stretch counts the two ends of the side, a gap equal to a limit passes, and a side over both limits gives one finding, against the smaller limit (the fixed one when the two are equal). A tie without contacts is reported too. The contacts of a tie must also reach a labelled pin through Metal1 to Metal5 and their vias, since a tie whose metal is cut still passes DRC and LVS (the substrate is one net). `--rings N` gives the number of closed rings that the cell must hold. This catches two opposite sides missing, which leaves two strips that look like ties.
 
 The check prints one line for each ring and strip, then a summary, and exits 1 on any finding and 2 when it cannot read its input:
 
@@ -78,5 +78,17 @@ ringcheck ring_nw_nmos: 2 closed rings (2 expected), 0 open rings, 1 tie strip, 
 ```
 
 A lost contact reads, for example, "largest gap 0.520 um on the top side over its 0.340 um pitch".
+
+### Activ that is no tie
+
+A body tie that loses its implant breaks no kit rule and no net. Without pSD a P+ strip becomes N+ diffusion on the body net, and with pSD an N+ strip in the NWell becomes P+. The tie lists above then simply lose it, and the cell passes while another tie or a ring remains, although the devices next to the strip have lost their close body tie. So the check also reports every merged Activ shape that holds no gate (no GatPoly over it) and is no tie of its region. That is Activ outside NWell and not under pSD, or Activ inside NWell and under pSD. The line gives the box of each such piece. Here pair_nhv_cc has lost the pSD of its lower tie, and the upper tie remains:
+
+```
+activ N+ -1.590 -7.250 16.170 -6.950 um: Activ without a gate is N+ outside NWell
+strip P+ -1.590 3.700 16.170 4.000 um: pin B, 52 contacts, largest gap 0.180 um, pitch 0.340 um: ok
+ringcheck pair_nhv_cc: 0 closed rings, 0 open rings, 1 tie strip, 1 finding
+```
+
+A shape that straddles the NWell edge or is only partly implanted is cut into its pieces, and each wrong piece is reported. The check does not look at diffusion that holds a gate, so a transistor with the wrong implant, or a tie butted against a source, is left to LVS and to our LU.b measurement. It does not see a tie that has the right implant but sits too far from its devices either, which is LU.b's job too.
 
 `make test` runs it (as `make rings`) on every primitive test cell, with one closed ring expected in ring_p_nmos, two in ring_nw_nmos and none elsewhere. The ring_side fault of the primitives sign-off removes the left side of every P+ ring in the generator, rebuilds ring_p_nmos and expects `make rings RING_CELLS=ring_p_nmos` to fail with "not closed".
