@@ -53,14 +53,16 @@ test: build
 	$(MAKE) kitrules
 	$(MAKE) signoff
 
-# guard rings and body ties of the built cells; RINGS_cell is the number of closed rings it holds.
+# guard rings and body ties of the built cells; RINGS_cell is the number of closed rings it holds,
+# and RING_PITCH_cell the contact pitch in um of its rings where they are not drawn at the default.
 # It reads the layouts and remakes none, so a fault that rebuilds one cell has it checked alone.
 RING_CELLS := $(PRIMITIVE_CELLS) comparator
 RINGS_ring_p_nmos := 1
 RINGS_ring_nw_nmos := 2
 RINGS_comparator := 2
 rings: $(VENV)/installed
-	@status=0; $(foreach cell,$(RING_CELLS),$(PYTHON) -m aldlay.ringcheck build/gds/$(cell).gds --rings $(or $(RINGS_$(cell)),0) || status=1;) exit $$status
+	@status=0; $(foreach cell,$(RING_CELLS),$(PYTHON) -m aldlay.ringcheck build/gds/$(cell).gds --rings $(or $(RINGS_$(cell)),0) \
+		$(if $(RING_PITCH_$(cell)),--ring-pitch $(RING_PITCH_$(cell))) || status=1;) exit $$status
 
 # our own LU.b and wide-line spacing figures of every built layout; the kit's deck still runs in signoff
 kitrules: $(VENV)/installed

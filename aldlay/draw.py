@@ -90,10 +90,17 @@ def _start(tech, low, high, count, size, space):
     return first if count and first + span <= high else None
 
 
+def cut_pitch(tech, cut):
+    """Step in nm between neighbouring cuts of a row, as cut_layout places them."""
+    size_rule, space_rule, _, _ = CUTS[cut]
+    return tech.nm(size_rule) + tech.nm(space_rule)
+
+
 def cut_layout(tech, cut, box):
     """Positions of the cuts that fit in box (already shrunk by the enclosure), on the grid."""
     size_rule, space_rule, array_rule, limit = CUTS[cut]
     size, space = tech.nm(size_rule), tech.nm(space_rule)
+    step = cut_pitch(tech, cut)
     width, height = box[2] - box[0], box[3] - box[1]
     columns, rows = _fit(width, size, space), _fit(height, size, space)
     row_space = space
@@ -110,8 +117,7 @@ def cut_layout(tech, cut, box):
         bottom = _start(tech, box[1], box[3], rows, size, row_space)
     if left is None or bottom is None:
         return []
-    return [(left + i * (size + space), bottom + j * (size + row_space),
-             left + i * (size + space) + size, bottom + j * (size + row_space) + size)
+    return [(left + i * step, bottom + j * (size + row_space), left + i * step + size, bottom + j * (size + row_space) + size)
             for i in range(columns) for j in range(rows)]
 
 

@@ -3,11 +3,14 @@
 from dataclasses import dataclass, field
 
 from . import draw, mos
-from .ringcheck import CONTACT_GAP_UM
 from .tech import nm, technology
 
 KINDS = {"p": "P+ substrate ring", "nwell": "N-well ring"}
 NETS = {"p": "VSS", "nwell": "VDD"}
+PITCH = 0.36  # um, contact pitch along a side
+
+# The ring check holds every tie to this longest stretch without a contact, whatever its pitch.
+CONTACT_GAP_UM = 1.0
 
 # Least space from what a ring encloses to the ring's Activ, as sums of kit rules. An unknown box
 # may hold any layer at its edge, so the ring keeps the widest of them: a thick-oxide NFET gate
@@ -53,11 +56,28 @@ def rows_across(tech, width):
     return rows, tech.down((width - span) // 2), span
 
 
+def check_pitch(tech, pitch):
+    """The contact pitch of pitch um along a side in nm; raises ValueError outside its limits."""
+    pitch_nm = mos.on_grid(tech, "contact pitch", pitch)
+    contact = tech.nm("Cnt_a")
+
+    # The run of a side ends up to Cnt.b plus half a pitch from the corner block, and the ring
+    # check takes a gap over the pitch for a missing contact, so the pitch is at least 2 Cnt.b.
+    closest = max(contact + tech.nm("Cnt_b"), 2 * tech.nm("Cnt_b"))
+    farthest = contact + nm(CONTACT_GAP_UM)
+    if pitch_nm < closest:
+        raise ValueError(f"contact pitch {pitch:g} um is under the minimum {closest / 1000:g} um")
+    if pitch_nm > farthest:
+        raise ValueError(f"contact pitch {pitch:g} um leaves gaps over the ring check's {CONTACT_GAP_UM:g} um "
+                         f"(largest pitch {farthest / 1000:g} um)")
+    return pitch_nm
+
+
 def check(tech, kind, width, pitch, space, inside=None):
     """Raises ValueError for a parameter outside its limit; returns width, pitch and space in nm."""
     if not isinstance(kind, str) or kind not in KINDS:
         raise ValueError(f"ring kind {kind!r} is unknown; aldlay draws {', '.join(KINDS)}")
-    width_nm, pitch_nm = mos.on_grid(tech, "ring width", width), mos.on_grid(tech, "contact pitch", pitch)
+    width_nm = mos.on_grid(tech, "ring width", width)
     contact = tech.nm("Cnt_a")
 
     narrowest = max(tech.nm("Act_a"), contact + 2 * tech.nm("Cnt_c"),
@@ -69,16 +89,7 @@ def check(tech, kind, width, pitch, space, inside=None):
         raise ValueError(f"ring width {width:g} um is under the minimum {narrowest / 1000:g} um")
     if width_nm > widest:
         raise ValueError(f"ring width {width:g} um is over the {widest / 1000:g} um that holds {most} contact rows")
-
-    # The run of a side ends up to Cnt.b plus half a pitch from the corner block, and the ring
-    # check takes a gap over the side's pitch for a missing contact, so the pitch is at least 2 Cnt.b.
-    closest = max(contact + tech.nm("Cnt_b"), 2 * tech.nm("Cnt_b"))
-    farthest = contact + nm(CONTACT_GAP_UM)
-    if pitch_nm < closest:
-        raise ValueError(f"contact pitch {pitch:g} um is under the minimum {closest / 1000:g} um")
-    if pitch_nm > farthest:
-        raise ValueError(f"contact pitch {pitch:g} um leaves gaps over the ring check's {CONTACT_GAP_UM:g} um "
-                         f"(largest pitch {farthest / 1000:g} um)")
+    pitch_nm = check_pitch(tech, pitch)
 
     least = least_space(tech, kind, inside)
     if space is None:
@@ -151,7 +162,7 @@ def _contacts(tech, name, side, width, pitch):
     return boxes
 
 
-def draw_ring(cell, kind, around, space=None, width=0.5, pitch=0.36, net=None, label=True, tech=None):
+def draw_ring(cell, kind, around, space=None, width=0.5, pitch=PITCH, net=None, label=True, tech=None):
     """Draws a ring of kind "p" or "nwell" around a box in um (left, bottom, right, top), a DBox,
     or a Ring drawn before. space is from the box, or that ring's Activ, to this ring's Activ (um)."""
     tech = tech or technology()

@@ -1,24 +1,24 @@
 """Guard rings, body ties and gateless Activ of a layout, judged from the drawing.
 
-Every merged P+ and N+ tie is read as a closed ring, an open ring or a strip, and each side must
-keep its contact gaps within its own pitch and 1 um and reach a labelled pin through metal. Activ
-without a gate that is no tie of its region (N+ outside NWell, P+ inside it) is reported as well.
-The design notes on guard rings give the method.
+Every merged P+ and N+ tie is read as a closed ring, an open ring or a strip. Each side must keep
+its contact gaps within the pitch that aldlay draws it at and within 1 um, and reach a labelled pin
+through metal. Activ without a gate that is no tie of its region (N+ outside NWell, P+ inside it)
+is reported as well. The design notes on guard rings give the method.
 
-    python -m aldlay.ringcheck GDS [--cell NAME] [--rings N]
+    python -m aldlay.ringcheck GDS [--cell NAME] [--rings N] [--ring-pitch UM]
 """
 
 import argparse
 import sys
-from collections import Counter
 from dataclasses import dataclass
 
 import klayout.db as db
 
+from . import draw
+from .ring import CONTACT_GAP_UM, PITCH, check_pitch
 from .tech import KitError, technology
 from .wiring import LayoutError, Wiring, load, region, taps
 
-CONTACT_GAP_UM = 1.0
 IMPLANTS = ("P+", "N+")
 
 
@@ -84,16 +84,15 @@ def classify(polygon):
 
 
 def sides(polygon):
-    """(name, box, axis, own) of each side of a rectangular ring or strip. The sides overlap at the
-    corners, and own is the stretch of the side between the corners, which no other side shares."""
+    """(name, box, axis) of each side of a rectangular ring or strip. The sides overlap at the corners."""
     hull = polygon.bbox()
     if polygon.holes() == 0:
-        return [("strip", hull, "x" if hull.width() >= hull.height() else "y", hull)]
+        return [("strip", hull, "x" if hull.width() >= hull.height() else "y")]
     hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
-    return [("bottom", db.Box(hull.left, hull.bottom, hull.right, hole.bottom), "x", db.Box(hole.left, hull.bottom, hole.right, hole.bottom)),
-            ("top", db.Box(hull.left, hole.top, hull.right, hull.top), "x", db.Box(hole.left, hole.top, hole.right, hull.top)),
-            ("left", db.Box(hull.left, hull.bottom, hole.left, hull.top), "y", db.Box(hull.left, hole.bottom, hole.left, hole.top)),
-            ("right", db.Box(hole.right, hull.bottom, hull.right, hull.top), "y", db.Box(hole.right, hole.bottom, hull.right, hole.top))]
+    return [("bottom", db.Box(hull.left, hull.bottom, hull.right, hole.bottom), "x"),
+            ("top", db.Box(hull.left, hole.top, hull.right, hull.top), "x"),
+            ("left", db.Box(hull.left, hull.bottom, hole.left, hull.top), "y"),
+            ("right", db.Box(hole.right, hull.bottom, hull.right, hull.top), "y")]
 
 
 def spans(side, axis, contacts):
@@ -114,15 +113,6 @@ def largest_gap(side, axis, covered):
         largest = max(largest, start - reached)
         reached = max(reached, end)
     return max(largest, high - reached)
-
-
-def pitch(covered):
-    """Most frequent step between distinct starts, the smaller on a tie, or None under two starts."""
-    starts = sorted({start for start, _ in covered})
-    steps = Counter(after - before for before, after in zip(starts, starts[1:]))
-    if not steps:
-        return None
-    return min(steps, key=lambda step: (-steps[step], step))
 
 
 class Connectivity(Wiring):
@@ -157,14 +147,13 @@ class Connectivity(Wiring):
         return []
 
 
-def judge_tie(shape, polygon, contacts, pins, dbu):
-    """Findings and details of one rectangular ring or strip."""
+def judge_tie(shape, polygon, contacts, pins, dbu, pitch):
+    """Findings and details of one rectangular ring or strip whose contacts are drawn at pitch (nm)."""
     findings = [] if pins else ["no metal reaches a labelled pin"]
     boxes = [contact.bbox() for contact in contacts.each()]
     limit = round(CONTACT_GAP_UM / dbu)
-    measured = []
-    for name, side, axis, own in sides(polygon):
-        measured.append((largest_gap(side, axis, spans(side, axis, boxes)), pitch(spans(own, axis, boxes)), name))
+    measured = [(largest_gap(side, axis, spans(side, axis, boxes)), name) for name, side, axis in sides(polygon)]
+    drawn = "ring" if shape == "ring" else "tie"
 
     def place(name):
         return "on the strip" if shape == "strip" else f"on the {name} side"
@@ -173,20 +162,18 @@ def judge_tie(shape, polygon, contacts, pins, dbu):
     if not boxes:
         findings.append("no contacts")
     else:
-        for gap, step, name in measured:
-            if step is not None and step < limit and gap > step:
-                findings.append(f"largest gap {gap * dbu:.3f} um {place(name)} over its {step * dbu:.3f} um pitch")
+        for gap, name in measured:
+            if pitch < limit and gap > pitch:
+                findings.append(f"largest gap {gap * dbu:.3f} um {place(name)} over the {pitch * dbu:.3f} um {drawn} pitch")
             elif gap > limit:
                 findings.append(f"largest gap {gap * dbu:.3f} um {place(name)} over {CONTACT_GAP_UM:.3f} um")
 
-    gap, step, name = max(measured, key=lambda item: item[0])
+    gap, name = max(measured, key=lambda item: item[0])
     pin = "pin " + ",".join(pins) if pins else "no pin"
     details = f"{pin}, {plural(len(boxes), 'contact')}, largest gap {gap * dbu:.3f} um"
     if shape == "ring":
         details += f" {place(name)}"
-    if step is not None:
-        details += f", pitch {step * dbu:.3f} um"
-    return findings, details
+    return findings, f"{details}, {drawn} pitch {pitch * dbu:.3f} um"
 
 
 def stray_activ(layout, cell, tech):
@@ -199,8 +186,9 @@ def stray_activ(layout, cell, tech):
     return [(polygon, kind, finding) for found, kind, finding in pieces for polygon in found.merged().each()]
 
 
-def judge(path, cell=None, rings=None, tech=None):
-    """Every ring and tie strip of the top cell (or cell) of the layout at path, with its findings."""
+def judge(path, cell=None, rings=None, tech=None, ring_pitch=PITCH):
+    """Every ring and tie strip of the top cell (or cell) of the layout at path, with its findings.
+    Rings are judged against ring_pitch (um) and strips against the pitch of every body tie."""
     if rings is not None and rings < 0:
         raise RingError(f"the closed rings expected, {rings}, must be 0 or more")
     try:
@@ -213,6 +201,10 @@ def judge(path, cell=None, rings=None, tech=None):
 
     try:
         tech = tech or technology()
+        try:
+            pitches = {"ring": check_pitch(tech, ring_pitch), "strip": draw.cut_pitch(tech, "Cont")}
+        except ValueError as error:
+            raise RingError(f"ring {error}") from error
         ties = dict(zip(IMPLANTS, (tie.merged() for tie in taps(layout, found, tech))))
         connectivity = Connectivity(layout, found, tech, ties)
         contacts = connectivity.contact
@@ -230,7 +222,7 @@ def judge(path, cell=None, rings=None, tech=None):
                 tie = Tie(shape, kind, box, (problem,))
             else:
                 inside = contacts.inside(db.Region(polygon))
-                findings, details = judge_tie(shape, polygon, inside, connectivity.pins(kind, polygon), dbu)
+                findings, details = judge_tie(shape, polygon, inside, connectivity.pins(kind, polygon), dbu, pitches[shape])
                 tie = Tie(shape, kind, box, tuple(findings), details)
             judged.append(((hull.bottom, hull.left, hull.right, hull.top, kind), tie))
     for polygon, implant, finding in stray_activ(layout, found, tech):
@@ -252,11 +244,13 @@ def main(arguments=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     parser.add_argument("--rings", type=int, metavar="N", help="closed rings that the cell must hold")
+    parser.add_argument("--ring-pitch", type=float, default=PITCH, metavar="UM",
+                        help=f"contact pitch that the rings are drawn at (default {PITCH:g})")
     options = parser.parse_args(arguments)
     if options.rings is not None and options.rings < 0:
         parser.error(f"--rings {options.rings} must be 0 or more")
     try:
-        result = judge(options.gds, options.cell, options.rings)
+        result = judge(options.gds, options.cell, options.rings, ring_pitch=options.ring_pitch)
     except RingError as error:
         print(f"ringcheck: {error}", file=sys.stderr)
         return 2

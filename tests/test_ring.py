@@ -97,7 +97,7 @@ def test_ring_is_closed_and_legal(tech, tmp_path, kind, width, pitch):
     enclosure = tech.nm("pSD_c1" if kind == "p" else "NW_e")
     assert (activ.sized(enclosure) - implant).is_empty()
 
-    result = judge(written(cell, tmp_path), rings=1, tech=tech)
+    result = judge(written(cell, tmp_path), rings=1, tech=tech, ring_pitch=pitch)
     assert result.findings == 0, result.lines()
     gap = int(result.ties[0].details.split("largest gap ")[1].split()[0].replace(".", ""))
     assert gap <= round(pitch * 1000)
@@ -169,7 +169,7 @@ def test_design_notes_example(tech, tmp_path):
 
     # the hand count of the guard-ring design notes
     [inner] = [line for line in result.lines() if line.startswith("ring P+")]
-    assert "64 contacts, largest gap 0.330 um on the bottom side, pitch 0.360 um: ok" in inner
+    assert "64 contacts, largest gap 0.330 um on the bottom side, ring pitch 0.360 um: ok" in inner
 
 
 @pytest.mark.parametrize("model, kind, implant", [("sg13_hv_nmos", "p", "P+"), ("sg13_hv_pmos", "nwell", "N+")])
@@ -185,12 +185,12 @@ def test_body_ring_follows_the_device(tech, tmp_path, model, kind, implant):
 
 
 def test_wide_ring_loses_one_contact(tech, tmp_path):
-    """Four contact rows cross each corner at 0.34 um, so the check counts the pitch between the corners."""
+    """Four contact rows cross each corner at 0.34 um, and the runs between them are held to the ring's 0.5 um pitch."""
     cell = new_cell("wide")
     drawn = ring.draw_ring(cell, "p", (0, 0, 7.3, 3.15), width=1.32, pitch=0.5)
     # 4 rows of 2 x (4 + 16 + 4) on the bottom and top and of 2 x 8 on the left and right
-    result = judge(written(cell, tmp_path), rings=1, tech=tech)
-    assert lines_of(result) == ["ring P+ -1.750 -1.750 9.050 4.900 um: pin VSS, 256 contacts, largest gap 0.340 um on the bottom side, pitch 0.500 um: ok"]
+    result = judge(written(cell, tmp_path), rings=1, tech=tech, ring_pitch=0.5)
+    assert lines_of(result) == ["ring P+ -1.750 -1.750 9.050 4.900 um: pin VSS, 256 contacts, largest gap 0.340 um on the bottom side, ring pitch 0.500 um: ok"]
 
     # one contact of the top side's run, away from the corners, and its three neighbours across
     top = db.Box(*drawn.sides["top"])
@@ -201,8 +201,8 @@ def test_wide_ring_loses_one_contact(tech, tmp_path):
     assert len(column) == 4
     for shape in column:
         contacts.erase(shape)
-    [line] = lines_of(judge(written(cell, tmp_path), rings=1, tech=tech))
-    assert line.endswith("um: largest gap 0.840 um on the top side over its 0.500 um pitch")
+    [line] = lines_of(judge(written(cell, tmp_path), rings=1, tech=tech, ring_pitch=0.5))
+    assert line.endswith("um: largest gap 0.840 um on the top side over the 0.500 um ring pitch")
 
 
 def lines_of(result):

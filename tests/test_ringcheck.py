@@ -1,3 +1,4 @@
+import math
 import os
 import random
 import subprocess
@@ -15,13 +16,15 @@ from aldlay.wiring import region
 
 ROOT = Path(__file__).parent.parent
 SIZE, SPACE, EDGE = 160, 180, 170  # nm: contact, space between contacts, first contact from the end
-SPARSE = 1000  # space at a 1.16 um pitch, where only the fixed gap limit can fail
+SPARSE = 1000  # space at a 1.16 um ring pitch, where only the fixed gap limit can fail
 BAND = 500
+TIE_PITCH = "0.340 um tie pitch"
+RING_PITCH = "0.360 um ring pitch"
 
 # Both sides of the hull are 0.5 um plus a whole number of 0.34 um pitches, and the contacts of
 # a side at 1.16 um still end within 1 um of its corners.
 HULL = (0, 0, 19200, 15120)
-CLEAN = "pin VSS, 196 contacts, largest gap 0.180 um on the bottom side, pitch 0.340 um: ok"
+CLEAN = "pin VSS, 196 contacts, largest gap 0.180 um on the bottom side, ring pitch 0.360 um: ok"
 
 
 def um(box):
@@ -124,11 +127,11 @@ def spaced(sketch, spaces, left=0, bottom=0):
     return sketch
 
 
-def check(tech, tmp_path, *drawers, rings=None):
+def check(tech, tmp_path, *drawers, rings=None, **options):
     sketch = Sketch(tech)
     for drawer in drawers:
         drawer(sketch)
-    return judge(sketch.write(tmp_path / "rings.gds"), rings=rings)
+    return judge(sketch.write(tmp_path / "rings.gds"), rings=rings, **options)
 
 
 def lines(result):
@@ -179,7 +182,7 @@ def test_ring_count(tech, tmp_path, drop, rings, summary):
 def test_missing_contact(tech, tmp_path, side):
     """One contact left out of a side at 0.34 um gives a gap of 0.52 um, within the fixed limit."""
     result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={side: {20: SIZE + 2 * SPACE}}))
-    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 0.520 um on the {side} side over its 0.340 um pitch"]
+    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 0.520 um on the {side} side over the {RING_PITCH}"]
     assert result.findings == 1
     assert SIZE + 2 * SPACE < CONTACT_GAP_UM * 1000
 
@@ -187,10 +190,10 @@ def test_missing_contact(tech, tmp_path, side):
 @pytest.mark.parametrize("gap", [1000, 1005])
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
 def test_gap_on_a_side(tech, tmp_path, side, gap):
-    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={side: {5: gap}}, space={side: SPARSE}))
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={side: {5: gap}}, space={side: SPARSE}), ring_pitch=1.16)
     [line] = lines(result)
     if gap == 1000:
-        assert line.endswith(f"largest gap 1.000 um on the {side} side, pitch 1.160 um: ok")
+        assert line.endswith(f"largest gap 1.000 um on the {side} side, ring pitch 1.160 um: ok")
     else:
         assert line.endswith(f"um: largest gap 1.005 um on the {side} side over 1.000 um")
     assert result.findings == (gap > 1000)
@@ -201,45 +204,56 @@ def test_gap_at_the_corner(tech, tmp_path, gap):
     """With the bottom row starting gap in from the corner, neither the left nor the right side
     holds a bottom corner contact, so their columns start 1 um up to stay within the fixed limit."""
     sparse = dict.fromkeys(("bottom", "top", "left", "right"), SPARSE)
-    result = check(tech, tmp_path, lambda sketch: ring(sketch, first={"bottom": gap, "left": 1000, "right": 1000}, space=sparse))
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, first={"bottom": gap, "left": 1000, "right": 1000}, space=sparse), ring_pitch=1.16)
     [line] = lines(result)
-    expected = "um: largest gap 1.005 um on the bottom side over 1.000 um" if gap > 1000 else "largest gap 1.000 um on the bottom side, pitch 1.160 um: ok"
+    expected = "um: largest gap 1.005 um on the bottom side over 1.000 um" if gap > 1000 else "largest gap 1.000 um on the bottom side, ring pitch 1.160 um: ok"
     assert line.endswith(expected)
 
 
-@pytest.mark.parametrize("space, gaps, finding", [
-    (SPACE, {10: 520, 30: 860}, "largest gap 0.860 um on the top side over its 0.340 um pitch"),
-    (SPACE, {10: 860, 30: 520}, "largest gap 0.860 um on the top side over its 0.340 um pitch"),
-    (SPARSE, {3: 1005, 10: 1100}, "largest gap 1.100 um on the top side over 1.000 um"),
-    (SPARSE, {3: 1100, 10: 1005}, "largest gap 1.100 um on the top side over 1.000 um"),
+@pytest.mark.parametrize("space, pitch, gaps, finding", [
+    (SPACE, 0.36, {10: 520, 30: 860}, f"largest gap 0.860 um on the top side over the {RING_PITCH}"),
+    (SPACE, 0.36, {10: 860, 30: 520}, f"largest gap 0.860 um on the top side over the {RING_PITCH}"),
+    (SPARSE, 1.16, {3: 1005, 10: 1100}, "largest gap 1.100 um on the top side over 1.000 um"),
+    (SPARSE, 1.16, {3: 1100, 10: 1005}, "largest gap 1.100 um on the top side over 1.000 um"),
 ])
-def test_largest_of_two_gaps(tech, tmp_path, space, gaps, finding):
-    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"top": gaps}, space={"top": space}))
+def test_largest_of_two_gaps(tech, tmp_path, space, pitch, gaps, finding):
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"top": gaps}, space={"top": space}), ring_pitch=pitch)
     assert lines(result) == [f"ring P+ {um(HULL)} um: {finding}"]
 
 
 def test_gap_over_both_limits(tech, tmp_path):
     """Reported once, against the pitch, which is the smaller limit."""
     result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"left": {20: 1200}}))
-    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 1.200 um on the left side over its 0.340 um pitch"]
+    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 1.200 um on the left side over the {RING_PITCH}"]
     assert result.findings == 1
 
 
-@pytest.mark.parametrize("regular, gap, finding", [
-    (840, 1005, "largest gap 1.005 um on the strip over 1.000 um"),
-    (1100, 1300, "largest gap 1.300 um on the strip over 1.000 um"),
-], ids=["pitch at the limit", "pitch over the limit"])
-def test_fixed_limit_the_smaller(tech, tmp_path, regular, gap, finding):
-    result = check(tech, tmp_path, lambda sketch: spaced(sketch, [regular] * 10 + [gap] + [regular] * 10))
+def even_hull(pitch):
+    """Rows 0.7 um and columns 0.5 um plus a whole number of pitches (nm) long, so a gap in a row up
+    to 0.2 um over the pitch still leaves its last contact in the corner."""
+    return (0, 0, 700 + 19 * pitch, 500 + 15 * pitch)
+
+
+@pytest.mark.parametrize("pitch, gap, verdict", [
+    (1.0, 1000, "largest gap 1.000 um on the top side, ring pitch 1.000 um: ok"),
+    (1.0, 1005, "um: largest gap 1.005 um on the top side over 1.000 um"),
+    (0.995, 995, "largest gap 0.995 um on the top side, ring pitch 0.995 um: ok"),
+    (0.995, 1000, "um: largest gap 1.000 um on the top side over the 0.995 um ring pitch"),
+], ids=["limits equal, at them", "limits equal, past them", "pitch the smaller, at it", "pitch the smaller, past it"])
+def test_smaller_limit_named(tech, tmp_path, pitch, gap, verdict):
+    """At equal limits the fixed one is named, and a pitch under 1 um is named where it is the smaller."""
+    step = round(pitch * 1000)
+    sparse = dict.fromkeys(("bottom", "top", "left", "right"), step - SIZE)
+    result = check(tech, tmp_path, lambda sketch: ring(sketch, even_hull(step), gaps={"top": {5: gap}}, space=sparse), ring_pitch=pitch)
     [line] = lines(result)
-    assert line.endswith(f"um: {finding}")
-    assert result.findings == 1
+    assert line.endswith(verdict)
+    assert result.findings == (gap > step)
 
 
 def test_two_sides_over_their_pitch(tech, tmp_path):
     result = check(tech, tmp_path, lambda sketch: ring(sketch, gaps={"right": {20: 520}, "bottom": {30: 860}}))
-    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 0.860 um on the bottom side over its 0.340 um pitch; "
-                             "largest gap 0.520 um on the right side over its 0.340 um pitch"]
+    assert lines(result) == [f"ring P+ {um(HULL)} um: largest gap 0.860 um on the bottom side over the {RING_PITCH}; "
+                             f"largest gap 0.520 um on the right side over the {RING_PITCH}"]
     assert result.findings == 2
 
 
@@ -258,50 +272,157 @@ def test_each_ring_its_own_gap(tech, tmp_path, hulls, bad):
     for index, (line, hull) in enumerate(zip(lines(result), hulls)):
         assert line.startswith(f"ring P+ {um(hull)} um: ")
         if index == bad:
-            assert line.endswith(": largest gap 0.520 um on the bottom side over its 0.340 um pitch")
+            assert line.endswith(f": largest gap 0.520 um on the bottom side over the {RING_PITCH}")
         else:
-            assert line.endswith("largest gap 0.180 um on the bottom side, pitch 0.340 um: ok")
+            assert line.endswith("largest gap 0.180 um on the bottom side, ring pitch 0.360 um: ok")
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_two_rings_over_the_pitch(tech, tmp_path, larger):
+    """Gaps 0.16 and 0.24 um over the ring pitch, in both orders, each reported on its own ring."""
+    spaces = [520, 520]
+    spaces[larger] = 600
+    drawers = [lambda sketch, hull=hull, space=space: ring(sketch, hull, gaps={"left": {20: space}}) for hull, space in zip(SIDE_BY_SIDE, spaces)]
+    result = check(tech, tmp_path, *drawers, rings=2)
+    assert result.findings == 2
+    assert lines(result) == [f"ring P+ {um(hull)} um: largest gap {space / 1000:.3f} um on the left side over the {RING_PITCH}"
+                             for hull, space in zip(SIDE_BY_SIDE, spaces)]
+
+
+# Rings drawn at another pitch
+
+
+def wide_pitch_ring(tech, tmp_path, pitch, lost=False):
+    """A P+ ring drawn at pitch um, with the middle contact of its top run taken out if lost."""
+    layout = draw.new_layout()
+    cell = layout.create_cell("wide_pitch")
+    drawn = ring_drawing.draw_ring(cell, "p", (0, 0, 7.3, 3.15), pitch=pitch)
+    if lost:
+        top = db.Box(*drawn.sides["top"])
+        contacts = cell.shapes(draw.layer_index(layout, tech, "Cont"))
+        on_top = [shape for shape in contacts.each() if top.contains(shape.box.center())]
+        contacts.erase(min(on_top, key=lambda shape: abs(shape.box.center().x - top.center().x)))
+    path = tmp_path / "wide_pitch.gds"
+    draw.write(layout, path)
+    return path
+
+
+def test_ring_judged_at_the_pitch_it_is_drawn_at(tech, tmp_path):
+    path = wide_pitch_ring(tech, tmp_path, 0.6)
+    ok = "ring P+ -0.930 -0.930 8.230 4.080 um: pin VSS, 46 contacts, largest gap 0.440 um on the bottom side, ring pitch 0.600 um: ok"
+    assert lines(judge(path, ring_pitch=0.6)) == [ok]
+    done = run(path, "--rings", 1, "--ring-pitch", 0.6)
+    assert done.returncode == 0 and done.stdout.splitlines()[0] == ok
+
+    # at the default pitch its regular gaps are lost contacts
+    assert lines(judge(path)) == [f"ring P+ -0.930 -0.930 8.230 4.080 um: largest gap 0.440 um on the bottom side over the {RING_PITCH}; "
+                                  f"largest gap 0.440 um on the top side over the {RING_PITCH}; largest gap 0.440 um on the left side over the {RING_PITCH}; "
+                                  f"largest gap 0.440 um on the right side over the {RING_PITCH}"]
+    assert run(path, "--rings", 1).returncode == 1
+
+
+def test_lost_contact_at_a_wider_pitch(tech, tmp_path):
+    path = wide_pitch_ring(tech, tmp_path, 0.6, lost=True)
+    assert lines(judge(path, ring_pitch=0.6)) == ["ring P+ -0.930 -0.930 8.230 4.080 um: largest gap 1.040 um on the top side over the 0.600 um ring pitch"]
+    assert run(path, "--ring-pitch", 0.6).returncode == 1
+
+
+REFUSED_PITCHES = {
+    "under the least": (0.355, r"ring contact pitch 0.355 um is under the minimum 0.36 um"),
+    "over the largest": (1.165, r"ring contact pitch 1.165 um leaves gaps over the ring check's 1 um \(largest pitch 1.16 um\)"),
+    "off the grid": (0.3625, r"ring contact pitch 0.3625 um is off the 5 nm grid"),
+    "zero": (0.0, r"ring contact pitch 0 um is under the minimum 0.36 um"),
+    "negative": (-0.36, r"ring contact pitch -0.36 um is under the minimum 0.36 um"),
+    "nan": (math.nan, r"ring contact pitch nan must be a finite number in um"),
+    "infinity": (math.inf, r"ring contact pitch inf must be a finite number in um"),
+}
+
+
+@pytest.mark.parametrize("pitch, message", REFUSED_PITCHES.values(), ids=REFUSED_PITCHES.keys())
+def test_refused_ring_pitch(tech, tmp_path, pitch, message):
+    path = ring(Sketch(tech)).write(tmp_path / "ring.gds")
+    with pytest.raises(RingError, match=message):
+        judge(path, ring_pitch=pitch)
+    done = run(path, "--ring-pitch", pitch)
+    assert done.returncode == 2 and not done.stdout
+    assert done.stderr.startswith("ringcheck: ring contact pitch")
+
+
+@pytest.mark.parametrize("text", ["wide", "", "0.36um"])
+def test_ring_pitch_that_is_no_number(tech, tmp_path, text):
+    path = ring(Sketch(tech)).write(tmp_path / "ring.gds")
+    done = run(path, "--ring-pitch", text)
+    assert done.returncode == 2 and not done.stdout
+    assert "argument --ring-pitch: invalid float value" in done.stderr
+
+
+def make_rings(*variables):
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "-n", "rings", "RING_CELLS=ring_p_nmos mos_nhv_w05", *variables], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_make_passes_a_ring_pitch_per_cell():
+    assert "--ring-pitch" not in make_rings()
+    command = make_rings("RING_PITCH_ring_p_nmos=0.6")
+    assert "build/gds/ring_p_nmos.gds --rings 1 --ring-pitch 0.6 ||" in command
+    assert "build/gds/mos_nhv_w05.gds --rings 0  ||" in command
 
 
 # Tie strips
 
 
-@pytest.mark.parametrize("where", ["middle", "end"])
-@pytest.mark.parametrize("gap", [1000, 1005])
-def test_strip_gap(tech, tmp_path, where, gap):
-    options = {"gaps": {5: gap}} if where == "middle" else {"first": gap}
-    result = check(tech, tmp_path, lambda sketch: strip(sketch, space=SPARSE, **options))
-    [line] = lines(result)
-    assert line.startswith("strip P+ 0.000 0.000 19.200 0.500 um: ")
-    assert line.endswith("um: largest gap 1.005 um on the strip over 1.000 um" if gap > 1000 else "largest gap 1.000 um, pitch 1.160 um: ok")
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("gap", [340, 345])
+def test_strip_end_gap(tech, tmp_path, end, gap):
+    length = gap + 20 * SIZE + 19 * SPACE + EDGE
+    first = gap if end == "left" else EDGE
+
+    def drawer(sketch):
+        strip(sketch, (0, 0, length, BAND), contacts=False)
+        for index in range(20):
+            sketch.contact(first + index * (SIZE + SPACE), (170, 330), "x")
+
+    [line] = lines(check(tech, tmp_path, drawer))
+    assert line.startswith(f"strip P+ 0.000 0.000 {length / 1000:.3f} 0.500 um: ")
+    assert line.endswith(f"um: largest gap 0.345 um on the strip over the {TIE_PITCH}" if gap > 340 else "largest gap 0.340 um, tie pitch 0.340 um: ok")
 
 
 @pytest.mark.parametrize("gap", [340, 345])
 def test_gap_at_the_pitch(tech, tmp_path, gap):
     [line] = lines(check(tech, tmp_path, lambda sketch: spaced(sketch, [SPACE] * 20 + [gap] + [SPACE] * 20)))
-    assert line.endswith("um: largest gap 0.345 um on the strip over its 0.340 um pitch" if gap > 340 else "largest gap 0.340 um, pitch 0.340 um: ok")
+    assert line.endswith(f"um: largest gap 0.345 um on the strip over the {TIE_PITCH}" if gap > 340 else "largest gap 0.340 um, tie pitch 0.340 um: ok")
 
 
-@pytest.mark.parametrize("spaces, verdict", [
-    ([SPACE] * 20 + [500] + [SPACE] * 20, "um: largest gap 0.500 um on the strip over its 0.340 um pitch"),
-    ([500] * 41, "largest gap 0.500 um, pitch 0.660 um: ok"),
-], ids=["one long step", "regular long steps"])
-def test_most_frequent_step(tech, tmp_path, spaces, verdict):
+@pytest.mark.parametrize("gap", [360, 365])
+@pytest.mark.parametrize("side", ["bottom", "left"])
+def test_ring_gap_at_the_pitch(tech, tmp_path, side, gap):
+    [line] = lines(check(tech, tmp_path, lambda sketch: ring(sketch, gaps={side: {20: gap}})))
+    expected = f"um: largest gap 0.365 um on the {side} side over the {RING_PITCH}" if gap > 360 else f"largest gap 0.360 um on the {side} side, ring pitch 0.360 um: ok"
+    assert line.endswith(expected)
+
+
+@pytest.mark.parametrize("spaces", [[SPACE] * 20 + [500] + [SPACE] * 20, [500] * 41, [SPACE] * 10 + [500] * 10, [500] * 10 + [SPACE] * 10],
+                         ids=["one long step", "regular long steps", "long steps last", "long steps first"])
+def test_steps_of_the_contacts_found_do_not_count(tech, tmp_path, spaces):
+    """However often the long step comes, the strip is held to the pitch that its tie is drawn at."""
     [line] = lines(check(tech, tmp_path, lambda sketch: spaced(sketch, spaces)))
-    assert line.endswith(verdict)
+    assert line.endswith(f"um: largest gap 0.500 um on the strip over the {TIE_PITCH}")
 
 
-@pytest.mark.parametrize("small_first", [True, False])
-@pytest.mark.parametrize("large, verdict", [
-    (500, "um: largest gap 0.500 um on the strip over its 0.340 um pitch"),
-    (340, "largest gap 0.340 um, pitch 0.340 um: ok"),
-])
-def test_equally_frequent_steps(tech, tmp_path, small_first, large, verdict):
-    halves = [[SPACE] * 10, [large] * 10]
-    if not small_first:
-        halves.reverse()
-    [line] = lines(check(tech, tmp_path, lambda sketch: spaced(sketch, halves[0] + halves[1])))
-    assert line.endswith(verdict)
+@pytest.mark.parametrize("larger", [0, 1])
+@pytest.mark.parametrize("offset", [(0, 2000), (10000, 0)], ids=["stacked", "in a row"])
+def test_two_strips_over_the_pitch(tech, tmp_path, offset, larger):
+    """Gaps 0.18 and 0.26 um over the pitch, in both orders, each reported on its own strip."""
+    spaces = [520, 520]
+    spaces[larger] = 600
+    drawers = [lambda sketch, index=index, space=space: spaced(sketch, [SPACE] * 10 + [space] + [SPACE] * 10, offset[0] * index, offset[1] * index)
+               for index, space in enumerate(spaces)]
+    result = check(tech, tmp_path, *drawers)
+    assert result.findings == 2
+    assert [line.split(": ", 1)[1] for line in lines(result)] == [f"largest gap {space / 1000:.3f} um on the strip over the {TIE_PITCH}" for space in spaces]
 
 
 @pytest.mark.parametrize("offset", [(0, 2000), (10000, 0)], ids=["stacked", "in a row"])
@@ -316,15 +437,15 @@ def test_each_strip_its_own_gap(tech, tmp_path, offset, bad):
     for index, line in enumerate(lines(result)):
         assert line.startswith(f"strip P+ {offset[0] * index / 1000:.3f} {offset[1] * index / 1000:.3f} ")
         if index == bad:
-            assert line.endswith("um: largest gap 0.520 um on the strip over its 0.340 um pitch")
+            assert line.endswith(f"um: largest gap 0.520 um on the strip over the {TIE_PITCH}")
         else:
-            assert line.endswith("largest gap 0.300 um, pitch 0.340 um: ok")
+            assert line.endswith("largest gap 0.300 um, tie pitch 0.340 um: ok")
 
 
 @pytest.mark.parametrize("rows", [1, 2])
-@pytest.mark.parametrize("length", [1300, 2160, 2170])
+@pytest.mark.parametrize("length", [840, 850])
 def test_strip_of_one_contact(tech, tmp_path, length, rows):
-    """A single contact gives no pitch, and so does a column of them across the strip."""
+    """A single contact, or a column of them across the strip, is held to the tie pitch too."""
     width = 500 if rows == 1 else 840
     middle = (length - SIZE) // 2
 
@@ -335,7 +456,7 @@ def test_strip_of_one_contact(tech, tmp_path, length, rows):
 
     [line] = lines(check(tech, tmp_path, single))
     count = "1 contact" if rows == 1 else "2 contacts"
-    expected = f"um: largest gap {middle / 1000:.3f} um on the strip over 1.000 um" if middle > 1000 else f"{count}, largest gap {middle / 1000:.3f} um: ok"
+    expected = f"um: largest gap {middle / 1000:.3f} um on the strip over the {TIE_PITCH}" if middle > 340 else f"{count}, largest gap 0.340 um, tie pitch 0.340 um: ok"
     assert line.endswith(expected)
 
 
@@ -347,7 +468,7 @@ def test_rows_share_their_starts(tech, tmp_path):
             sketch.contact(x, (510, 670), "x")
 
     [line] = lines(check(tech, tmp_path, double))
-    assert line.endswith("pin VSS, 112 contacts, largest gap 0.180 um, pitch 0.340 um: ok")
+    assert line.endswith("pin VSS, 112 contacts, largest gap 0.180 um, tie pitch 0.340 um: ok")
 
 
 def test_strip_along_y(tech, tmp_path):
@@ -358,7 +479,7 @@ def test_strip_along_y(tech, tmp_path):
         for y in walk(0, 5000, {5: 520}):
             sketch.contact(y, (170, 330), "y")
 
-    assert lines(check(tech, tmp_path, upright)) == ["strip N+ 0.000 0.000 0.500 5.000 um: largest gap 0.520 um on the strip over its 0.340 um pitch"]
+    assert lines(check(tech, tmp_path, upright)) == [f"strip N+ 0.000 0.000 0.500 5.000 um: largest gap 0.520 um on the strip over the {TIE_PITCH}"]
 
 
 def test_strip_without_contacts(tech, tmp_path):
@@ -378,7 +499,7 @@ def test_strip_cut_from_its_bus(tech, tmp_path, stub):
             sketch.box("Metal1", (19800, 0, 20500, 500))
 
     [line] = lines(check(tech, tmp_path, bus))
-    assert line.endswith("pin B, 58 contacts, largest gap 0.290 um, pitch 0.340 um: ok" if stub else "um: no metal reaches a labelled pin")
+    assert line.endswith("pin B, 58 contacts, largest gap 0.290 um, tie pitch 0.340 um: ok" if stub else "um: no metal reaches a labelled pin")
 
 
 @pytest.mark.parametrize("row", [0, 1])
@@ -399,7 +520,7 @@ def test_switch_row_cut_from_the_body_bus(tech, tmp_path, row):
     assert result.findings == 1
     for index, line in enumerate(lines(result)):
         assert line.startswith("strip P+ ")
-        assert line.endswith("um: no metal reaches a labelled pin" if index == row else "pin B, 141 contacts, largest gap 0.180 um, pitch 0.340 um: ok")
+        assert line.endswith("um: no metal reaches a labelled pin" if index == row else "pin B, 141 contacts, largest gap 0.180 um, tie pitch 0.340 um: ok")
 
 
 @pytest.mark.parametrize("tie", [0, 1])
@@ -427,7 +548,7 @@ def test_pair_tie_without_contacts(tech, tmp_path, tie):
     result = judge(path)
     assert [len(judged.findings) for judged in result.ties] == [2 if index == tie else 0 for index in range(2)]
     assert result.ties[tie].findings == ("no metal reaches a labelled pin", "no contacts")
-    assert lines(result)[1 - tie].endswith("um: pin B, 52 contacts, largest gap 0.180 um, pitch 0.340 um: ok")
+    assert lines(result)[1 - tie].endswith("um: pin B, 52 contacts, largest gap 0.180 um, tie pitch 0.340 um: ok")
 
 
 # Pins
@@ -722,6 +843,14 @@ def test_layer_missing_from_the_map(tech, tmp_path):
         judge(path, tech=replace(tech, layers=layers))
 
 
+@pytest.mark.parametrize("rule", ["Cnt_a", "Cnt_b"])
+def test_pitch_rule_missing_from_the_kit(tech, tmp_path, rule):
+    path = ring(Sketch(tech)).write(tmp_path / "ring.gds")
+    rules = {name: value for name, value in tech.rules.items() if name != rule}
+    with pytest.raises(RingError, match=rf"cannot check rings: the kit's rule table has no value for {rule}"):
+        judge(path, tech=replace(tech, rules=rules))
+
+
 def test_command_line_fails_on_broken_input(tech, tmp_path):
     for path in (tmp_path / "none.gds", garbled(tech, tmp_path)):
         done = run(path)
@@ -742,11 +871,21 @@ CELLS = {
     "switch_phv_400": (lambda cell: switch.draw_switch(cell, "sg13_hv_pmos", 400, 2, 10, rows=2), 2),
     "pair_nhv_cc": (lambda cell: pair.draw_pair(cell, "sg13_hv_nmos", 2, 2, 4, pattern="ABBA/BAAB"), 2),
     "mirror_phv": (lambda cell: mirror.draw_mirror(cell, "sg13_hv_pmos", 4, 2, 2, 2, pattern="IOOI"), 2),
+    "mos_nhv_w05": (lambda cell: mos.draw_mos(cell, "sg13_hv_nmos", 0.5, 0.5, 1, straps="top"), 1),
 }
 
 
+def tie_contacts(layout, cell, tech):
+    """The contact boxes of each tie strip of cell, from the left"""
+    activ, implant, well, gate = (region(layout, cell, tech, name) for name in ("Activ", "pSD", "NWell", "GatPoly"))
+    contacts = region(layout, cell, tech, "Cont")
+    ties = ((activ & implant) - well) + ((activ & well) - implant)
+    strips = ties.merged().not_interacting(gate)
+    return [sorted((box.bbox() for box in contacts.inside(db.Region(strip)).each()), key=lambda box: box.left) for strip in strips.each()]
+
+
 @pytest.mark.parametrize("name, draw_into, strips", [(name, *value) for name, value in CELLS.items()], ids=CELLS.keys())
-def test_project_cell(tmp_path, name, draw_into, strips):
+def test_project_cell(tech, tmp_path, name, draw_into, strips):
     layout = draw.new_layout()
     draw_into(layout.create_cell(name))
     path = tmp_path / f"{name}.gds"
@@ -754,4 +893,61 @@ def test_project_cell(tmp_path, name, draw_into, strips):
     result = judge(path, rings=0)
     assert result.findings == 0, "\n".join(result.lines())
     assert result.lines()[-1] == f"ringcheck {name}: 0 closed rings (0 expected), 0 open rings, {strips} tie strip{'s' * (strips > 1)}, 0 findings"
-    assert all(line.startswith("strip ") and " pin B, " in line for line in lines(result))
+    assert all(line.startswith("strip ") and " pin B, " in line and line.endswith(", tie pitch 0.340 um: ok") for line in lines(result))
+
+    # the pitch that the check holds every strip to is the one the ties are drawn at
+    rows = tie_contacts(layout, layout.top_cell(), tech)
+    assert len(rows) == strips
+    for boxes in rows:
+        assert {after.left - before.left for before, after in zip(boxes, boxes[1:])} == {draw.cut_pitch(tech, "Cont")}
+
+
+def mos_nhv_w05(tech, tmp_path, drop=()):
+    """mos_nhv_w05 drawn as its layout script draws it, without the tie contacts numbered in drop
+    from the left."""
+    layout = draw.new_layout()
+    cell = layout.create_cell("mos_nhv_w05")
+    CELLS["mos_nhv_w05"][0](cell)
+    [boxes] = tie_contacts(layout, cell, tech)
+    assert len(boxes) == 3
+    contacts = cell.shapes(draw.layer_index(layout, tech, "Cont"))
+    for shape in [shape for shape in contacts.each() if shape.box in [boxes[index] for index in drop]]:
+        contacts.erase(shape)
+    path = tmp_path / "mos_nhv_w05.gds"
+    draw.write(layout, path)
+    return path
+
+
+TIE_OF_W05 = "strip P+ 0.000 -0.730 1.180 -0.430 um"
+
+
+@pytest.mark.parametrize("drop, finding", [
+    ((1,), f"largest gap 0.520 um on the strip over the {TIE_PITCH}"),
+    ((0,), f"largest gap 0.510 um on the strip over the {TIE_PITCH}"),
+    ((2,), f"largest gap 0.510 um on the strip over the {TIE_PITCH}"),
+    ((0, 2), f"largest gap 0.510 um on the strip over the {TIE_PITCH}"),
+], ids=["middle", "left", "right", "both ends"])
+def test_mos_nhv_w05_tie_loses_a_contact(tech, tmp_path, drop, finding):
+    """R25: the two contacts left by the middle one's loss step 0.68 um, which no longer sets the pitch."""
+    path = mos_nhv_w05(tech, tmp_path, drop)
+    result = judge(path, rings=0)
+    assert lines(result) == [f"{TIE_OF_W05}: {finding}"]
+    assert result.findings == 1
+    done = run(path, "--rings", 0)
+    assert done.returncode == 1 and done.stdout.splitlines()[0] == f"{TIE_OF_W05}: {finding}"
+
+
+def test_mos_nhv_w05_tie_whole(tech, tmp_path):
+    assert lines(judge(mos_nhv_w05(tech, tmp_path), rings=0)) == [f"{TIE_OF_W05}: pin B, 3 contacts, largest gap 0.180 um, tie pitch 0.340 um: ok"]
+
+
+@pytest.mark.parametrize("gap", [345, 350, 355])
+def test_tie_pitch_comes_from_the_kit(tech, tmp_path, gap):
+    """With Cnt.a 10 nm larger the ties would be drawn at 0.35 um, and the same strip is judged against that."""
+    path = spaced(Sketch(tech), [SPACE] * 10 + [gap] + [SPACE] * 10).write(tmp_path / "strip.gds")
+    wider = replace(tech, rules=dict(tech.rules, Cnt_a=tech.rule("Cnt_a") + 0.01))
+    assert draw.cut_pitch(wider, "Cont") == 350
+    [line] = lines(judge(path, tech=wider))
+    assert line.endswith(f"largest gap {gap / 1000:.3f} um, tie pitch 0.350 um: ok" if gap <= 350 else "um: largest gap 0.355 um on the strip over the 0.350 um tie pitch")
+    [line] = lines(judge(path, tech=tech))
+    assert line.endswith(f"um: largest gap {gap / 1000:.3f} um on the strip over the {TIE_PITCH}")

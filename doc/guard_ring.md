@@ -57,7 +57,7 @@ The N-well ring of ring_nw_nmos is on its own pin VDD, which the schematic holds
 
 ## Ring check
 
-`python -m aldlay.ringcheck GDS [--cell NAME] [--rings N]` reads a layout and judges every tie in it, because neither extraction nor simulation can see a missing ring side. A body tie is one of two kinds:
+`python -m aldlay.ringcheck GDS [--cell NAME] [--rings N] [--ring-pitch UM]` reads a layout and judges every tie in it, because neither extraction nor simulation can see a missing ring side. A body tie is one of two kinds:
 
 | Tie | Layers |
 |---|---|
@@ -66,29 +66,36 @@ The N-well ring of ring_nw_nmos is on its own pin VDD, which the schematic holds
 
 A merged tie shape with one rectangular hole in a rectangular hull is a closed ring with four sides. A plain rectangle is a tie strip, as every primitive draws below its devices. Any other shape is an open ring and is reported as not closed.
 
-Along each side of a ring, and along a strip, the largest stretch without a contact must stay within two limits. The first is the side's own contact pitch, so that one lost contact is seen. The check finds the pitch as the most frequent step between the contacts of the side, counted between its corners, because the rows of the adjoining sides cross the corners at their own spacing. The second is a fixed 1 um, which holds where the pitch itself is sparse or a side has too few contacts to give one. Where two steps are equally frequent the smaller one is the pitch. The largest stretch counts the two ends of the side, a gap equal to a limit passes, and a side over both limits gives one finding, against the smaller limit (the fixed one when the two are equal). A tie without contacts is reported too. The contacts of a tie must also reach a labelled pin through Metal1 to Metal5 and their vias, since a tie whose metal is cut still passes DRC and LVS (the substrate is one net). `--rings N` gives the number of closed rings that the cell must hold. This catches two opposite sides missing, which leaves two strips that look like ties.
+Along each side of a ring, and along a strip, the largest stretch without a contact must stay within two limits. The first is the pitch that the side is drawn at, so that one lost contact is seen. The check takes that pitch from the drawing code and never from the contacts it finds, because the contacts left after a loss can still step evenly. The tie of mos_nhv_w05 shows why. It holds three contacts at 0.34 um, and without the middle one the two left step 0.68 um with 0.52 um between them, which a pitch read from the contacts would accept.
+
+| Tie | Pitch | Where it comes from |
+|---|---|---|
+| strip | 0.34 um | Cnt.a plus Cnt.b, the step at which `draw.cuts` places the one row of contacts of every body tie of our primitives |
+| ring side | 0.36 um | the default `pitch` of `draw_ring`, or `--ring-pitch UM` for rings drawn at another pitch |
+
+The ring pitch must lie within the limits of `pitch` in the parameter table above, and anything else, including a value that is no number, stops the check with exit code 2. Every ring of a cell is held to the same pitch. The second limit is a fixed 1 um, which only matters for a ring drawn at a pitch over 1 um. The largest stretch counts the two ends of the side, a gap equal to a limit passes, and a side over both limits gives one finding, against the smaller limit (the fixed one when the two are equal). A tie without contacts is reported too. The contacts of a tie must also reach a labelled pin through Metal1 to Metal5 and their vias, since a tie whose metal is cut still passes DRC and LVS (the substrate is one net). `--rings N` gives the number of closed rings that the cell must hold. This catches two opposite sides missing, which leaves two strips that look like ties.
 
 The check prints one line for each ring and strip, then a summary, and exits 1 on any finding and 2 when it cannot read its input:
 
 ```
-ring N+ -2.250 -3.130 5.870 5.570 um: pin VDD, 86 contacts, largest gap 0.340 um on the left side, pitch 0.360 um: ok
-ring P+ -1.270 -2.150 4.890 4.590 um: pin VSS, 64 contacts, largest gap 0.330 um on the bottom side, pitch 0.360 um: ok
-strip P+ 0.000 -0.880 3.620 -0.580 um: pin VSS, 10 contacts, largest gap 0.200 um, pitch 0.340 um: ok
+ring N+ -2.250 -3.130 5.870 5.570 um: pin VDD, 86 contacts, largest gap 0.340 um on the left side, ring pitch 0.360 um: ok
+ring P+ -1.270 -2.150 4.890 4.590 um: pin VSS, 64 contacts, largest gap 0.330 um on the bottom side, ring pitch 0.360 um: ok
+strip P+ 0.000 -0.880 3.620 -0.580 um: pin VSS, 10 contacts, largest gap 0.200 um, tie pitch 0.340 um: ok
 ringcheck ring_nw_nmos: 2 closed rings (2 expected), 0 open rings, 1 tie strip, 0 findings
 ```
 
-A lost contact reads, for example, "largest gap 0.520 um on the top side over its 0.340 um pitch".
+These lines come from `python -m aldlay.ringcheck build/gds/ring_nw_nmos.gds --rings 2` after `make build`. A lost contact reads, for example, "largest gap 0.520 um on the strip over the 0.340 um tie pitch", which is what `tests/test_ringcheck.py` gets for the mos_nhv_w05 tie without its middle contact.
 
 ### Activ that is no tie
 
-A body tie that loses its implant breaks no kit rule and no net. Without pSD a P+ strip becomes N+ diffusion on the body net, and with pSD an N+ strip in the NWell becomes P+. The tie lists above then simply lose it, and the cell passes while another tie or a ring remains, although the devices next to the strip have lost their close body tie. So the check also reports every merged Activ shape that holds no gate (no GatPoly over it) and is no tie of its region. That is Activ outside NWell and not under pSD, or Activ inside NWell and under pSD. The line gives the box of each such piece. Here pair_nhv_cc has lost the pSD of its lower tie, and the upper tie remains:
+A body tie that loses its implant breaks no kit rule and no net. Without pSD a P+ strip becomes N+ diffusion on the body net, and with pSD an N+ strip in the NWell becomes P+. The tie lists above then simply lose it, and the cell passes while another tie or a ring remains, although the devices next to the strip have lost their close body tie. So the check also reports every merged Activ shape that holds no gate (no GatPoly over it) and is no tie of its region. That is Activ outside NWell and not under pSD, or Activ inside NWell and under pSD. The line gives the box of each such piece. Here pair_nhv_cc has lost the pSD of its lower tie, and the upper tie remains (`tests/test_ringcheck.py` cuts that pSD from its own copy of the layout):
 
 ```
 activ N+ -1.590 -7.250 16.170 -6.950 um: Activ without a gate is N+ outside NWell
-strip P+ -1.590 3.700 16.170 4.000 um: pin B, 52 contacts, largest gap 0.180 um, pitch 0.340 um: ok
+strip P+ -1.590 3.700 16.170 4.000 um: pin B, 52 contacts, largest gap 0.180 um, tie pitch 0.340 um: ok
 ringcheck pair_nhv_cc: 0 closed rings, 0 open rings, 1 tie strip, 1 finding
 ```
 
 A shape that straddles the NWell edge or is only partly implanted is cut into its pieces, and each wrong piece is reported. The check does not look at diffusion that holds a gate, so a transistor with the wrong implant, or a tie butted against a source, is left to LVS and to our LU.b measurement. It does not see a tie that has the right implant but sits too far from its devices either, which is LU.b's job too.
 
-`make test` runs it (as `make rings`) on every primitive test cell, with one closed ring expected in ring_p_nmos, two in ring_nw_nmos and none elsewhere. The ring_side fault of the primitives sign-off removes the left side of every P+ ring in the generator, rebuilds ring_p_nmos and expects `make rings RING_CELLS=ring_p_nmos` to fail with "not closed".
+`make test` runs it (as `make rings`) on every primitive test cell and the comparator, with one closed ring expected in ring_p_nmos, two in ring_nw_nmos and the comparator, and none elsewhere. A cell whose rings are drawn at another pitch sets `RING_PITCH_cell` in the Makefile, which `make rings` passes on as `--ring-pitch`. No cell needs it today. The ring_side fault of the primitives sign-off removes the left side of every P+ ring in the generator, rebuilds ring_p_nmos and expects `make rings RING_CELLS=ring_p_nmos` to fail with "not closed".
