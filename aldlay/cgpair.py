@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import draw, matched, mos, netlist
+from . import draw, matched, mos, netlist, ratio
 from .tech import technology
 
 DIODES = (None, "A", "B")
@@ -81,11 +81,18 @@ def draw_common_gate(cell, model, unit_width, unit_length, units, pattern=None, 
 def from_netlist(path, cell_name, first, second, pattern=None, diode="B", into=None, **options):
     """A new layout holding cell_name (or the cell into): instances first (A) and second (B) of
     the schematic netlist, with the unit of first and as many units as its fingers."""
+    if first == second:
+        raise netlist.NetlistError(f"{first} is given as both A and B")
     one, other = netlist.device(path, cell_name, first), netlist.device(path, cell_name, second)
+    for found in (one, other):
+        ratio.single_finger_units(path, found)
     if (one.model, one.width, one.length, one.fingers) != (other.model, other.width, other.length, other.fingers):
         raise netlist.NetlistError(f"{first} and {second} in {path} are not the same device")
     if one.nets[1] != other.nets[1]:
         raise netlist.NetlistError(f"{first} and {second} in {path} do not share one gate")
+    if one.nets[3] != other.nets[3]:
+        raise netlist.NetlistError(f"{first} and {second} in {path} have the bodies {one.nets[3]} and "
+                                   f"{other.nets[3]}, but the pair has one body net")
     for letter, found in (("A", one), ("B", other)):
         if (found.nets[0] == found.nets[1]) != (diode == letter):
             state = "is" if found.nets[0] == found.nets[1] else "is not"

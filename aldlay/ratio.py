@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import draw, matched, mos
+from . import draw, matched, mos, netlist
 from .tech import technology
 
 # neither device is a diode: the gate line G has its own pin
@@ -103,13 +103,13 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
     Mn.e by default. The two drains couple less with S between them and a wider space."""
     tech = tech or technology()
     finger, gate = matched.check(tech, model, unit_width, unit_length)
-    if isinstance(lines, str) or sorted(lines) != sorted(LINES):
+    if (not isinstance(lines, (list, tuple)) or not all(isinstance(line, str) for line in lines)
+            or sorted(lines) != sorted(LINES)):
         raise ValueError(f"lines {lines!r} must order {', '.join(LINES)}")
     space = None
     if line_space is not None:
-        # the row's reach leaves out the lines below it, so their space is held to the largest drawing here
         if mos.number("line space", line_space) > mos.LARGEST_UM:
-            raise ValueError(f"line space {line_space:g} um is over the largest {mos.LARGEST_UM} um that aldlay draws")
+            raise ValueError(f"line space {line_space:.10g} um is over the largest {mos.LARGEST_UM} um that aldlay draws")
         space = mos.on_grid(tech, "line space", line_space)
         if space < tech.nm("Mn_e"):
             raise ValueError(f"line space {line_space:g} um is under the {tech.rule('Mn_e'):g} um of Mn.e")
@@ -123,9 +123,20 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
     if common_centroid:
         matched.refuse_off_centroid(tech, model, finger, gate, row, "A", "B")
 
-    half = matched.draw_half(cell, tech, model, finger, gate, row, ROLES, gate_order=["G"],
-                             drain_order=list(lines[:-1]), left=[], right=[], source_order=(lines[-1],),
-                             line_space=space)
+    def draw_row(target):
+        return matched.draw_half(target, tech, model, finger, gate, row, ROLES, gate_order=["G"],
+                                 drain_order=list(lines[:-1]), left=[], right=[], source_order=(lines[-1],),
+                                 line_space=space)
+
+    if space is not None:
+        # The row's reach leaves out the lines below it, so a row with a line space of its own is
+        # first drawn on a scratch layout, and its height is held to the largest drawing.
+        scratch = draw.new_layout()
+        trial = scratch.create_cell("trial")
+        draw_row(trial)
+        mos.within_reach("line space", f"{line_space:.10g} um", trial.bbox().height())
+
+    half = draw_row(cell)
     ratio = Ratio(cell, model, unit_width, unit_length, a_units, b_units, row, half=half)
     ratio.terminals = {net: ("Metal2", half.lines[net][0]) for net in ("G", "DA", "DB", "S")}
     ratio.terminals["B"] = ("Metal1", half.body[0])
@@ -134,10 +145,32 @@ def draw_ratio(cell, model, unit_width, unit_length, a_units, b_units, pattern=N
     return ratio
 
 
+def single_finger_units(path, found):
+    """Refuses an instance with a multiplier, whose units the row would draw only once."""
+    multiplier = found.values.get("m", 1)
+    if multiplier != 1:
+        raise netlist.NetlistError(f"{found.name} in {path} has m={multiplier:g}, but a matched row draws one unit "
+                                   f"for each finger; give the units as ng with m=1")
+
+
 def from_netlist(path, cell_name, first, second, pattern=None, into=None, **options):
     """A new layout holding cell_name (or the cell into): instances first (A) and second (B) of
     the schematic netlist on the unit of first, with as many units as each device has fingers."""
+    if first == second:
+        raise netlist.NetlistError(f"{first} is given as both A and B")
     one, other, unit = matched.shared_unit(path, cell_name, first, second)
+    for found in (one, other):
+        single_finger_units(path, found)
+        if found.nets[0] == found.nets[1]:
+            raise netlist.NetlistError(f"{found.name} in {path} has its drain on its gate {found.nets[1]}, "
+                                       f"but neither device of a ratio row is a diode")
+    for what, many, position in (("gate", "gates", 1), ("source", "sources", 2), ("body", "bodies", 3)):
+        if one.nets[position] != other.nets[position]:
+            raise netlist.NetlistError(f"{first} and {second} in {path} have the {many} {one.nets[position]} and "
+                                       f"{other.nets[position]}, but a ratio row has one {what} net")
+    if one.nets[0] == other.nets[0]:
+        raise netlist.NetlistError(f"{first} and {second} in {path} share the drain {one.nets[0]}, but a ratio row "
+                                   f"has a drain line for each device")
     layout, cell = draw.target(cell_name, into)
     ratio = draw_ratio(cell, one.model, unit, one.length, one.fingers, other.fingers, pattern, **options)
     return layout, cell, ratio

@@ -1,6 +1,6 @@
 import pytest
 
-from aldlay import centroid, cgpair, draw, matched, netlist
+from aldlay import centroid, cgpair, draw, matched, netlist, ratio
 from test_matched import LIMITS, NMOS, PMOS, channels, labels, new_cell, shapes
 
 
@@ -102,3 +102,41 @@ def test_centroid_tool_fails_a_row_off_the_centroid(tmp_path):
     pitch = drawn.half.plan.pitch
     assert centroid.measure(path, ["SA", "SB"]).distance == pytest.approx(3 * pitch, abs=0.5)
     assert centroid.measure(path, ["SB", "SA"]).distance == pytest.approx(3 * pitch, abs=0.5)
+
+
+def test_from_netlist_draws_into_a_given_cell(tmp_path):
+    path = tmp_path / "probe.spice"
+    path.write_text(SCHEMATIC.format(second="MM2 G G SB B sg13_hv_pmos w=20u l=1u ng=2 m=1"))
+    cell = new_cell("pair_child")
+    layout, drawn_in, drawn = cgpair.from_netlist(path, "probe", "MM1", "MM2", into=cell, labels=False)
+    assert drawn_in is cell and layout is cell.layout()
+    assert (drawn.pattern, drawn.units, drawn.unit_width, drawn.diode) == ("BxAAxB", 2, 10, "B")
+
+
+@pytest.mark.parametrize("first, second, instances, message", [
+    ("MM1 DA G SA B sg13_hv_pmos w=20u l=1u ng=2 m=2", "MM2 G G SB B sg13_hv_pmos w=20u l=1u ng=2 m=1", ("MM1", "MM2"),
+     r"^MM1 in .* has m=2, but a matched row draws one unit for each finger; give the units as ng with m=1$"),
+    ("MM1 DA G SA B sg13_hv_pmos w=20u l=1u ng=2 m=1", "MM2 G G SB B sg13_hv_pmos w=20u l=1u ng=2 m=3", ("MM1", "MM2"),
+     r"^MM2 in .* has m=3"),
+    ("MM1 DA G SA B sg13_hv_pmos w=20u l=1u ng=2 m=1", "MM2 G G SB B sg13_hv_pmos w=20u l=1u ng=2 m=1", ("MM2", "MM2"),
+     r"^MM2 is given as both A and B$"),
+    ("MM1 DA G SA B sg13_hv_pmos w=20u l=1u ng=2 m=1", "MM2 G G SB B2 sg13_hv_pmos w=20u l=1u ng=2 m=1", ("MM1", "MM2"),
+     r"^MM1 and MM2 in .* have the bodies B and B2, but the pair has one body net$"),
+])
+def test_from_netlist_refuses_instances(tmp_path, first, second, instances, message):
+    path = tmp_path / "probe.spice"
+    path.write_text(f".subckt probe DA G SA SB B B2\n{first}\n{second}\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match=message):
+        cgpair.from_netlist(path, "probe", *instances)
+
+
+# the matching notes compare the drain lines of the comparator's pair and sink row
+def test_drain_lines_at_the_comparator_sizes():
+    pair = cgpair.draw_common_gate(new_cell(), PMOS, 10, 1, 2, "BxAAxB", labels=False)
+    sinks = ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, "AAAABBBBxBAABBAAA", labels=False, lines=("DA", "S", "DB"),
+                             line_space=1.0)
+    for drawn, length in ((pair, 11340), (sinks, 197520)):
+        box = drawn.terminals["DA"][1]
+        assert box[2] - box[0] == length == drawn.half.activ[2] - drawn.half.activ[0]
+    drains = [box for box in pair.half.lines["G"] if box[3] < 0]
+    assert drains and drains[0][2] - drains[0][0] >= 11340

@@ -66,6 +66,28 @@ def test_huge_spread():
         ring.join(drawn, (1000, 1000, 2000, 2000), spread=1e308)
 
 
+@pytest.mark.parametrize("value", HUGE, ids=str)
+@pytest.mark.parametrize("function, parameter", [(name, parameter) for name in OTHER_COUNTS for parameter in ("unit_width", "unit_length")])
+def test_huge_unit_of_the_other_rows(function, parameter, value):
+    drawer, defaults, _ = OTHER_COUNTS[function]
+    spoken = parameter.replace("_", " ")
+    with pytest.raises(ValueError, match=rf"^{spoken} {shown(value)} um {FAR}"):
+        drawer(new_cell(), **{**defaults, parameter: value})
+
+
+@pytest.mark.parametrize("value, message", [
+    (1e308, r"^line space 1e\+308 um is over the largest 1000 um that aldlay draws$"),
+    (1e20, r"^line space 1e\+20 um is over the largest 1000 um that aldlay draws$"),
+    (1000.005, r"^line space 1000.005 um is over the largest 1000 um that aldlay draws$"),
+    (-1e308, rf"^line space -1e\+308 um {FAR}"),
+    (-1e20, rf"^line space -1e\+20 um {FAR}"),
+])
+def test_huge_line_space(value, message):
+    drawer, defaults, _ = OTHER_COUNTS["draw_ratio"]
+    with pytest.raises(ValueError, match=message):
+        drawer(new_cell(), **{**defaults, "line_space": value})
+
+
 # whole numbers
 @pytest.mark.parametrize("function, parameter", [(name, parameter) for name, entry in WHOLE.items() for parameter in entry])
 def test_huge_count_is_named(function, parameter):

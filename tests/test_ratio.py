@@ -149,6 +149,9 @@ def test_lines_in_the_order_given_and_the_space_given(tech):
     (("DA", "DB"), None, r"lines \('DA', 'DB'\) must order DA, DB, S"),
     (("DA", "DA", "S"), None, r"must order DA, DB, S"),
     ("DADBS", None, r"must order DA, DB, S"),
+    (None, None, r"^lines None must order DA, DB, S$"),
+    (5, None, r"^lines 5 must order DA, DB, S$"),
+    (("DA", "DB", 5), None, r"^lines \('DA', 'DB', 5\) must order DA, DB, S$"),
     (ratio.LINES, 0.235, r"line space 0.235 um is under the 0.24 um of Mn.e"),
     (ratio.LINES, 0.2425, r"line space 0.2425 um is off the 5 nm grid"),
     (ratio.LINES, 1e308, r"line space 1e\+308 um"),
@@ -162,3 +165,53 @@ def test_lines_refused(lines, line_space, message):
 
 def test_line_space_at_the_rule_is_drawn(tech):
     ratio.draw_ratio(new_cell(), NMOS, 1, 10, 9, 7, CELL_PATTERN, line_space=tech.rule("Mn_e"))
+
+
+NETLIST = ".subckt sinks DA DB G S B\n{first}\n{second}\n.ends\n"
+FIRST = "MM1 DA G S B sg13_hv_nmos w=9u l=10u ng=9 m=1"
+SECOND = "MM2 DB G S B sg13_hv_nmos w=7u l=10u ng=7 m=1"
+
+
+def sinks(tmp_path, first=FIRST, second=SECOND):
+    path = tmp_path / "sinks.spice"
+    path.write_text(NETLIST.format(first=first, second=second))
+    return path
+
+
+def test_from_netlist_draws_the_default_row_into_a_given_cell(tmp_path):
+    cell = new_cell("sinks_child")
+    layout, drawn_in, drawn = ratio.from_netlist(sinks(tmp_path), "sinks", "MM1", "MM2", into=cell, labels=False,
+                                                 lines=("DA", "S", "DB"), line_space=1.0)
+    assert drawn_in is cell and layout is cell.layout()
+    assert (drawn.pattern, drawn.a_units, drawn.b_units, drawn.unit_width) == (CELL_PATTERN, 9, 7, 1)
+    assert drawn.terminals["DA"][1][3] > drawn.terminals["S"][1][3] > drawn.terminals["DB"][1][3]
+
+
+@pytest.mark.parametrize("first, second, instances, message", [
+    (FIRST.replace("m=1", "m=2"), SECOND, ("MM1", "MM2"), r"^MM1 in .* has m=2, but a matched row draws one unit for each finger"),
+    (FIRST, SECOND.replace("m=1", "m=2"), ("MM1", "MM2"), r"^MM2 in .* has m=2"),
+    (FIRST, SECOND, ("MM1", "MM1"), r"^MM1 is given as both A and B$"),
+    ("MM1 G G S B sg13_hv_nmos w=9u l=10u ng=9 m=1", SECOND, ("MM1", "MM2"), r"^MM1 in .* has its drain on its gate G, but neither"),
+    (FIRST, "MM2 G G S B sg13_hv_nmos w=7u l=10u ng=7 m=1", ("MM1", "MM2"), r"^MM2 in .* has its drain on its gate G"),
+    (FIRST, "MM2 DB G2 S B sg13_hv_nmos w=7u l=10u ng=7 m=1", ("MM1", "MM2"), r"^MM1 and MM2 in .* have the gates G and G2, but a ratio row has one gate net$"),
+    (FIRST, "MM2 DB G S2 B sg13_hv_nmos w=7u l=10u ng=7 m=1", ("MM1", "MM2"), r"have the sources S and S2, but a ratio row has one source net$"),
+    (FIRST, "MM2 DB G S B2 sg13_hv_nmos w=7u l=10u ng=7 m=1", ("MM1", "MM2"), r"have the bodies B and B2, but a ratio row has one body net$"),
+    (FIRST, "MM2 DA G S B sg13_hv_nmos w=7u l=10u ng=7 m=1", ("MM1", "MM2"), r"^MM1 and MM2 in .* share the drain DA, but a ratio row has a drain line for each device$"),
+])
+def test_from_netlist_refuses_what_the_row_cannot_draw(tmp_path, first, second, instances, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        ratio.from_netlist(sinks(tmp_path, first, second), "sinks", *instances)
+
+
+# The lines below the row count in its height, which the largest drawing holds.
+def test_widest_line_space(tech):
+    default = new_cell()
+    ratio.draw_ratio(default, PMOS, 0.3, 0.45, 2, 2, labels=False)
+    widest = (mos.LARGEST_UM * 1000 - default.bbox().height()) // 2 + tech.nm("Mn_e")
+    widest -= widest % tech.grid
+    cell = new_cell()
+    ratio.draw_ratio(cell, PMOS, 0.3, 0.45, 2, 2, labels=False, line_space=widest / 1000)
+    assert cell.bbox().height() <= mos.LARGEST_UM * 1000
+    past = (widest + tech.grid) / 1000
+    with pytest.raises(ValueError, match=rf"^line space {past:.10g} um gives a drawing 1000.01 um across, over the largest 1000 um"):
+        ratio.draw_ratio(new_cell(), PMOS, 0.3, 0.45, 2, 2, line_space=past)

@@ -58,7 +58,7 @@ The mirror takes the same model, unit_width and unit_length as the pair, with in
 
 A ratio row holds a_units of device A and b_units of device B, on one gate line G and one source line S, with the drains on DA and DB. Neither device is a diode, so it suits two current sinks of a set ratio on one bias line, such as the 9 to 7 sinks under the comparator's input pair. Below the row run the DA, DB and S lines, above it the G line and the tie, and a second tie lies below the S line. All four nets have their pins on their Metal2 lines, and B is on the left body vertical.
 
-Two odd counts can never be common-centroid in a row of equal pitches, because the A positions would have to add up to a half-integer. An inner dummy in the right place fixes that. Without a pattern, the generator searches the rows with no inner dummy, then one, then two, keeps those whose A and B centroids coincide and whose A and B meet only on source columns, and takes the one with the shortest run of one device (first in order among equals). It gives AABBAABBBBAAAAB for 8 to 7 and AAAABBBBxBAABBAAA for 9 to 7. A count with no such row (3 to 1, or 1 to 1, which needs two rows) raises ValueError, and the search stops at 24 units. A given pattern must be common-centroid too, unless common_centroid=False, and the message gives the distance (AAAAAAAAABBBBBBB puts the 9 to 7 centroids 8 pitches or 83.04 um apart at L = 10 um).
+Two odd counts can never be common-centroid in a row of equal pitches, because the A positions would have to add up to a half-integer. An inner dummy in the right place fixes that. Without a pattern, `ratio.default_pattern(a_units, b_units)` gives the row. It searches the rows with no inner dummy, then one, then two, keeps those whose A and B centroids coincide and whose A and B meet only on source columns, and takes the one with the shortest run of one device (first in order among equals). It gives AABBAABBBBAAAAB for 8 to 7 and AAAABBBBxBAABBAAA for 9 to 7. A count with no such row (3 to 1, or 1 to 1, which needs two rows) raises ValueError, and the search stops at 24 units. A given pattern must be common-centroid too, unless common_centroid=False, and the message gives the distance (AAAAAAAAABBBBBBB puts the 9 to 7 centroids 8 pitches or 83.04 um apart at L = 10 um).
 
 | Parameter | Meaning | Limit |
 |---|---|---|
@@ -66,7 +66,7 @@ Two odd counts can never be common-centroid in a row of equal pitches, because t
 | a_units, b_units | units of A and of B | whole numbers of at least 1, and no more than keep the row within 1000 um |
 | pattern | one row over A, B and x | A and B units as given, no x at an end or beside another x, A and B meeting only on source columns, common-centroid unless common_centroid=False |
 | lines | order of the lines below the row, from the row down | DA, DB and S in any order, ("DA", "DB", "S") by default |
-| line_space | space between those lines (um) | Mn.e (0.24 um) by default, at least Mn.e, on the 5 nm grid, at most 1000 um |
+| line_space | space between those lines (um) | Mn.e (0.24 um) by default, at least Mn.e, on the 5 nm grid, and no more than keeps the drawing within 1000 um tall |
 
 Over a long row the two drain lines couple along their whole length. In the comparator the sink row is 199 um long and its drains are the sense node and the pair's gate, which coupled by 42 fF at the default order and space. The comparator therefore draws the row with lines=("DA", "S", "DB") and line_space=1.0, so the source line shields the two drains from each other (doc/comparator.md).
 
@@ -76,13 +76,62 @@ A common-gate pair holds two devices of equal unit counts on one gate G, each wi
 
 With diode = "B" (the default) or "A", that device's drain is G. Its drain line below the row is then a G line, and a Metal3 riser on the left joins it to the gate line above, as in the mirror. Below the row run the two drain lines, then SA and SB, and a second tie lies below them. For the PMOS the row and both ties sit in one NWell with N+ ties, which carries the body pin B.
 
+| Parameter | Meaning | Limit |
+|---|---|---|
+| model, unit_width, unit_length | as for the pair | as for the pair |
+| units | units of each device | a whole number of at least 1, even for the default pattern, and no more than keep the row within 1000 um |
+| pattern | one row over A, B and x | units of each as given, an x wherever A and B would meet, no x at an end or beside another x, common-centroid unless common_centroid=False |
+| diode | the device whose drain is G | None, "A" or "B" ("B" by default) |
+
 | Terminal | Layer | Where |
 |---|---|---|
 | G | Metal3 with a diode, else Metal2 | the riser, or the gate line |
-| DA, DB, SA, SB | Metal2 | the lines below the row (DB only without a diode) |
+| DA, DB, SA, SB | Metal2 | the lines below the row (the diode's drain is G and has no pin of its own) |
 | B | Metal1 | the left body vertical |
 
-The parameters are those of the ratio row with units (a side) in place of the two counts, and diode (None, "A" or "B").
+Unlike the ratio row, the pair takes no lines or line_space. Its lines below the row are always the drain of A, the drain of B, SA and SB, from the row down at Mn.e. We gave the ratio row those options because its drain lines in the comparator are the sense node and the gate node, which coupled over the whole 197.52 um of the sink row. The pair's first two lines are the same two nodes (DA is the sense node and the diode's drain is the gate node), but they run side by side for only 11.34 um. Both lengths are those of the Activ that `ratio.draw_ratio` and `cgpair.draw_common_gate` draw at the comparator's sizes, where the lines end.
+
+## Drawing from the schematic
+
+A layout script draws a row from the LVS netlist of its schematic, which `make build` writes to build/netlist/CELL.spice. Two calls read it:
+
+- `ratio.from_netlist(path, cell_name, first, second, pattern=None, into=None, **options)`
+- `cgpair.from_netlist(path, cell_name, first, second, pattern=None, diode="B", into=None, **options)`
+
+first is drawn as A and second as B, named as the netlist spells them (the schematic's M1 is MM1). Each unit is one finger, so the unit width is W/ng of first and each device gets as many units as its ng. Without a pattern the row is `ratio.default_pattern(ng of first, ng of second)` or `cgpair.default_pattern(ng)`. The other options (labels, common_centroid, tech, and lines and line_space for the ratio row) go to the drawing function. Both calls return the layout, the cell and the drawn row, whose terminals carry the row's own net names (DA, DB, G, S, SA, SB and B). A netlist that the row cannot draw raises NetlistError, a ValueError:
+
+| Check | Ratio row | Common-gate pair |
+|---|---|---|
+| devices | one model, L and unit width, any ng | the same model, W, L and ng |
+| nets | one gate, one source and one body, two different drains, no diode | one gate and one body, the diode as diode gives it and no other |
+| instances | two different ones, each with m=1 | two different ones, each with m=1 |
+
+For example, layout/ratio_nhv.py is `ratio.from_netlist(sys.argv[1], "ratio_nhv", "MM1", "MM2", pattern="AAAABBBBxBAABBAAA")` followed by `draw.write`. Its pattern is the default row for 9 to 7 and is given only to fix it. layout/pair_phv_cg.py does the same with `cgpair.from_netlist(..., "pair_phv_cg", "MM1", "MM2", pattern="BxAAxB", diode="B")`. To place a row in a larger cell, pass a new child cell as into and labels=False, and map the row's terminals to the netlist's nets through the instances' own terminals, as layout/comparator.py does (its sink row's DA is the drain of MMSA, the sense node).
+
+### Dummies in the schematic
+
+LVS finds a device at every dummy gate, so the schematic must hold the dummies too. Each dummy has its gate and body on B, and its source and drain on the nets of the two diffusion columns beside it. LVS merges parallel fingers, so the dummies on one pair of nets become one instance, with ng the number of them, W that many unit widths and m=1.
+
+The nets of the columns follow from the pattern. Number the columns from c0 outside the left end dummy, so gate i (0 for the left end dummy) lies between columns i and i + 1. Sources and drains alternate. The columns where A meets B are sources, and in a row where they never meet (every common-gate pair) the odd columns are. Each column takes its net from the unit on its left, or from the unit on its right when the left one is a dummy, and the two outermost columns take the other role of the unit next to them. So an end dummy always spans the drain and the source of the end unit.
+
+In the 9 to 7 row AAAABBBBxBAABBAAA both end units are A with their drains facing the end dummies, so the two end dummies sit on DA and S, and the inner dummy between two B units sits on S and DB. That gives the schematic's MM3 (DA, B, S, B, 2 um, ng=2) and MM4 (DB, B, S, B, 1 um, ng=1). In BxAAxB with B the diode, the end dummies sit on G (the drain of B) and SB, and the inner dummies on G and SA, which gives MM3 and MM4 of pair_phv_cg. cells/comparator_schematic.py adds the comparator's four dummy instances in the same way, with the comparator's nets in place of the row's.
+
+The row that was drawn holds the roles of its columns in `half.columns`, one (role, letter) for each column from c0, so a script can list the dummies rather than count them by hand. Run from the repository root after `make build`:
+
+```python
+from collections import Counter
+
+from aldlay import matched, ratio
+
+layout, cell, drawn = ratio.from_netlist("build/netlist/ratio_nhv.spice", "ratio_nhv", "MM1", "MM2")
+roles = {letter: dict(zip("GDS", nets)) for letter, nets in ratio.ROLES.items()}
+columns = [roles[letter][role] for role, letter in drawn.half.columns]
+gates = [None] + list(drawn.pattern) + [None]
+dummies = Counter(tuple(columns[index:index + 2]) for index, unit in enumerate(gates) if unit in (None, matched.DUMMY))
+print(drawn.pattern, dict(dummies))
+```
+
+It prints `AAAABBBBxBAABBAAA {('DA', 'S'): 2, ('S', 'DB'): 1}`, the nets on the left and the right of each dummy with their count. These are the two fingers of MM3 and the one of MM4, since LVS does not tell a MOS source from its drain. For the common-gate pair, take `cgpair.roles(diode)` in place of `ratio.ROLES`.
 
 ## Test cells
 
