@@ -310,7 +310,7 @@ class Router:
             if terminal.net != net:
                 raise RouteError(f"terminal {terminal.name} is on net {terminal.net}, not {net}")
 
-        # a long terminal lands near the middle of the net's short ones
+        # a terminal at least as wide as tall lands nearest the middle of the net's short ones
         if prefer is None:
             short = [terminal for terminal in terminals if terminal.box[2] - terminal.box[0] <= SHORT] or terminals
             middles = sorted((terminal.box[0] + terminal.box[2]) // 2 for terminal in short)

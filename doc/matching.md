@@ -68,7 +68,7 @@ Two odd counts can never be common-centroid in a row of equal pitches, because t
 | lines | order of the lines below the row, from the row down | DA, DB and S in any order, ("DA", "DB", "S") by default |
 | line_space | space between those lines (um) | Mn.e (0.24 um) by default, at least Mn.e, on the 5 nm grid, and no more than keeps the drawing within 1000 um tall |
 
-Over a long row the two drain lines couple along their whole length. In the comparator the sink row is 199 um long and its drains are the sense node and the pair's gate, which coupled by 42 fF at the default order and space. The comparator therefore draws the row with lines=("DA", "S", "DB") and line_space=1.0, so the source line shields the two drains from each other (doc/comparator.md).
+Over a long row the two drain lines couple along their whole length. In the comparator the sink row is 199 um long and its drains are the sense node and the pair's gate, which coupled by 42 fF at the default order and space. The comparator therefore draws the row with lines=("DA", "S", "DB") and line_space=1.0, so the source line shields the two drains from each other (Comparator, section What the wiring does to the delay).
 
 ## Common-gate pair
 
