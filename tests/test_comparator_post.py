@@ -16,6 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 POST = ROOT / "benches/comparator/post.py"
 RAW, ASCII, LOG = CASES / "comparator_sweep.raw", CASES / "comparator_sweep_ascii.raw", CASES / "comparator_sweep.log"
+HOLED = {
+    "comparator_hole": "plot 2 steps more than 0.1 mV within 20 mV of balance",
+    "comparator_across": "plot 2 steps more than 0.1 mV within 20 mV of balance",
+    "comparator_coarse": "plot 1 steps more than 20 mV",
+}
 
 specification = importlib.util.spec_from_file_location("comparator_post", POST)
 post = importlib.util.module_from_spec(specification)
@@ -232,16 +237,18 @@ def test_missing_log_fails(tmp_path):
     refused(run(log=tmp_path / "run.log"), "run.log: cannot read the log")
 
 
-def test_generator_reproduces_the_case(tmp_path):
+def test_generator_reproduces_the_cases(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     subprocess.run([sys.executable, str(CASES / "comparator_raw.py"), str(tmp_path)], check=True)
-    for name in ("comparator_sweep.raw", "comparator_sweep_ascii.raw"):
-        for made, committed in zip(read(tmp_path / name), read(CASES / name), strict=True):
+    for name in ("comparator_sweep_ascii", "comparator_sweep", *HOLED):
+        for made, committed in zip(read(tmp_path / f"{name}.raw"), read(CASES / f"{name}.raw"), strict=True):
             assert made.names == committed.names
             for vector in made.names:
                 assert np.array_equal(made.vector(vector), committed.vector(vector))
-    for figure in ("peak_draw_a", "trip_v", "trip_rise_v", "supply_ua", "trip_mv"):
-        assert post.printed((tmp_path / "comparator_sweep.log").read_text(), figure) == post.printed(LOG.read_text(), figure)
+        if name != "comparator_sweep_ascii":
+            made, committed = ((folder / f"{name}.log").read_text() for folder in (tmp_path, CASES))
+            for figure in ("peak_draw_a", "trip_v", "trip_rise_v", "supply_ua", "trip_mv"):
+                assert post.printed(made, figure) == post.printed(committed, figure)
 
 
 # sweep coverage and judged figures
@@ -297,3 +304,72 @@ def test_log_without_a_judged_figure_fails(tmp_path, name):
 def test_signed_max_printed_negative_gives_a_gap_above_one(tmp_path):
     smallest = min(float(np.min(draw)) for draw in draws(read(RAW)))
     assert figures(run(log=log_with(tmp_path, peak_draw_a=repr(-smallest))))["meas_gap"] > 1.0
+
+
+# holes in the sweeps
+
+@pytest.mark.parametrize("name", HOLED)
+def test_holed_sweep_fails(name):
+    refused(run(CASES / f"{name}.raw", CASES / f"{name}.log"), HOLED[name])
+
+
+def test_hole_agrees_with_its_deck_but_misses_the_trip_and_the_peak():
+    plots, text = read(CASES / "comparator_hole.raw"), (CASES / "comparator_hole.log").read_text()
+    trip, peak = post.falling_trip(plots[2]), post.peak_draw(plots)
+    assert post.gap("trip_v", trip, post.printed(text, "trip_v")) <= 1.0
+    assert post.gap("peak_draw_a", peak, post.printed(text, "peak_draw_a")) <= 1.0
+    assert trip - 2.25e-3 == pytest.approx(0.70e-3, abs=0.01e-3)
+    assert peak / post.peak_draw(read(RAW)) == pytest.approx(0.855, abs=0.005)
+
+
+def sweep_of(levels, cathode=2.0):
+    """A plot whose anode walks through the given levels from the cathode"""
+    anode = cathode + np.array(levels, dtype=float)
+    vectors = {"v(anode)": anode, "v(cathode)": np.full(len(anode), cathode), "v(out)": np.zeros(len(anode))}
+    return Plot(Path("made.raw"), 2, "", "DC transfer characteristic", "real", tuple(vectors), vectors)
+
+
+def fine(low, high):
+    return np.linspace(low, high, round((high - low) / 0.1e-3) + 1)
+
+
+@pytest.mark.parametrize("plot, direction", [(1, "up"), (2, "down")])
+@pytest.mark.parametrize("levels, passes", [
+    (np.append(fine(-20e-3, 20.1e-3), 30e-3), True),
+    (np.append(fine(-20e-3, 19.9e-3), 30e-3), False),
+    (np.insert(fine(-20.1e-3, 20e-3), 0, -30e-3), True),
+    (np.insert(fine(-19.9e-3, 20e-3), 0, -30e-3), False),
+], ids=["from_20.1_mV", "from_19.9_mV", "to_-20.1_mV", "to_-19.9_mV"])
+def test_jump_that_reaches_into_the_window_fails(plot, direction, levels, passes):
+    sweep = sweep_of(levels if direction == "up" else levels[::-1])
+    if passes:
+        post.covers(sweep, *post.SWEEPS[plot])
+    else:
+        with pytest.raises(post.PostError, match="steps more than 0.1 mV within 20 mV of balance"):
+            post.covers(sweep, *post.SWEEPS[plot])
+
+
+@pytest.mark.parametrize("plot, direction", [(0, "up"), (3, "down")])
+@pytest.mark.parametrize("step, passes", [(19.98e-3, True), (20.02e-3, False)])
+def test_coarse_step_just_past_twenty_millivolts_fails(plot, direction, step, passes):
+    levels = step * np.arange(math.ceil(2.1 / step) + 1) - 2.0
+    sweep = sweep_of(levels if direction == "up" else levels[::-1])
+    if passes:
+        post.covers(sweep, *post.SWEEPS[plot])
+    else:
+        with pytest.raises(post.PostError, match="steps more than 20 mV$"):
+            post.covers(sweep, *post.SWEEPS[plot])
+
+
+def test_widened_coarse_sweep_down_fails(tmp_path):
+    plots = read(RAW)
+    plots[3].vectors["v(anode)"] = plots[3].vector("v(anode)") * 1.002
+    refused(run(write_raw(tmp_path / "wide.raw", plots)), "plot 4 steps more than 20 mV")
+
+
+def test_trip_read_off_the_difference_keeps_its_rounding_under_a_tenth_of_the_floor():
+    plots, text = read(CASES / "comparator_hole.raw"), (CASES / "comparator_hole.log").read_text()
+    trip, cathode = post.falling_trip(plots[2]), plots[2].vector("v(cathode)")[0]
+    assert post.gap("trip_v", trip, post.printed(text, "trip_v")) < 0.1
+    # the crossing itself, kept to seven digits as meas keeps it, less the cathode
+    assert post.gap("trip_v", trip, float(f"{cathode + trip:.6e}") - cathode) > 0.1

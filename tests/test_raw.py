@@ -20,7 +20,7 @@ def damaged(tmp_path, source, edit):
 def test_case_holds_four_dc_plots():
     plots = read(BINARY)
     assert [plot.index for plot in plots] == [1, 2, 3, 4]
-    assert [plot.points for plot in plots] == [69, 501, 501, 69]
+    assert [plot.points for plot in plots] == [171, 501, 501, 171]
     for plot in plots:
         assert plot.name == "DC transfer characteristic"
         assert plot.flags == "real"
@@ -82,7 +82,7 @@ def test_ascii_data_cut_before_the_next_plot(tmp_path):
     def cut(data):
         second = data.index(b"Title:", 1)
         return data[:second - 300] + b"\n" + data[second:]
-    with pytest.raises(RawError, match="plot 1: data cut short at point 67 of 69"):
+    with pytest.raises(RawError, match="plot 1: data cut short at point 169 of 171"):
         read(damaged(tmp_path, ASCII, cut))
 
 
@@ -98,12 +98,12 @@ def test_header_cut_short(tmp_path, marker, message):
 
 @pytest.mark.parametrize("old, new, message", [
     (b"No. Variables: 6", b"No. Variables: six", "'No. Variables' is not a positive integer: 'six'"),
-    (b"No. Points: 69", b"No. Points: 6.9e1", "'No. Points' is not a positive integer"),
+    (b"No. Points: 171", b"No. Points: 1.71e2", "'No. Points' is not a positive integer"),
     (b"No. Variables: 6", b"No. Variables: 7", "variables row 6 of 7 is missing or garbled: 'Binary:'"),
     (b"No. Variables: 6", b"No. Variables: 5", "expected Binary: or Values: after 5 variables"),
     (b"\ti(vcathode)\tcurrent", b"\ti(vcathode)", "variables row 4 of 6 is missing or garbled"),
     (b"\t2\tv(cathode)", b"\t3\tv(cathode)", "variables row 2 of 6 is missing or garbled"),
-    (b"No. Points: 69", b"No. Points 69", "garbled header line: 'No. Points 69'"),
+    (b"No. Points: 171", b"No. Points 171", "garbled header line: 'No. Points 171'"),
     (b"No. Variables: 6\n", b"", "the header has no 'No. Variables' line"),
     (b"Flags: real", b"Flags: complex", "complex plots are not read"),
 ])

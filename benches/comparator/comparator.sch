@@ -56,13 +56,15 @@ meas dc peak max draw
 dc vanode $low $high 0.1m
 write comparator.raw $saved
 let draw = -i(vcathode) - i(vanode)
+let input_v = v(anode) - v(cathode)
 meas dc peak max draw
-meas dc rise_cross when v(out)=$half fall=1
+meas dc rise_trip find input_v when v(out)=$half fall=1
 dc vanode $high $low -0.1m
 write comparator.raw $saved
 let draw = -i(vcathode) - i(vanode)
+let input_v = v(anode) - v(cathode)
 meas dc peak max draw
-meas dc fall_cross when v(out)=$half rise=1
+meas dc fall_trip find input_v when v(out)=$half rise=1
 dc vanode $top 0 -20m
 write comparator.raw $saved
 let draw = -i(vcathode) - i(vanode)
@@ -79,8 +81,10 @@ end
 if dc4.peak gt peak_draw_a
   let peak_draw_a = dc4.peak
 end
-let trip_v = dc3.fall_cross - op1.v(cathode)
-let rise_v = dc2.rise_cross - op1.v(cathode)
+* meas keeps seven significant digits, so the trips are read off anode minus cathode and not taken from a
+* crossing near the supply less the cathode.
+let trip_v = dc3.fall_trip
+let rise_v = dc2.rise_trip
 
 let peak_draw_a = dc4.peak_draw_a
 let trip_v = dc4.trip_v

@@ -18,11 +18,13 @@ RELATIVE = 1e-4
 FLOOR = {"peak_draw_a": 1e-9, "trip_v": 1e-6, "supply_ua": 1e-3, "trip_mv": 1e-3}  # A, V, uA, mV
 SCALE = {"peak_draw_a": 1.0, "trip_v": 1.0, "supply_ua": 1e6, "trip_mv": 1e3}
 
-# sweeps the bench must cover: (direction, lowest and highest anode from the cathode in V, largest step)
+# sweeps the bench must cover: (direction, lowest and highest anode from the cathode in V, largest step,
+# and how near balance that step is held)
 FINE_STEP = 0.1e-3
+COARSE_STEP = 20e-3
 BALANCE = 0.02
-SWEEPS = (("up", -math.inf, 0.1, math.inf), ("up", -BALANCE, BALANCE, FINE_STEP),
-          ("down", -BALANCE, BALANCE, FINE_STEP), ("down", -math.inf, 0.1, math.inf))
+SWEEPS = (("up", -math.inf, 0.1, COARSE_STEP, math.inf), ("up", -BALANCE, BALANCE, FINE_STEP, BALANCE),
+          ("down", -BALANCE, BALANCE, FINE_STEP, BALANCE), ("down", -math.inf, 0.1, COARSE_STEP, math.inf))
 SLACK = 1e-9
 
 
@@ -54,7 +56,7 @@ def switchings(plot):
     return (int(np.sum((out[:-1] < half) & (half <= out[1:]))), int(np.sum((out[:-1] >= half) & (half > out[1:]))))
 
 
-def covers(plot, direction, below, above, step):
+def covers(plot, direction, below, above, step, window):
     """Refuses a sweep that runs the wrong way, misses its span or steps too far"""
     anode, cathode = plot.vector("v(anode)"), plot.vector("v(cathode)")
     steps = np.diff(anode) if direction == "up" else -np.diff(anode)
@@ -65,9 +67,13 @@ def covers(plot, direction, below, above, step):
     if anode.min() > low + SLACK or anode.max() < cathode[0] + above - SLACK:
         raise PostError(f"{where} sweeps the anode over {anode.min():.6g} to {anode.max():.6g} V, "
                         f"not over {low:.6g} to {cathode[0] + above:.6g} V")
-    inside = np.abs(anode - cathode[0]) <= BALANCE + SLACK
-    if np.any(steps[inside[1:] & inside[:-1]] > step + SLACK):
-        raise PostError(f"{where} steps more than {step * 1e3:g} mV within 20 mV of balance")
+
+    # a step counts if it reaches into the window at all, so a jump from inside to far outside is caught
+    lower, upper = np.minimum(anode[:-1], anode[1:]), np.maximum(anode[:-1], anode[1:])
+    reaching = (lower <= cathode[0] + window + SLACK) & (upper >= cathode[0] - window - SLACK)
+    if np.any(steps[reaching] > step + SLACK):
+        near = f" within {window * 1e3:g} mV of balance" if math.isfinite(window) else ""
+        raise PostError(f"{where} steps more than {step * 1e3:g} mV{near}")
 
 
 def peak_draw(plots):

@@ -127,7 +127,18 @@ The sweep bench prints the figures below, and the delay bench prints trip_mv, tr
 | trip_rise_mv | the same in the fine sweep up |
 | peak_draw_a, trip_v | the two quantities behind supply_ua and trip_mv, in A and V, for the post script |
 
-The deck writes its four sweeps to comparator.raw in its run folder. benches/comparator/post.py reads it with our own raw reader (aldlay/raw.py), recomputes the largest drawn current and the interpolated falling crossing with NumPy, and prints meas_gap, the largest gap in units of its tolerance (1e-4 of the value plus 1 nA or 1 uV). It compares both the quantities (peak_draw_a, trip_v) and the judged figures (supply_ua, trip_mv). It refuses a raw file whose sweeps run the wrong way, miss their span or step more than 0.1 mV within 20 mV of balance, and a fine sweep in which out switches other than once, which would mean that the state flipped where it should hold. Its tests (tests/test_comparator_post.py) use a small deck of ideal elements whose answers are known by construction, tests/cases/comparator_raw.py, and plant a signed max, the rising edge in place of the falling one, a halved current, a left-out anode current and judged figures off in scale or sign, each of which must give a gap above 1.
+The deck writes its four sweeps to comparator.raw in its run folder. benches/comparator/post.py reads it with our own raw reader (aldlay/raw.py), recomputes the largest drawn current and the interpolated falling crossing with NumPy, and prints meas_gap, the largest gap in units of its tolerance (1e-4 of the value plus 1 nA or 1 uV). It compares both the quantities (peak_draw_a, trip_v) and the judged figures (supply_ua, trip_mv). The deck reads both trip points off a vector of anode minus cathode with `meas ... find ... when`. meas keeps seven significant digits, so a crossing near 2 V less the cathode would carry up to 0.5 uV of rounding against the 1 uV floor. Taken that way, the worst gap of the 123 schematic runs was 0.027, against 0.00016 now (`signoff sim signoff/rectifier.toml comparator --schematic`).
+
+The post script refuses a raw file whose sweeps run the wrong way or miss their span, and a fine sweep in which out switches other than once, which would mean that the state flipped where it should hold. It also holds the step of each sweep:
+
+| Sweeps | Largest step | Steps held to it |
+|---|---|---|
+| fine, up and down | 0.1 mV | every step that reaches within 20 mV of balance, with either end inside the window or spanning it |
+| coarse, up and down | 20 mV | every step |
+
+The coarse limit is the bench's own step, so a coarser bench is refused. A step counts as soon as it reaches into the window, because fine sweeps that stepped 0.1 mV up to 2 mV above balance and then jumped to 22 mV matched their own deck (meas interpolates over the same jump), while the falling trip read 0.70 mV high and the peak current 14.5 % low (the comparator_hole case that tests/cases/comparator_raw.py writes).
+
+Its tests (tests/test_comparator_post.py) use small decks of ideal elements whose answers are known by construction, written by tests/cases/comparator_raw.py. They plant a signed max, the rising edge in place of the falling one, a halved current, a left-out anode current and judged figures off in scale or sign, each of which must give a gap above 1. Three generated sweeps must be refused: the hole from 2 mV to 22 mV above balance, one step from 20 mV below to 30 mV above, and coarse sweeps of two points. Steps just inside and just past each limit (a jump from 20.1 mV and from 19.9 mV, at either side of the window, and coarse steps of 19.98 and 20.02 mV) are checked in both directions.
 
 ## Figures
 
@@ -144,7 +155,7 @@ All at 27 C and a 2.0 V supply. The extracted figures come from `signoff sim sig
 | trip_rise_mv, nominal (mV) | 14.75 | 14.65 | 14.85 | 14.75 | 14.65 | 14.85 | |
 | delay_on_us, nominal | 1.65 | 1.75 | 1.56 | 0.55 | 0.58 | 0.52 | printed |
 | delay_off_us, nominal | 1.27 | 1.54 | 1.04 | 0.33 | 0.41 | 0.27 | printed |
-| meas_gap, worst of 123 runs | 0.0006 | | | 0.027 | | | at most 1 |
+| meas_gap, worst of 123 runs | 0.00014 | | | 0.00016 | | | at most 1 |
 
 The three rows comparator_current, comparator_trip and numpy_agreement_comparator are met on the extracted netlist. The extraction adds capacitance only (`parasitics` is left at its default), so the nominal current and trip points do not move. The mean of the samples moves by -0.45 mV (tt and ss) and -0.46 mV (ff), under the 1 mV at which a shift would need a closer look. The extracted netlist holds one device for each finger, so the two runs draw their 40 samples over different device lists and see different sets of draws. The standard error of each mean is 1.05 mV over the square root of 40, 0.17 mV, so the shift is about two standard errors of the difference, and the sigmas agree within 2 %.
 
