@@ -88,7 +88,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - ngspice reports a source's delivered current as negative, so a ``max`` over it returns the smallest draw. On a sweep with 0.25 uA static and a 10 uA peak it read -0.25 uA, which passes as a magnitude. A rising edge taken for the falling one would give a wrong trip point.
      - high
      - The bench writes its raw vectors, and a NumPy post script recomputes the largest current magnitude and the falling crossing and prints meas_gap. Its tests plant a signed max, a swapped edge and a halved current.
-     - ``benches/comparator/post.py`` with our raw reader ``aldlay/raw.py``. ``tests/test_comparator_post.py`` plants a signed max, the rising edge, a halved current, a left-out anode current and judged figures off in scale or sign, and expects a gap above 1. It fails on missing, truncated and garbled raw files, on sweeps that miss their span or step more than 0.1 mV near balance, and on a fine sweep that switches more than once. The largest gap over 123 runs was 0.027 on the schematic and 0.0006 on the extracted netlist, so numpy_agreement_comparator is met.
+     - ``benches/comparator/post.py`` with our raw reader ``aldlay/raw.py``. ``tests/test_comparator_post.py`` plants a signed max, the rising edge, a halved current, a left-out anode current and judged figures off in scale or sign, and expects a gap above 1. It fails on missing, truncated and garbled raw files, on sweeps that miss their span, on a fine step over 0.1 mV that reaches into 20 mV of balance, on a coarse step over 20 mV, and on a fine sweep that switches more than once. The deck reads its trip points off anode minus cathode, so no large values are subtracted. The largest gap over 123 runs was 0.00016 on the schematic and 0.00014 on the extracted netlist (``signoff sim signoff/rectifier.toml comparator`` with and without ``--schematic``), so numpy_agreement_comparator is met.
    * - R16. The main-run budget could not be estimated as planned
      - Without a maximum step ngspice caps the step at the print step. Three periods of a 160-finger schematic took 0.94 s at a 100 us step and 35 s at 1 us, and a gate held low gives only about 470 time points, far fewer than the comparator's edges make. A uniform 0.1 mV sweep took 8.6 s, about 35 core-minutes over 123 runs.
      - medium
@@ -117,7 +117,7 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
    * - R21. The tie-contact check missed a tie whose metal is cut
      - In switch_nhv_400 each row's tie reaches the body bus through one Metal1 stub. Without it the contacts keep their pitch, LU.b still counts the tie and LVS sees one substrate net, so the row's body hangs on the substrate.
      - medium
-     - The ring check judges every tie strip as it judges a ring side. It reports a strip without contacts, a largest contact gap over the strip's own pitch (one lost contact) or over 1 um, and a strip whose metal reaches no labelled pin.
+     - The ring check judges every tie strip as it judges a ring side. It reports a strip without contacts, a largest contact gap over the tie pitch of 0.34 um (one lost contact) or over 1 um, and a strip whose metal reaches no labelled pin.
      - ``tests/test_ringcheck.py`` removes the stub of each row of switch_nhv_400 in turn, and every contact of each body tie of pair_nhv_cc in turn, and expects exactly that strip to be reported. It also draws two strips with unequal gaps in both orders, a gap at the pitch and 5 nm over it, and a lost contact on each side of a ring. ``make rings`` runs the check on every primitive test cell, and all of them pass.
    * - R22. Two drafted items were days of work
      - The comparator layout needed series stacks, sinks of unequal whole counts on one gate, a PMOS pair in its own NWell and the guard rings, then LVS of about 60 devices and 243 extracted sweeps. The rectifier item held the sizing sweeps with the real comparator, three schematics, the settling bench and 126 runs.
@@ -129,3 +129,13 @@ Severity is high where a binding row, a sign-off verdict or CI would come out wr
      - high
      - supply_ua sums the supply, cathode and anode pin currents, which is the current that leaves through VSS.
      - supply_ua is the largest sum of the cathode and anode pin currents. The comparator has no supply pin apart from its cathode, so this is the whole current that leaves through VSS. ``tests/test_comparator_post.py`` has a case whose largest draw is set by the anode current alone. The row is met on the extracted netlist, 0.583 uA at ff.
+   * - R24. The comparator post script let a hole in the fine sweep through
+     - The post script checked only the steps whose two ends lie within 20 mV of balance. A sweep that went up in 0.1 mV steps to 2 mV above balance and then jumped to 22 mV passed with meas_gap 0, a falling trip 0.7 mV high and a peak current 15 % low, and one step from 20 mV below to 30 mV above passed too.
+     - high
+     - Every fine step that reaches into the 20 mV window is held to 0.1 mV, and the coarse sweeps are held to their span and to the bench's 20 mV step.
+     - ``tests/test_comparator_post.py`` refuses three sweeps written by ``tests/cases/comparator_raw.py``: the fine sweep holed from 2 mV to 22 mV above balance (which agrees with its deck while its trip reads 0.70 mV high and its peak 14.5 % low), one step from 20 mV below to 30 mV above, and coarse sweeps of two points. It also checks jumps from 20.1 and 19.9 mV on either side of the window and coarse steps of 19.98 and 20.02 mV, in both directions. Every one of the 123 runs of ``signoff sim signoff/rectifier.toml comparator`` meets the new checks.
+   * - R25. The tie-contact check took its pitch from the contacts it found
+     - With the middle one of mos_nhv_w05's three tie contacts removed, the two left set a pitch of 0.68 um, which their 0.52 um gap met, so nothing was reported, although the primitive draws that tie at 0.34 um.
+     - high
+     - Every tie strip is judged against the tie pitch that the primitives draw with (Cnt.a plus Cnt.b, 0.34 um), and every ring side against the ring pitch (0.36 um, or ``--ring-pitch``). The fixed 1 um limit stays.
+     - ``tests/test_ringcheck.py`` removes the middle tie contact of mos_nhv_w05 in its own copy of the layout (and each end contact, and both ends) and expects "largest gap 0.520 um on the strip over the 0.340 um tie pitch", with exit code 1. It checks that the tie contacts of six primitives step exactly by the pitch that the check uses, a gap at each pitch and 5 nm past it, and two strips and two rings over the pitch by unequal amounts in both orders. ``make rings`` passes on every built cell.

@@ -10,7 +10,7 @@ CASES = ROOT / "tests/cases"
 
 def test_review_table_holds_every_finding():
     rows = check_files(ROOT / "doc/design_review.rst", ROOT / "signoff/pending", ROOT)
-    assert [row[0].split(".")[0] for row in rows] == [f"R{number}" for number in range(1, 24)]
+    assert [row[0].split(".")[0] for row in rows] == [f"R{number}" for number in range(1, 26)]
 
 
 def test_good_case():

@@ -32,7 +32,7 @@ Run it with the project's interpreter from the repository root, for example `PYT
 | Common-centroid pair and current mirror | `pair.draw_pair`, `mirror.draw_mirror` | doc/matching.md |
 | Ratio row of unequal unit counts and common-gate pair | `ratio.draw_ratio`, `cgpair.draw_common_gate` | doc/matching.md |
 | P+ and N-well guard ring | `ring.draw_ring`, `ring.body_ring` | doc/guard_ring.md |
-| Routing of a cell assembled from primitives | `route.Router` | doc/comparator.md |
+| Routing of a cell assembled from primitives (sizes in nm) | `route.Router` | doc/route.md |
 
 ## Adding a cell
 
@@ -46,7 +46,7 @@ A cell has three parts, and its name is the same in all of them:
 
 `make test` also measures the four matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
 
-It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N` on every primitive test cell and the comparator. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the side's own contact pitch or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, Activ without a gate that is no tie of its region (N+ outside NWell or P+ inside it), or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
+It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N [--ring-pitch UM]` on every primitive test cell and the comparator. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the pitch that the tie is drawn at (0.34 um for tie strips, and the ring pitch for ring sides, 0.36 um unless `RING_PITCH_cell` in the Makefile gives another) or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, Activ without a gate that is no tie of its region (N+ outside NWell or P+ inside it), or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
 
 After the rings it runs `make kitrules`, our own measurement of two kit rules on every built layout, `python -m aldlay.rules GDS...`. For each cell it prints the worst distance from the N+ area outside NWell to a contacted P+ tie (LU.b, at most 20 um) and the least space beside a wide line on each metal (M1.e and M1.f, M2.e to M5.f, TM2.bR), each with its rule value and margin, and it fails on a violation or on a layout that it cannot read. doc/kit_rules.md gives the method. The kit's own deck still runs these rules in sign-off.
 
