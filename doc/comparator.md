@@ -17,7 +17,7 @@ The input stage is a common-gate PMOS pair. PC is a diode from the cathode, and 
 
 Each input device has an NMOS sink below it, built of 1/10 um units on one bias line. The anode side has nine units and the cathode side seven. At balance PA can only carry the seven units' current that PC sets, so the nine-unit sink holds the sense node low. The sense node goes high only once the anode is above the cathode by U_T ln(9/7), which is the built-in offset. A falling anode therefore releases MS while it is still a few millivolts above VOUT, which is what the comparator_trip row asks for (design review R11).
 
-A keeper gives hysteresis. It is a starved inverter from the decision node back onto the sense node: while MS is on it sources half a unit into the sense node, and while MS is off it sinks three units. The trip points, anode minus cathode, are then
+A keeper gives hysteresis. It is a starved inverter from the decision node back onto the sense node: while MS is on it sources half a unit into the sense node near the falling trip, and while MS is off it sinks three units. The trip points, anode minus cathode, are then
 
 | Edge | Hand equation | Hand (mV) | Simulated, tt (mV) |
 |---|---|---|---|
@@ -25,6 +25,8 @@ A keeper gives hysteresis. It is a starved inverter from the decision node back 
 | rising anode, MS turns on | U_T ln((9 + 3) / 7) | 13.94 | 14.72 |
 
 The rising trip is kept at about two and a half times the falling one. When MS opens, the anode jumps by the drop that the first stage no longer carries, and a smaller hysteresis would let MS close again at once.
+
+The half unit flows only near the falling trip. While MS is on, PA is in triode and the sense node follows the anode, so once the anode is more than 23 mV above the cathode the sense node is above the cathode too, and KA and KP conduct the other way, from the sense node into the cathode. At 100 mV above the cathode this current is 43 nA. At 1 mV above the falling trip the keeper still sources 7.8 nA, half of the 15.6 nA unit, as the hand equation of the falling trip assumes. These figures are at tt and come from `benches/review/comparator_keeper/run`, which sweeps the anode down from 100 mV above the cathode on the schematic netlist with a 0 V source between KA and KP.
 
 The sense node drives a current-starved inverter (IA and IB, starved by 16 PMOS and 2 NMOS units). Its current is bounded however long the sense node rests near its threshold, which is where a plain inverter would draw tens of microamps (design review R12). The keeper's sensing devices are an NMOS and a PMOS, so positive feedback starts as soon as the decision node leaves either rail, and the loop snaps over while that node is still near its rail. In a 0.1 mV sweep at tt the decision node was at 1.97 V on the last point before the rising trip and at 27 mV before the falling one. The two plain inverters of the driver (D1 and D2) therefore never see a mid-rail input in a static state. D2 (8/0.5 um PMOS, 4/0.5 um NMOS) drives the gate of MS.
 
@@ -79,7 +81,7 @@ The matched rows need dummies, so cells/comparator_schematic.py adds them to the
 
 The pair sits in the middle of the cell. The upper IP row, the N-well ring and the P+ ring lie between it and the top edge, and it is 90 um from the output stage D2P and D2N at the right edge. The sink row is centred and ends 6 um short of D2N. `tests/test_comparator_layout.py` holds both matched groups at least 8 um from every cell edge, the pair at least 50 um and the sinks at least 5 um from the output stage.
 
-The starved inverter, the keeper and the first inverter of the driver (IA, KA, D1P and IB, KB, D1N) sit beside and below the pair, because the sense and decide nodes are driven by tens of nanoamps and every femtofarad of their wiring slows the comparator. The anode and cathode reach the pair's two source lines on twin Metal4 wires from the pins. The cathode twin lands on the lower line, so the anode twin takes a Metal3 jog of the same 0.53 um, and both are 22.875 um long (printed by `python layout/comparator.py NETLIST GDS`). The other connections of the cathode go through the router from its own pin.
+The starved inverter, the keeper and the first inverter of the driver (IA, KA, D1P and IB, KB, D1N) sit beside and below the pair, because the sense and decide nodes are driven by tens of nanoamps and every femtofarad of their wiring slows the comparator. The anode and cathode reach the pair's two source lines on twin Metal4 wires from the pins. The cathode twin lands on the lower line, so the anode twin takes a Metal3 jog as long as the height between the two lines, and both are 22.875 um long (printed by `python layout/comparator.py NETLIST GDS`). `tests/test_comparator_layout.py` measures the twins in build/gds/comparator.gds along their centre lines, from the Via2 on each source line through the Metal3 and the Via3 up the straight Metal4 to the top edge, and holds them equal to the nanometre and to the printed length. A copy of the layout with either twin 5 nm or 1 um longer fails. The other connections of the cathode go through the router from its own pin.
 
 ### Routing
 
@@ -89,7 +91,20 @@ The routed lengths, trunk and branches, are 81 um for sense, 83 um for decide an
 
 ### What the wiring does to the delay
 
-Extraction makes the comparator about four times slower (the figures below). A first layout put the sink row's drain lines DA (sense) and DB (gate) side by side at Mn.e over its whole 199 um. They coupled by 42 fF, and because the gate node holds PA's gate, a falling sense node pulled the gate down and turned PA on harder against the sinks. The off delay at tt was 2.15 us. With that coupling deleted from the extracted netlist it fell to 0.99 us, and with every capacitor on the sense node deleted to 0.43 us. The ratio row therefore takes its lines in the order DA, S, DB at 1 um spacing (`lines` and `line_space` of `ratio.draw_ratio`), which gave 1.26 us, and a 2 um spacing gained only 0.02 us more. The switches beside the pair gained about 0.1 us. What remains is mostly the sense node's own 199 um drain line, so a folded sink row is the next step for speed. These trials ran the extracted tt deck of `signoff sim` with those capacitors deleted from its netlist, and neither the trial decks nor their layouts are kept.
+Extraction makes the comparator about four times slower to turn MS off and three times slower to turn it on (the figures below). We measured where that comes from with `benches/review/comparator_delay_trials/run`. It draws variants of the layout by changing constants of the layout script in its own copy, extracts each with `signoff extract`, deletes capacitors from the extracted netlist where a trial asks for it, and runs the comparator_delay bench at tt on each through `signoff sim`. The whole run takes about 80 s on one core.
+
+| Layout | Sense to gate (fF) | On sense (fF) | On decide (fF) | delay_off_us | delay_on_us |
+|---|---|---|---|---|---|
+| as built: sink lines DA, S, DB at 1 um | 4.94 | 46.60 | 18.66 | 1.27 | 1.65 |
+| sink lines DA, S, DB at 2 um | 4.96 | 44.92 | 19.79 | 1.25 | 1.63 |
+| sink lines DA, DB, S at Mn.e | 43.45 | 74.79 | 17.79 | 2.13 | 3.47 |
+| D1P and D1N beside the output stage | 4.89 | 45.10 | 29.71 | 1.29 | 1.91 |
+| as built, sense to gate deleted | 0 | 41.66 | 18.66 | 1.13 | 1.39 |
+| as built, every capacitor on sense deleted | 0 | 0 | 17.66 | 0.39 | 0.79 |
+| DA, DB, S at Mn.e, sense to gate deleted | 0 | 31.35 | 17.79 | 0.97 | 1.20 |
+| DA, DB, S at Mn.e, every capacitor on sense deleted | 0 | 0 | 16.80 | 0.40 | 0.77 |
+
+In the ratio row's default order, DA (sense) and DB (gate) run side by side at Mn.e over the whole 197.5 um of the sink row and couple by 43 fF. Because the gate node holds PA's gate, a falling sense node pulls the gate down and turns PA on harder against the sinks, so the off delay at tt is 2.13 us, and 0.97 us with that coupling deleted. The sink row therefore takes its lines in the order DA, S, DB at 1 um spacing (`lines` and `line_space` of `ratio.draw_ratio`), which gives 1.27 us. A 2 um spacing gains only 0.02 us more. With D1P and D1N beside the pair the decide node is routed in 83 um and not 188 um, which saves 0.02 us of the off delay and 0.27 us of the on delay. With every capacitor on the sense node deleted the off delay is 0.39 us, close to the schematic's 0.33 us, so what remains is the sense node's own wiring. Its drain line runs the 197.5 um of the sink row, against 81 um of routing, so a folded sink row is the next step for speed. The routed lengths and the length of the line are printed by the same run.
 
 At 100 Hz and 2.0 V the input, and with it the anode, falls about 0.4 mV per microsecond near the end of a conduction (2 pi 100 Hz times 2 V times a cosine of about 0.3), so MS opens some 0.5 mV past a trip point of 5 mV and the delay costs no reverse current. At 10 kHz it falls a hundred times faster, so the 10 kHz stretch row (judged later on the highfreq bench) will see the slower extracted comparator.
 
@@ -105,6 +120,8 @@ At the typical corner and a 2.0 V supply, from the comparator bench's sweep (`si
 | at the rising trip, 14.7 mV above | 521 in all | | switching |
 
 The largest current is drawn on the last static point before the rising trip. There PA already carries what the anode-side sink and the keeper's sink ask for, twelve units or about 190 nA from the anode pin, while the starved inverter (31 nA) and the keeper (47 nA) still conduct. The anode pin carries PA's branch, which is why the current row counts it (design review R23).
+
+At 100 mV above the cathode the anode pin carries 187 nA and not the 133 nA of eight and a half units. PA feeds the anode-side sink, whose nine units draw 144 nA with their drain near the anode, and the 43 nA that the keeper returns to the cathode (`benches/review/comparator_keeper/run`).
 
 ## Sizing
 
@@ -170,17 +187,17 @@ At 3.0 V the comparator draws about 1.5 uA, three times as much as at 2.0 V. Tha
 
 The off delay is mostly the fall of the sense node. While MS conducts, PA is in triode and its drain sits near the anode, and at the falling trip the sense node has to fall by about one PMOS threshold before the starved inverter turns. The pull-down is the sink current minus what PA still carries, (9 - 0.5) u (1 - exp(-10 mV / U_T)), about 43 nA at 10 mV overdrive, and the simulated delays imply about 22 fF on the sense node at every corner (sizing/comparator.md). So the delay scales with the bias current and with the size of the input pair, whose channel hangs on the sense node while PA is in triode. The figures of this section are for the schematic. The layout adds about 47 fF of wiring to the sense node, and the extracted off delay is 1.27 us at tt (see Layout).
 
-What was tried, each measured with the delay bench of sizing/comparator.py and the 10 kHz deck of the timing run below at the 100 ns step (typical unless named). The earlier rows came from a scratch script that put a changed device table into those two decks, which is not kept, and the trip spreads from 40-sample runs of the sizing script's sweep.
+`benches/review/comparator_speed_trials/run` measures what was tried. It changes constants of sizing/comparator.py in its own copy, so each trial differs from the chosen table only as its row says, and the 80/4 and 40/2 um pairs keep the two fingers of the chosen one. Each device table goes through the sizing script's nominal sweep and delay bench at tt, its nominal sweep at ff, 40 fixed-seed mismatch samples of its sweep at tt, and the three 10 kHz decks of the timing run below at the 100 ns step. The run takes about 13 minutes on one core.
 
-| Change | delay off (us) | 10 kHz reverse_pct | Effect on the other rows |
-|---|---|---|---|
-| first draft: 80/4 um pair, starved inverter of 2 units each side, 1/1 um switches | 2.38 | not run | |
-| 80/4 um pair, 0.5/0.5 um switches, pull-up of the starved inverter 16 PMOS units | 0.75 | 3.08 | trip sigma 0.57 mV, mean minus 3 sigma 3.61 mV |
-| the same with five stack devices instead of seven (1.4 times the bias) | 0.58 | 1.89 | worst static current 0.815 uA at ff, nominal |
-| the same as the second row with a 40/2 um pair | 0.48 | 1.92, ss 2.50, ff stopped | trip sigma 0.70 mV, mean minus 3 sigma 3.18 mV |
-| the same with a 20/1 um pair (chosen) | 0.33 | 1.34, ss 1.79, ff 0.94 | trip sigma 1.03 mV, mean minus 3 sigma 2.15 mV |
+| Change | delay off, tt (us) | 10 kHz reverse_pct, tt / ss / ff | Trip sigma, tt (mV) | Mean minus 3 sigma, tt (mV) | Worst static current, ff (uA) |
+|---|---|---|---|---|---|
+| first draft: 80/4 um pair, starved inverter of 2 units each side, 1/1 um switches | 2.38 | 20.76 / 23.62 / 18.54 | 0.58 | 3.03 | 0.554 |
+| 80/4 um pair, 0.5/0.5 um switches, pull-up of the starved inverter 16 PMOS units | 0.75 | 3.10 / 4.07 / 2.21 | 0.57 | 3.62 | 0.582 |
+| the same with five stack devices instead of seven (1.4 times the bias) | 0.58 | 1.78 / 2.51 / 1.30 | 0.69 | 3.33 | 0.815 |
+| the same as the second row with a 40/2 um pair | 0.47 | 1.93 / 2.49 / 1.36 | 0.70 | 3.21 | 0.583 |
+| the same with a 20/1 um pair (chosen) | 0.33 | 1.34 / 1.79 / 0.94 | 1.03 | 2.17 | 0.583 |
 
-The 20/1 um pair reaches the stretch row at all three corners on this deck without more current, at the cost of a wider offset spread that still leaves 2.15 mV at mean minus 3 sigma. The ss and ff figures of the table are the decks trial_10khz_ss and trial_10khz_ff of the timing run below. The ff run of the 40/2 um pair stopped with "timestep too small" on node A, so the option set of the timing run does not yet pass every corner. The bias boost of the plan was not built, because the smaller pair was enough here.
+The 20/1 um pair reaches the 2 % of the stretch row at all three corners on this deck without more current, at the cost of a wider offset spread that still leaves 2.17 mV at mean minus 3 sigma. Five stack devices and the 40/2 um pair meet it at tt and ff but not at ss. An earlier, unkept run of the 40/2 um pair at ff stopped with "timestep too small" on node A. The kept run finishes at every corner, so that stop is not reproduced and the option set of the timing run is not known to fail anywhere. The bias boost of the plan was not built, because the smaller pair was enough here.
 
 ## Timing run in the rectifier
 
@@ -202,4 +219,4 @@ The three-period run takes 15.7 s, over the 12 s that the budget allows the extr
 
 The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share with the 80/4 um pair rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us. That ran from the five other start values with the 80/4 um pair and from 1.9026 V with the chosen comparator.
 
-With the 80/4 um pair of the second row of the table above, each 10 kHz conduction ended with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay and gave 3.08 %. With the chosen 20/1 um pair the reverse share is 1.42 % at typical with the 10 ns step, and 1.79 % at ss and 0.94 % at ff with the 100 ns step, under the 2 % of the stretch row. Scaled by the 6 % that the coarser step reads low, ss is near 1.9 %. The ss and ff runs start from the typical corner's settled VOUT and still drifted by up to 0.2 mV a period. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.
+With the 80/4 um pair of the second row of the table above (3.10 %), an earlier run whose deck was not kept showed each 10 kHz conduction ending with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay. With the chosen 20/1 um pair the reverse share is 1.42 % at typical with the 10 ns step, and 1.79 % at ss and 0.94 % at ff with the 100 ns step, under the 2 % of the stretch row. Scaled by the 6 % that the coarser step reads low, ss is near 1.9 %. The ss and ff runs start from the typical corner's settled VOUT and still drifted by up to 0.2 mV a period. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.
