@@ -84,7 +84,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 | aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, the centroid and ring checks and the kit-rule measurement |
 | cells/ | xschem schematics and symbols of the test cells, the comparator and the rectifier's stages, and the scripts that type out the regular ones |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
-| benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, `pair` and `mirror`, the offset and error of the matched cells, and `comparator` and `comparator_delay`). benches/review holds the probes and timing runs of the design review, which run outside CI |
+| benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, `pair` and `mirror`, the offset and error of the matched cells, `comparator` and `comparator_delay`, and `main`, the rectifier on a 100 Hz sine). benches/review holds the probes and timing runs of the design review and the comparator note (each folder has a `run` script, and the note names its command and run time), which run outside CI |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases/), and deliberate test bugs (faults/) |
 | doc/ | Design notes and the design review table |

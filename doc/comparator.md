@@ -28,7 +28,7 @@ The rising trip is kept at about two and a half times the falling one. When MS o
 
 The half unit flows only near the falling trip. While MS is on, PA is in triode and the sense node follows the anode, so once the anode is more than 23 mV above the cathode the sense node is above the cathode too, and KA and KP conduct the other way, from the sense node into the cathode. At 100 mV above the cathode this current is 43 nA. At 1 mV above the falling trip the keeper still sources 7.8 nA, half of the 15.6 nA unit, as the hand equation of the falling trip assumes. These figures are at tt and come from `benches/review/comparator_keeper/run`, which sweeps the anode down from 100 mV above the cathode on the schematic netlist with a 0 V source between KA and KP.
 
-The sense node drives a current-starved inverter (IA and IB, starved by 16 PMOS and 2 NMOS units). Its current is bounded however long the sense node rests near its threshold, which is where a plain inverter would draw tens of microamps (design review R12). The keeper's sensing devices are an NMOS and a PMOS, so positive feedback starts as soon as the decision node leaves either rail, and the loop snaps over while that node is still near its rail. In a 0.1 mV sweep at tt the decision node was at 1.97 V on the last point before the rising trip and at 27 mV before the falling one. The two plain inverters of the driver (D1 and D2) therefore never see a mid-rail input in a static state. D2 (8/0.5 um PMOS, 4/0.5 um NMOS) drives the gate of MS.
+The sense node drives a current-starved inverter (IA and IB, starved by 16 PMOS and 2 NMOS units). Its current is bounded however long the sense node rests near its threshold, which is where a plain inverter would draw tens of microamps (design review R12). The keeper's sensing devices are an NMOS and a PMOS, so positive feedback starts as soon as the decision node leaves either rail, and the loop snaps over while that node is still near its rail. The two plain inverters of the driver (D1 and D2) therefore never see a mid-rail input in a static state. D2 (8/0.5 um PMOS, 4/0.5 um NMOS) drives the gate of MS.
 
 The reference is a stack of seven 0.3/10 um PMOS with their gates at VSS, feeding the NMOS diode DN of eight units. The stack acts as one device of 70 um length with the whole supply across its gate, so it gives about 125 nA at 2.0 V and the unit current is 15.6 nA. SP and DP copy four units into a PMOS diode of eight units for the PMOS current sources, so a PMOS unit carries half a sink unit.
 
@@ -226,8 +226,8 @@ benches/review/rectifier_timing/run puts the comparator's schematic netlist into
 
 The 100 Hz run at 10 us took 18.8 s while every core was busy and 15.7 s on a quieter machine, so the wall times are good to about 15 %. The gate of MS crossed half of VOUT four times in the last period of every run, which is one turn-on and one turn-off a half period if the two halves share them evenly (the decks count the whole period). At 100 Hz the figures at the ten times finer step differ by far less than a tenth of their margins. At 10 kHz they do not: reverse_pct moved from 1.34 to 1.42 %, 0.08 points against a tenth of its 0.66-point margin, so the 10 kHz figures at the 100 ns step read low by about 6 %.
 
-The three-period run takes 15.7 s, over the 12 s that the budget allows the extracted main run. The time goes into evaluating the 160 finger devices, which took 13.3 s of the 14.7 s analysis. The maximum step sets 3000 of the 3338 time points, and the comparator's edges add few. In an earlier trial (80/4 um pair, 100 fF shunt, 20 us step) a copy with the five switches as single devices loaded in a quarter of the time at the same point count. So the main bench must either run with the fingers merged (as the schematic is, with ng) or with a longer maximum step, and the budget is planned again from the measured main run.
+The three-period run takes 15.7 s, over the 12 s that the budget allows the extracted main run. The time goes into evaluating the 160 finger devices, which took 13.3 s of the 14.7 s analysis. The maximum step sets 3000 of the 3338 time points, and the comparator's edges add few. So the main bench must either run with the fingers merged (as the schematic is, with ng) or with a longer maximum step, and the budget is planned again from the measured main run.
 
-The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share with the 80/4 um pair rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us. That ran from the five other start values with the 80/4 um pair and from 1.9026 V with the chosen comparator.
+The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rings from point to point while node A floats, which the main bench's option trial shows as a larger reverse share and stopped runs (Rectifier design notes, section Step and options). A larger shunt slows the comparator's high-impedance nodes, so the decks keep 10 fF, and their maximum step is a thousandth of the period.
 
-With the 80/4 um pair of the second row of the table above (3.10 %), an earlier run whose deck was not kept showed each 10 kHz conduction ending with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay. With the chosen 20/1 um pair the reverse share is 1.42 % at typical with the 10 ns step, and 1.79 % at ss and 0.94 % at ff with the 100 ns step, under the 2 % of the stretch row. Scaled by the 6 % that the coarser step reads low, ss is near 1.9 %. The ss and ff runs start from the typical corner's settled VOUT and still drifted by up to 0.2 mV a period. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.
+With the chosen 20/1 um pair the reverse share is 1.42 % at typical with the 10 ns step, and 1.79 % at ss and 0.94 % at ff with the 100 ns step, under the 2 % of the stretch row. Scaled by the 6 % that the coarser step reads low, ss is near 1.9 %. The ss and ff runs start from the typical corner's settled VOUT and still drifted by up to 0.2 mV a period. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.
