@@ -1,8 +1,8 @@
 # aldlay: layouts, netlists and sign-off
 
 PRIMITIVE_CELLS := mos_nhv_nf4 mos_phv_nf8 switch_nhv_400 switch_phv_400 pair_nhv_cc mirror_phv \
-	mos_nhv_nf8_l10 mos_phv_nf16_l10 mos_phv_w05 mos_nhv_w05 stack_phv_7 ratio_nhv pair_phv_cg \
-	ring_p_nmos ring_nw_nmos
+	mos_nhv_nf8_l10 mos_phv_nf16_l10 mos_phv_w05 mos_nhv_w05 stack_phv_7 ratio_nhv ratio_nhv_fold \
+	pair_phv_cg ring_p_nmos ring_nw_nmos
 CELLS := $(PRIMITIVE_CELLS) comparator
 # cells with a schematic and no layout yet
 SCHEMATIC_CELLS := first_stage active_diode rectifier
@@ -48,6 +48,7 @@ test: build
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/pair_nhv_cc.gds D1 D2
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/mirror_phv.gds IN OUT
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/ratio_nhv.gds DA DB
+	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/ratio_nhv_fold.gds DA DB
 	$(PYTHON) -m aldlay.centroid --limit 5 build/gds/pair_phv_cg.gds SA SB
 	$(MAKE) rings
 	$(MAKE) kitrules

@@ -137,7 +137,7 @@ class Half:
 
 
 def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drain_order,
-              left, right, joined=False, source_order=("S",), line_space=None):
+              left, right, joined=False, source_order=("S",), line_space=None, body_to_join=True):
     """Draws one row with its lines, risers, ties and implants into cell.
 
     roles maps a unit letter to its (gate net, drain net) or (gate net, drain net, source net);
@@ -147,7 +147,8 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
     each end, outermost first. A riser spans
     its net's lines. When joined, the risers and the body verticals run on down to the middle of
     the last line, where a copy of the half turned by 180 degrees meets them; otherwise a second
-    tie is drawn below the last line."""
+    tie is drawn below the last line. With body_to_join False the body verticals of a joined half
+    stop at the dummy pads, for a caller that joins the bodies of its rows beside them."""
     rule = tech.nm
     nets = _role_nets(roles)
     columns = column_roles(sequence, roles)
@@ -265,7 +266,10 @@ def draw_half(cell, tech, model, finger, gate, sequence, roles, gate_order, drai
         placed = draw.cuts(cell, tech, "Cont", draw.grow(tie, -rule("Cnt_c")))
         metals.append(rect("Metal1", (tie[0], placed[1] - rule("M1_c1"), tie[2], placed[3] + rule("M1_c1"))))
     half.ties = ties
-    low = join if join is not None else min(metal[1] for metal in metals)
+    if join is None:
+        low = min(metal[1] for metal in metals)
+    else:
+        low = join if body_to_join else min(pads[0][1], pads[-1][1])
     high = max(metal[3] for metal in metals)
     half.body = [rect("Metal1", (body_left[0], low, body_left[1], high)),
                  rect("Metal1", (body_right[0], low, body_right[1], high))]

@@ -27,6 +27,12 @@ CELLS = {
         "3": unit(NMOS, "DA", "B", "S", "B", 2, 10, 2),
         "4": unit(NMOS, "DB", "B", "S", "B", 1, 10, 1),
     }, ("DA", "DB", "G", "S", "B")),
+    "ratio_nhv_fold": ({
+        "1": unit(NMOS, "DA", "G", "S", "B", 9, 10, 9),
+        "2": unit(NMOS, "DB", "G", "S", "B", 7, 10, 7),
+        "3": unit(NMOS, "DA", "B", "S", "B", 4, 10, 4),
+        "4": unit(NMOS, "DB", "B", "S", "B", 3, 10, 3),
+    }, ("DA", "DB", "G", "S", "B")),
     "pair_phv_cg": ({
         "1": unit(PMOS, "DA", "G", "SA", "B", 20, 1, 2),
         "2": unit(PMOS, "G", "G", "SB", "B", 20, 1, 2),

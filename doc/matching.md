@@ -70,6 +70,51 @@ Two odd counts can never be common-centroid in a row of equal pitches, because t
 
 Over a long row the two drain lines couple along their whole length. In the comparator the sink row is 199 um long and its drains are the sense node and the pair's gate, which coupled by 42 fF at the default order and space. The comparator therefore draws the row with lines=("DA", "S", "DB") and line_space=1.0, so the source line shields the two drains from each other (doc/comparator.md).
 
+## Folded ratio row
+
+The one-row sinks of the comparator are 199 um long, and the sense node's drain line runs over all of it. `aldlay.ratio.draw_folded` draws the same devices in three short rows on one gate net G, with the sources on S. We need three rows because two cannot hold 9 and 7 units in common centroid. In two rows the vertical centroids are equal only when each device has the same share of its units in the top row, and for 9 and 7 units that means all or none. The best split (4 A and 3 B on top) leaves them 1/63 of a row pitch apart, which is 66 nm at the fold's row pitch of 4.15 um, and still 15.9 nm if the rows were only one 1 um unit width apart. With three rows whose outer rows hold equal counts of each device, both centroids fall on the middle row.
+
+A folded pattern gives the three rows top first, separated by '/', such as ABBAAB/ABxAA/ABBAAB. The rows are centred on one vertical axis. A pattern must meet these rules, or ValueError names it:
+
+- every row follows the one-row rules (A and B meet only on source columns, an x never at an end or beside another x), and A and B hold the given counts;
+- the middle row differs in length from the top row by an odd number of places;
+- the bottom row repeats the top row, which it mirrors about the middle row, so the outer rows hold equal counts;
+- the A and B centroids coincide in x.
+
+The last two rules are waived with common_centroid=False, as for one row, and a refused pattern's message gives the centroid distance. Note that a row such as ABABA cannot be drawn, because its A and B meet on both parities of column.
+
+### Drawing
+
+The middle row is turned over, so its columns reach up to the lines of the top row, and one set of DA, S and DB lines serves both rows. Its columns fall half a pitch from those of the top row, which keeps the Metal1 strips coming from both sides apart. That is why the two lengths must differ by an odd count, and why the unit length must lie on a 10 nm grid (half a pitch of 1/10 um units is 5.19 um). The gate sides of the middle and bottom rows face each other, each with its own G line and tie, and one pSD box covers both ties. The bottom row has its own lines and a second tie below them. From top to bottom:
+
+| Level | Layer | Net |
+|---|---|---|
+| tie strip | Metal1 | B |
+| gate line | Metal2 | G |
+| top row | | ABBAAB |
+| shared lines | Metal2 | DA, S, DB |
+| middle row, turned over | | ABxAA |
+| gate line, then tie strip | Metal2, Metal1 | G, B |
+| tie strip, then gate line | Metal1, Metal2 | B, G |
+| bottom row | | ABBAAB |
+| lines | Metal2 | DA, S, DB |
+| tie strip | Metal1 | B |
+
+The vertical centroids coincide only when the three rows sit at one pitch, and the gate side between the middle and bottom rows is the taller one. So the space of the shared lines is widened from line_space until the two ties in the middle are Act.b (0.21 um) apart, which gives 0.72 um and a row pitch of 4.15 um at 1/10 um units. A Metal1 spine at each end, beside the widest row, carries the body, and the ties of the narrower rows run out to it. Metal3 risers join the lines of each net, DA and G on the left and DB and S on the right.
+
+| Terminal | Layer | Where |
+|---|---|---|
+| G, DA, DB, S | Metal3 | risers, DA and G on the left |
+| B | Metal1 | the left spine |
+
+The parameters are those of the ratio row, with a folded pattern and lines ("DA", "S", "DB") by default. line_space is the least space of the lines, which the drawing may widen. `ratio.from_netlist` draws the folded form whenever the pattern holds '/'.
+
+### Default pattern
+
+Without a pattern, `ratio.folded_pattern` searches the rows of up to 12 places with up to two inner dummies each, and takes the three with the shortest longest row. Among equals it takes the fewest inner dummies, then the outer rows whose shares of A and of B are nearest, then the rows whose own A and B centroids lie nearest, then the shortest runs, and then the first in order. It gives ABBAAB/ABxAA/ABBAAB for 9 to 7, ABBAAB/BBxAB/ABBAAB for 7 to 9 and ABBAAB/BAA/ABBAAB for 8 to 7, and the search stops at 36 units.
+
+Note that the rows are common-centroid together, not one by one. In ABBAAB the A centroid lies a third of a pitch from B's, in ABxAA four thirds, and the two outer rows cancel the middle one. The middle row holds odd counts of both devices, and three rows that are each balanced on their own need a middle row of 11 places for 9 to 7, which would give back most of the shorter lines.
+
 ## Common-gate pair
 
 A common-gate pair holds two devices of equal unit counts on one gate G, each with its own drain and source (DA and SA, DB and SB) and one body. The comparator's input stage is such a pair: PC is a diode from the cathode, and PA has its source on the anode. Because the two devices share no diffusion net, an inner dummy stands wherever A and B would meet. The default row splits B about a block of A, BxAAxB for 2 units a side (BBxAAAAxBB for 4), so every A unit has an A and a dummy beside it, and every B unit a dummy on each side. The gates of both devices and all dummies sit at one pitch. A count that is not even needs a pattern.
@@ -86,7 +131,7 @@ The parameters are those of the ratio row with units (a side) in place of the tw
 
 ## Test cells
 
-The test cells are drawn from their schematics by layout/pair_nhv_cc.py, layout/mirror_phv.py, layout/ratio_nhv.py and layout/pair_phv_cg.py, which read W, L and ng of MM1 and MM2 and give the pattern. Because LVS merges parallel fingers, each schematic holds one device for each set of terminals, with m=1:
+The test cells are drawn from their schematics by layout/pair_nhv_cc.py, layout/mirror_phv.py, layout/ratio_nhv.py, layout/ratio_nhv_fold.py and layout/pair_phv_cg.py, which read W, L and ng of MM1 and MM2 and give the pattern. Because LVS merges parallel fingers, each schematic holds one device for each set of terminals, with m=1:
 
 | Cell | Instance | D | G | S | B | W (um) | L (um) | ng |
 |---|---|---|---|---|---|---|---|---|
@@ -101,6 +146,10 @@ The test cells are drawn from their schematics by layout/pair_nhv_cc.py, layout/
 | ratio_nhv | M2 (B) | DB | G | S | B | 7 | 10 | 7 |
 | ratio_nhv | M3 (end dummies, beside DA) | DA | B | S | B | 2 | 10 | 2 |
 | ratio_nhv | M4 (inner dummy, beside DB) | DB | B | S | B | 1 | 10 | 1 |
+| ratio_nhv_fold | M1 (A) | DA | G | S | B | 9 | 10 | 9 |
+| ratio_nhv_fold | M2 (B) | DB | G | S | B | 7 | 10 | 7 |
+| ratio_nhv_fold | M3 (end dummies beside DA) | DA | B | S | B | 4 | 10 | 4 |
+| ratio_nhv_fold | M4 (end dummies and the inner dummy, beside DB) | DB | B | S | B | 3 | 10 | 3 |
 | pair_phv_cg | M1 (A) | DA | G | SA | B | 20 | 1 | 2 |
 | pair_phv_cg | M2 (B, diode) | G | G | SB | B | 20 | 1 | 2 |
 | pair_phv_cg | M3 (end dummies) | G | B | SB | B | 20 | 1 | 2 |
@@ -110,13 +159,24 @@ In ABBA the outer units are A, so both dummies of the upper row sit beside D1 an
 
 ratio_nhv and pair_phv_cg are drawn at the sizes of the comparator's sinks (SA and SC, 9 and 7 units of 1/10 um NMOS) and input pair (PA and PC, 20/1 um PMOS in 2 fingers each). ratio_nhv is the row AAAABBBBxBAABBAAA, whose inner dummy sits between two B units. pair_phv_cg is BxAAxB with B as the diode, and each inner dummy lies between the diode's drain (G) and SA. In the comparator the body is the cathode, so every dummy has its gate on the cathode. The end dummies have one side on the cathode too, and the inner dummies join PC's gate node to the anode. They all stay off while the anode is less than a PMOS threshold above the cathode, as in the rectifier, where the anode rises above the cathode only by the drop across MS (about 0.1 V).
 
-`signoff run signoff/primitives.toml --only drc,lvs,pex` passes drc, lvs and pex for all four cells. pair_nhv_cc is 219.99 um2, mirror_phv 156.69 um2, ratio_nhv 1084 um2 (199.26 by 5.44 um) and pair_phv_cg 220.06 um2 (signoff figure area_um2). The extracted pair holds twelve devices of W 2 um and L 2 um, and its wiring capacitances come in equal twins: 0.85 fF from D1 and from D2 to B, 5.29 fF from G1 and from G2 to B, 3.32 fF from D1 and from D2 to S, and 0.99 fF from each gate to its own drain.
+ratio_nhv_fold holds the same devices folded as ABBAAB/ABxAA/ABBAAB. Each outer row has an end dummy beside DA and one beside DB, the middle row has both end dummies beside DA, and its inner dummy lies between DB and S. So the fold has four dummies on DA and three on DB, where the one-row cell has two and one.
+
+`signoff run signoff/primitives.toml --only drc,lvs,pex` passes drc, lvs and pex for all five cells. pair_nhv_cc is 219.99 um2, mirror_phv 156.69 um2, ratio_nhv 1084 um2 (199.26 by 5.44 um), ratio_nhv_fold 1271.8 um2 (86.52 by 14.70 um) and pair_phv_cg 220.06 um2 (signoff figure area_um2). The extracted pair holds twelve devices of W 2 um and L 2 um, and its wiring capacitances come in equal twins: 0.85 fF from D1 and from D2 to B, 5.29 fF from G1 and from G2 to B, 3.32 fF from D1 and from D2 to S, and 0.99 fF from each gate to its own drain.
+
+The fold trades 17 % more area for shorter drain lines. The lengths below are those of the lines and risers that `draw_folded` and `draw_ratio` return for the two test cells, and the wiring is the sum of the capacitors on DA in the extracted netlists of the same signoff run (build/signoff/primitives/netlists).
+
+| Cell | DA line | DB line | Wiring on DA | Of which to DB |
+|---|---|---|---|---|
+| ratio_nhv | 197.52 um of Metal2 | 197.52 um | 49.9 fF | 38.7 fF |
+| ratio_nhv_fold | 2 x 84.40 um of Metal2 and 8.59 um of Metal3 | the same | 22.8 fF | 0.27 fF |
+
+The lines are only 10 % shorter, because each of the three rows holds both devices, so DA has a line beside two of them. Most of the gain in wiring is the line order, since ratio_nhv keeps DA beside DB at Mn.e and the fold puts S between them at 0.72 um. The comparator draws its one-row sinks with that order already (DA, S, DB at 1 um), so its sense node will gain less than these two cells suggest.
 
 ## Gate centroids
 
 `python -m aldlay.centroid GDS NET NET [--cell NAME] [--limit NM]` extracts the connectivity of a layout with klayout.db and prints, for each of two labelled nets, the area and centroid of its gate channels and then their distance. The nets are named by the labels on the Metal1 to Metal5 text layers. A gate channel is GatPoly over Activ, and it belongs to a net when the diffusion beside it (Activ outside GatPoly and the ties, touching the channel) is on that net. The centroid of a net is the area-weighted mean of its channels' centroids.
 
-A channel whose gate is on a body tie's net is a dummy and is left out. The body ties are the P+ taps (Activ under pSD outside NWell) and the N+ taps (Activ not under pSD inside NWell). A diode-connected device has its gate on its own drain, which is no tie net, so its channels count. So the pair is measured on D1 and D2, the mirror on IN and OUT (their gates are both on IN), the ratio row on DA and DB and the common-gate pair on SA and SB. `make test` runs it on all four test cells with a limit of 5 nm, and all four give 0.000 nm. On the same units, AABB over AABB gives 4760 nm, with the D1 centroid to the left of D2's. The tests draw the 9 to 7 row as AAAAAAAAABBBBBBB and the common-gate pair as AAxBB, and the tool must fail both at 5 nm and measure 8 and 3 unit pitches (83040 nm at L = 10 um and 4140 nm at L = 1 um) in either order of the nets, the distances that the generators' own centroid arithmetic predicts.
+A channel whose gate is on a body tie's net is a dummy and is left out. The body ties are the P+ taps (Activ under pSD outside NWell) and the N+ taps (Activ not under pSD inside NWell). A diode-connected device has its gate on its own drain, which is no tie net, so its channels count. So the pair is measured on D1 and D2, the mirror on IN and OUT (their gates are both on IN), the ratio rows on DA and DB and the common-gate pair on SA and SB. `make test` runs it on all five test cells with a limit of 5 nm, and all five give 0.000 nm. The tests draw the fold as BAABBA/ABxAA/BAABBA with common_centroid=False, and the tool must measure the 32/63 of a pitch (5272 nm) that `folded_offset` predicts in either order of the nets. On the same units, AABB over AABB gives 4760 nm, with the D1 centroid to the left of D2's. The tests draw the 9 to 7 row as AAAAAAAAABBBBBBB and the common-gate pair as AAxBB, and the tool must fail both at 5 nm and measure 8 and 3 unit pitches (83040 nm at L = 10 um and 4140 nm at L = 1 um) in either order of the nets, the distances that the generators' own centroid arithmetic predicts.
 
 ## Mismatch
 
