@@ -10,9 +10,9 @@ C {lab_pin.sym} 0 -60 0 0 {name=p2 sig_type=std_logic lab=cathode}
 C {lab_pin.sym} 60 0 0 1 {name=p3 sig_type=std_logic lab=out}
 C {gnd.sym} 0 60 0 0 {name=l1 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MLOAD
-l=1u
-w=400u
-ng=40
+l=0.5u
+w=140u
+ng=14
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

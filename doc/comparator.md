@@ -114,7 +114,7 @@ The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and test
 
 ## The comparator bench
 
-benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of a 400/1 um MS (40 fingers), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt. MLOAD has its source and drain on the cathode, so the coupling from node A into the gate of MS when MS opens is not in this bench, and the anode is never taken further than 100 mV above the cathode, where PA's source junction would start to conduct. The main bench sees both.
+benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of MS (MLOAD, 140/0.5 um in 14 fingers, the size of MS in sizing/rectifier.json, to which tests/test_rectifier_timing.py holds both comparator benches), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt. MLOAD has its source and drain on the cathode, so the coupling from node A into the gate of MS when MS opens is not in this bench, and the anode is never taken further than 100 mV above the cathode, where PA's source junction would start to conduct. The main bench sees both.
 
 benches/comparator_delay/comparator_delay.sch is the same circuit with a step source under the anode. It finds the two trip points with the fine sweeps and then steps the anode 10 mV past each in a transient. The delays are printed figures and no row, so they have their own bench, and the 120 mismatch samples of the rows run the sweeps alone.
 
@@ -131,7 +131,7 @@ The deck writes its four sweeps to comparator.raw in its run folder. benches/com
 
 ## Figures
 
-All at 27 C and a 2.0 V supply. The extracted figures come from `signoff sim signoff/rectifier.toml comparator` and the schematic ones from the same command with `--schematic`. Each runs the nominal deck and 40 fixed-seed samples at each corner. The delays come from `signoff sim signoff/rectifier.toml comparator_delay`, with and without `--schematic`. The means and sigmas of the samples are taken over the trip_mv that each sample's run printed.
+All at 27 C and a 2.0 V supply. The extracted figures come from `signoff sim signoff/rectifier.toml comparator` and the schematic ones from the same command with `--schematic`. Each runs the nominal deck and 40 fixed-seed samples at each corner. The delays come from `signoff sim signoff/rectifier.toml comparator_delay`, with and without `--schematic`. They were made with MLOAD at 140/0.5 um, and with the earlier 400/1 um load they were up to 0.02 us longer. The means and sigmas of the samples are taken over the trip_mv that each sample's run printed.
 
 | Figure | Extracted tt | ss | ff | Schematic tt | ss | ff | Limit |
 |---|---|---|---|---|---|---|---|
@@ -142,8 +142,8 @@ All at 27 C and a 2.0 V supply. The extracted figures come from `signoff sim sig
 | trip_mv, sigma of 40 samples (mV) | 1.05 | 1.05 | 1.06 | 1.03 | 1.03 | 1.04 | |
 | trip_mv, mean minus 3 sigma (mV) | 1.67 | 1.63 | 1.67 | 2.17 | 2.15 | 2.20 | above 0 |
 | trip_rise_mv, nominal (mV) | 14.75 | 14.65 | 14.85 | 14.75 | 14.65 | 14.85 | |
-| delay_on_us, nominal | 1.65 | 1.75 | 1.56 | 0.55 | 0.58 | 0.52 | printed |
-| delay_off_us, nominal | 1.27 | 1.54 | 1.04 | 0.33 | 0.41 | 0.27 | printed |
+| delay_on_us, nominal | 1.63 | 1.74 | 1.55 | 0.55 | 0.57 | 0.51 | printed |
+| delay_off_us, nominal | 1.27 | 1.53 | 1.03 | 0.33 | 0.40 | 0.27 | printed |
 | meas_gap, worst of 123 runs | 0.0006 | | | 0.027 | | | at most 1 |
 
 The three rows comparator_current, comparator_trip and numpy_agreement_comparator are met on the extracted netlist. The extraction adds capacitance only (`parasitics` is left at its default), so the nominal current and trip points do not move. The mean of the samples moves by -0.45 mV (tt and ss) and -0.46 mV (ff), under the 1 mV at which a shift would need a closer look. The extracted netlist holds one device for each finger, so the two runs draw their 40 samples over different device lists and see different sets of draws. The standard error of each mean is 1.05 mV over the square root of 40, 0.17 mV, so the shift is about two standard errors of the difference, and the sigmas agree within 2 %.
@@ -170,7 +170,7 @@ At 3.0 V the comparator draws about 1.5 uA, three times as much as at 2.0 V. Tha
 
 The off delay is mostly the fall of the sense node. While MS conducts, PA is in triode and its drain sits near the anode, and at the falling trip the sense node has to fall by about one PMOS threshold before the starved inverter turns. The pull-down is the sink current minus what PA still carries, (9 - 0.5) u (1 - exp(-10 mV / U_T)), about 43 nA at 10 mV overdrive, and the simulated delays imply about 22 fF on the sense node at every corner (sizing/comparator.md). So the delay scales with the bias current and with the size of the input pair, whose channel hangs on the sense node while PA is in triode. The figures of this section are for the schematic. The layout adds about 47 fF of wiring to the sense node, and the extracted off delay is 1.27 us at tt (see Layout).
 
-What was tried, each measured with the delay bench of sizing/comparator.py and the 10 kHz deck of the timing run below at the 100 ns step (typical unless named). The earlier rows came from a scratch script that put a changed device table into those two decks, which is not kept, and the trip spreads from 40-sample runs of the sizing script's sweep.
+What was tried, each measured with the delay bench of sizing/comparator.py and the 10 kHz deck of the timing run below as it then stood, with 400/1 um MP1, MP2 and MS, 200/1 um MN1 and MN2 and a 100 ns maximum step (typical unless named). The earlier rows came from a scratch script that put a changed device table into those two decks, which is not kept, and the trip spreads from 40-sample runs of the sizing script's sweep.
 
 | Change | delay off (us) | 10 kHz reverse_pct | Effect on the other rows |
 |---|---|---|---|
@@ -180,26 +180,61 @@ What was tried, each measured with the delay bench of sizing/comparator.py and t
 | the same as the second row with a 40/2 um pair | 0.48 | 1.92, ss 2.50, ff stopped | trip sigma 0.70 mV, mean minus 3 sigma 3.18 mV |
 | the same with a 20/1 um pair (chosen) | 0.33 | 1.34, ss 1.79, ff 0.94 | trip sigma 1.03 mV, mean minus 3 sigma 2.15 mV |
 
-The 20/1 um pair reaches the stretch row at all three corners on this deck without more current, at the cost of a wider offset spread that still leaves 2.15 mV at mean minus 3 sigma. The ss and ff figures of the table are the decks trial_10khz_ss and trial_10khz_ff of the timing run below. The ff run of the 40/2 um pair stopped with "timestep too small" on node A, so the option set of the timing run does not yet pass every corner. The bias boost of the plan was not built, because the smaller pair was enough here.
+The 20/1 um pair reached the stretch row at all three corners on that deck without more current, at the cost of a wider offset spread that still leaves 2.15 mV at mean minus 3 sigma. The ss and ff figures of the table came from the ss and ff decks of that run, which started from the typical corner's settled VOUT. The figures with the present sizes and step are given under Timing run in the rectifier. The ff run of the 40/2 um pair stopped with "timestep too small" on node A, so the option set of the timing run does not yet pass every corner. The bias boost of the plan was not built, because the smaller pair was enough here.
 
 ## Timing run in the rectifier
 
-benches/review/rectifier_timing/run puts the comparator's schematic netlist into the rectifier schematic with 400/1 um MP1, MP2 and MS and 200/1 um MN1 and MN2, every switch split into 10/1 um finger devices (160 in all). It is driven by two antiphase half-amplitude sines whose midpoint is tied to ground through 1 Gohm, at 2.0 V amplitude, loaded with 5 uF and 20 kohm, at the typical corner, on one core. VOUT starts at its settled value from a longer run. decks.py types out the decks and the finger instances.
+benches/review/rectifier_timing/run puts a comparator netlist into the rectifier with every switch split into 10 um finger devices. It is driven by two antiphase half-amplitude sines whose midpoint is tied to ground through 1 Gohm, at 2.0 V amplitude, and loaded with 5 uF and 20 kohm. Each deck runs on one core. decks.py types out the decks and the finger instances from sizing/rectifier.json, so it must be run again whenever the sizing changes, and tests/test_rectifier_timing.py holds the committed decks to that file. The figures below were made with the sizing's 140/0.5 um MP1, MP2 and MS in 14 fingers and 80/0.5 um MN1 and MN2 in 8 fingers, 58 finger devices in all.
 
-| Run | Step, maximum step | Wall time (s) | Time points | efficiency_pct | drop_mv | reverse_pct | Gate crossings a period |
+The run takes the comparator's schematic netlist (build/netlist/comparator.spice) unless it is given another with `--comparator NETLIST`, and any deck names after that. The laid-out comparator is run with
+
+```
+signoff extract signoff/rectifier.toml comparator
+benches/review/rectifier_timing/run --comparator build/extracted/comparator.spice
+```
+
+The LVS netlist calls the kit devices as M lines, which become subcircuit calls. Magic's netlist already calls them with X and adds its capacitors as C lines. The run stops unless the netlist holds `.subckt comparator` with the pins anode, cathode, out and VSS in that order.
+
+Each deck starts VOUT at the sizing's start value for its corner at 2.0 V. Those values are settled at 100 Hz, and at higher frequencies VOUT settles higher because it sags less between conductions. So the 1 kHz deck starts 6.8 mV and the 10 kHz decks 3.5 mV above them. The shifts were found at tt with the schematic comparator, from the drift of runs started 3 to 4 mV apart (the decks with their start edited, not kept). At 10 kHz a start 1 mV off drifts about 0.027 mV a period, and about three quarters of the error is still there after the ten periods, so drift_mv tells how far a run is from settled.
+
+late_off_ns is the time for which MS is still on (its gate below half of VOUT) while A is below VOUT, averaged over the two conductions of the last period. It is the part of the comparator's off delay that costs reverse charge.
+
+### 10 kHz
+
+Ten periods at a 10 ns maximum step, made by the two commands above (decks trial_10khz, trial_10khz_ss and trial_10khz_ff) while four runs shared the machine:
+
+| Corner | Comparator | reverse_pct | efficiency_pct | drop_mv | late_off_ns | drift_mv (mV a period) | Wall time (s) |
 |---|---|---|---|---|---|---|---|
-| 100 Hz, 3 periods | 1 us, 10 us | 15.7 | 3338 | 96.014 | 97.38 | 0.00085 | 4 |
-| 100 Hz, 3 periods | 1 us, 1 us | 82.3 | 30262 | 96.014 | 97.36 | 0.00094 | 4 |
-| 1 kHz, 10 periods | 100 ns, 1 us | 44.3 | 11024 | 95.968 | 91.45 | 0.0116 | 4 |
-| 10 kHz, 10 periods | 10 ns, 100 ns | 38.2 | 10908 | 95.533 | 96.64 | 1.34 | 4 |
-| 10 kHz, 10 periods | 10 ns, 10 ns | 195.4 | 100543 | 95.529 | 96.66 | 1.42 | 4 |
-| 10 kHz, 10 periods, ss | 10 ns, 100 ns | 30.2 | 11013 | 95.480 | 98.24 | 1.79 | 4 |
-| 10 kHz, 10 periods, ff | 10 ns, 100 ns | 29.8 | 10872 | 95.581 | 95.02 | 0.94 | 4 |
+| tt | schematic | 1.173 | 94.889 | 113.19 | 654 | 0.000 | 98.5 |
+| ss | schematic | 1.497 | 94.532 | 122.59 | 772 | -0.018 | 101.1 |
+| ff | schematic | 0.882 | 95.177 | 105.19 | 544 | 0.019 | 85.6 |
+| tt | extracted | 4.859 | 94.457 | 114.33 | 1314 | -0.107 | 153.9 |
+| ss | extracted | 5.981 | 94.009 | 123.79 | 1524 | -0.132 | 158.5 |
+| ff | extracted | 3.878 | 94.801 | 106.28 | 1128 | -0.083 | 171.3 |
 
-The 100 Hz run at 10 us took 18.8 s while every core was busy and 15.7 s on a quieter machine, so the wall times are good to about 15 %. The gate of MS crossed half of VOUT four times in the last period of every run, which is one turn-on and one turn-off a half period if the two halves share them evenly (the decks count the whole period). At 100 Hz the figures at the ten times finer step differ by far less than a tenth of their margins. At 10 kHz they do not: reverse_pct moved from 1.34 to 1.42 %, 0.08 points against a tenth of its 0.66-point margin, so the 10 kHz figures at the 100 ns step read low by about 6 %.
+The schematic comparator meets the 2 % of the stretch row at every corner. The laid-out one misses it at every corner, and at ss it is three times the limit. With the extracted comparator MS stays on about twice as long after A falls below VOUT. More reverse charge settles VOUT lower, so the extracted runs still drift down and end about 3 to 5 mV above their settled VOUT (the drift divided by 0.027). At tt, runs of the extracted comparator started 4 mV apart ended 3.1 mV apart, and their share differed by about 0.05 points for each millivolt of VOUT. So the extracted shares read about 0.2 points high, which is small against their distance from 2 %.
 
-The three-period run takes 15.7 s, over the 12 s that the budget allows the extracted main run. The time goes into evaluating the 160 finger devices, which took 13.3 s of the 14.7 s analysis. The maximum step sets 3000 of the 3338 time points, and the comparator's edges add few. In an earlier trial (80/4 um pair, 100 fF shunt, 20 us step) a copy with the five switches as single devices loaded in a quarter of the time at the same point count. So the main bench must either run with the fingers merged (as the schematic is, with ng) or with a longer maximum step, and the budget is planned again from the measured main run.
+The deck trial_10khz_5ns repeats tt at a 5 ns maximum step (`run trial_10khz_5ns`, with and without `--comparator`). The reverse share moved from 1.173 to 1.175 % with the schematic and from 4.859 to 4.861 % with the extracted comparator, and efficiency and drop by less than 0.001 points and 0.01 mV, so the 10 ns step is fine. These runs took 185.6 s and 301.2 s for 200342 and 200315 time points. The earlier decks at a 100 ns step read the share about 6 % low.
 
-The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share with the 80/4 um pair rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values, so the decks use 10 us. That ran from the five other start values with the 80/4 um pair and from 1.9026 V with the chosen comparator.
+### 100 Hz and 1 kHz
 
-With the 80/4 um pair of the second row of the table above, each 10 kHz conduction ended with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay and gave 3.08 %. With the chosen 20/1 um pair the reverse share is 1.42 % at typical with the 10 ns step, and 1.79 % at ss and 0.94 % at ff with the 100 ns step, under the 2 % of the stretch row. Scaled by the 6 % that the coarser step reads low, ss is near 1.9 %. The ss and ff runs start from the typical corner's settled VOUT and still drifted by up to 0.2 mV a period. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.
+The same two commands, at tt:
+
+| Run | Comparator | Step, maximum step | Wall time (s) | Time points | efficiency_pct | drop_mv | reverse_pct | late_off_ns | drift_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| 100 Hz, 3 periods | schematic | 1 us, 10 us | 5.7 | 3385 | 95.261 | 114.59 | 0.00012 | 0 | -0.061 |
+| 100 Hz, 3 periods | schematic | 1 us, 1 us | 28.0 | 30293 | 95.266 | 114.50 | 0.00016 | 0 | 0.005 |
+| 1 kHz, 10 periods | schematic | 100 ns, 1 us | 19.9 | 11168 | 95.227 | 109.91 | 0.0025 | 0 | -0.002 |
+| 10 kHz, 10 periods | schematic | 10 ns, 10 ns | 98.5 | 100469 | 94.889 | 113.19 | 1.173 | 654 | 0.000 |
+| 100 Hz, 3 periods | extracted | 1 us, 10 us | 9.6 | 3368 | 95.263 | 114.51 | 0.00014 | 0 | -0.001 |
+| 100 Hz, 3 periods | extracted | 1 us, 1 us | 45.1 | 30228 | 95.265 | 114.47 | 0.00015 | 0 | -0.001 |
+| 1 kHz, 10 periods | extracted | 100 ns, 1 us | 28.6 | 10975 | 95.202 | 110.11 | 0.0111 | 490 | -0.008 |
+| 10 kHz, 10 periods | extracted | 10 ns, 10 ns | 153.9 | 100451 | 94.457 | 114.33 | 4.859 | 1314 | -0.107 |
+
+The gate of MS crossed half of VOUT four times in the last period of every run, once on and once off in each half period. At 100 Hz the ten times finer step moves every figure by far less than a tenth of its margin, and the comparator's delay costs no reverse charge. At 1 kHz the extracted share is still small, but from starts a few millivolts apart it lay between 0.0025 and 0.011 %, with late_off_ns between 0 and 560 ns. The 1 us maximum step places the end of a conduction only to about a microsecond there, so the 1 kHz share is a rough figure.
+
+The wall times vary with the load on the machine. The 1 kHz schematic deck took 13.9 s in an earlier run from another start, also beside three other runs. Most of the time goes into evaluating the finger devices. The extracted comparator's 85 devices and 81 capacitors make a run 1.4 to 1.7 times slower than the schematic's 30 devices. With 58 fingers the 100 Hz run at 10 us takes 5.7 s, against 15.7 s with the 160 fingers of the earlier sizes.
+
+The option set is `.option method=gear rshunt=1e12 cshunt=10f`. With the default trapezoidal integration the input current rang from point to point while node A floated, which made up the whole reverse share of about 0.5 %, and one ten-period run stopped with "timestep too small". A 100 fF shunt ran everywhere but slowed the comparator, so the 10 kHz reverse share with the 80/4 um pair rose to 36 %. With gear and 10 fF a 20 us maximum step stopped at one of six start values at 100 Hz, so the decks use 10 us.
+
+With the 80/4 um pair of the second row of the table in Speed and 10 kHz, each 10 kHz conduction ended with about 0.9 us of reverse current through MS, peaking near 310 uA, which matched its 0.75 us off delay and gave 3.08 %. The stretch row itself is judged later on the highfreq bench, at every corner, with its own step check.
