@@ -30,7 +30,7 @@ Run it with the project's interpreter from the repository root, for example `PYT
 | Switch array | `switch.draw_switch` | doc/switch_array.md |
 | Series stack | `stack.draw_stack` | doc/mos.md |
 | Common-centroid pair and current mirror | `pair.draw_pair`, `mirror.draw_mirror` | doc/matching.md |
-| Ratio row of unequal unit counts and common-gate pair | `ratio.draw_ratio`, `cgpair.draw_common_gate` | doc/matching.md |
+| Ratio row of unequal unit counts, in one row or folded into three, and common-gate pair | `ratio.draw_ratio`, `ratio.draw_folded`, `cgpair.draw_common_gate` | doc/matching.md |
 | P+ and N-well guard ring | `ring.draw_ring`, `ring.body_ring` | doc/guard_ring.md |
 | Routing of a cell assembled from primitives (sizes in nm) | `route.Router` | doc/route.md |
 
@@ -44,7 +44,7 @@ A cell has three parts, and its name is the same in all of them:
 
 `make build` then `signoff run signoff/primitives.toml` judge the new cell in drc, lvs and pex together with the others.
 
-`make test` also measures the four matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
+`make test` also measures the matched test cells with `python -m aldlay.centroid GDS NET NET --limit 5`, which prints the centroid of each net's gate area and their distance in nm, and fails above the limit.
 
 It then runs `make rings`, the ring check `python -m aldlay.ringcheck GDS --rings N [--ring-pitch UM]` on every primitive test cell and the comparator. The check prints a line for each guard ring and body tie strip, and fails on a ring that is not closed, a contact gap longer than the pitch that the tie is drawn at (0.34 um for tie strips, and the ring pitch for ring sides, 0.36 um unless `RING_PITCH_cell` in the Makefile gives another) or than 1 um, a tie without contacts, a tie that no metal joins to a labelled pin, Activ without a gate that is no tie of its region (N+ outside NWell or P+ inside it), or a number of closed rings other than N. `make rings RING_CELLS=ring_p_nmos` checks one cell.
 
@@ -81,7 +81,7 @@ The Python packages are pinned in `pyproject.toml` (klayout 0.30.14, numpy 2.4.6
 
 | Folder | Contents |
 |---|---|
-| aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, the centroid and ring checks and the kit-rule measurement |
+| aldlay/ | The library: kit layers and rules, drawing helpers, the primitives, the centroid and ring checks, the kit-rule measurement, our raw-file reader and `python -m aldlay.netcap NETLIST --cell NAME [--report report.json]`, which prints an extracted netlist's wiring capacitance per net and its total against signoff's wiring_fF (within 2 %) |
 | cells/ | xschem schematics and symbols of the test cells, the comparator and the rectifier's stages, and the scripts that type out the regular ones |
 | layout/ | One KLayout Python script per top cell, writing build/gds/CELL.gds |
 | benches/ | xschem testbenches, netlisted to decks in build/benches/ (`ron`, the switch on-resistance, `pair` and `mirror`, the offset and error of the matched cells, `comparator` and `comparator_delay`, and `main`, the rectifier on a 100 Hz sine). benches/review holds the probes and timing runs of the design review and the comparator note (each folder has a `run` script, and the note names its command and run time), which run outside CI |
