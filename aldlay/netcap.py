@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import NetlistError, _lines, number
+from .netlist import NetlistError, cell_cards, number
 
 TOLERANCE = 0.02
 
@@ -22,23 +22,12 @@ class Wiring:
 
 
 def read(path, cell):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
-    nets, total, count, inside, found = {}, 0.0, 0, False, False
-    for line in _lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found |= inside
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] == "c":
+    nets, total, count = {}, 0.0, 0
+    for words in cell_cards(path, cell):
+        if words[0][0].lower() == "c":
             positional = [word for word in words[1:] if "=" not in word]
             if len(positional) < 3:
-                raise NetlistError(f"{path}: capacitor {words[0]} has no value: {line!r}")
+                raise NetlistError(f"{path}: capacitor {words[0]} has no value: {' '.join(words)!r}")
             first, second, value = positional[0], positional[1], number(positional[2]) * 1e15
             if value < 0:
                 raise NetlistError(f"{path}: capacitor {words[0]} is negative: {positional[2]}")
@@ -46,8 +35,6 @@ def read(path, cell):
                 nets[net] = nets.get(net, 0.0) + value
             total += value
             count += 1
-    if not found:
-        raise NetlistError(f"{path} has no subcircuit {cell}")
     if not count:
         raise NetlistError(f"subcircuit {cell} in {path} holds no capacitor")
     return Wiring(nets, total, count)

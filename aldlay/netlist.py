@@ -51,13 +51,13 @@ def _lines(text):
     return joined
 
 
-def read_cell(path, cell):
-    """The MOS devices of subcircuit cell in path: {instance name: Device}."""
+def cell_cards(path, cell):
+    """The cards inside subcircuit cell in path, each split into words, continuation lines joined."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error}") from error
-    devices, inside, found = {}, False, False
+    cards, inside, found = [], False, False
     for line in _lines(text):
         words = line.split()
         head = words[0].lower()
@@ -66,7 +66,18 @@ def read_cell(path, cell):
             found |= inside
         elif head == ".ends":
             inside = False
-        elif inside and head[0] in "mx":
+        elif inside:
+            cards.append(words)
+    if not found:
+        raise NetlistError(f"{path} has no subcircuit {cell}")
+    return cards
+
+
+def read_cell(path, cell):
+    """The MOS devices of subcircuit cell in path: {instance name: Device}."""
+    devices = {}
+    for words in cell_cards(path, cell):
+        if words[0][0].lower() in "mx":
             positional = [word for word in words[1:] if "=" not in word]
             if len(positional) < 5:
                 raise NetlistError(f"{path}: {words[0]} has too few terminals")
@@ -76,8 +87,6 @@ def read_cell(path, cell):
                     key, value = word.split("=", 1)
                     values[key.lower()] = number(value)
             devices[words[0]] = Device(words[0], tuple(positional[:4]), positional[4], values)
-    if not found:
-        raise NetlistError(f"{path} has no subcircuit {cell}")
     if not devices:
         raise NetlistError(f"subcircuit {cell} in {path} holds no device")
     return devices
