@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator drives the gate of the switch MS in the active diode. It compares the anode (node A, the source of MS) with the cathode (VOUT, the drain of MS), pulls its output low while the anode is above the cathode, and is supplied from the cathode, so it needs no supply pin of its own. Its schematic is cells/comparator.sch, which cells/comparator_schematic.py types out from the device table that sizing/comparator.py chose. layout/comparator.py draws its layout from the netlist of that schematic with aldlay's primitives, and the layout is signed off on its own in signoff/rectifier.toml before it goes into the active diode.
+The comparator drives the gate of the switch MS in the active diode. It compares the anode (node A, the source of MS) with the cathode (VOUT, the drain of MS), pulls its output low while the anode is above the cathode by up to 100 mV, the range that the comparator bench sweeps, and is supplied from the cathode, so it needs no supply pin of its own. With the anode a few hundred millivolts above the cathode, as in a start, the output fails high and MS is off (see Layout). Its schematic is cells/comparator.sch, which cells/comparator_schematic.py types out from the device table that sizing/comparator.py chose. layout/comparator.py draws its layout from the netlist of that schematic with aldlay's primitives, and the layout is signed off on its own in signoff/rectifier.toml before it goes into the active diode.
 
 | Pin | Meaning |
 |---|---|
@@ -75,7 +75,7 @@ Each device group is drawn by the primitive that its test cell signs off:
 | inverter and keeper switches | IA, KA (0.5/0.5 um PMOS), IB, KB (0.5/0.5 um NMOS) | multi-finger MOS, `mos.draw_mos` | mos_phv_w05, mos_nhv_w05 (the same size) |
 | driver | D1P 1/0.5 um, D1N 0.5/0.5 um, D2P 8/0.5 um in 2 fingers, D2N 4/0.5 um | multi-finger MOS, `mos.draw_mos` | mos_nhv_w05 (D1N's size), mos_phv_w05 and mos_phv_nf8 (fingers of 0.5 and 2.5 um about D1P's 1 um and D2P's 4 um), mos_nhv_nf4 (fingers of 2.5 um for D2N's 4 um) |
 
-The matched rows need dummies, so cells/comparator_schematic.py adds them to the schematic as off devices with their gate on their body: two 1/10 um units on the sense node and one on the gate node beside the sinks, and two 20/1 um devices from the gate node to the cathode and to the anode beside the pair. The ones beside the pair see the anode at most 100 mV above their gate, so they stay below threshold.
+The matched rows need dummies, so cells/comparator_schematic.py adds them to the schematic as off devices with their gate on their body: two 1/10 um units on the sense node and one on the gate node beside the sinks, and two 20/1 um devices from the gate node to the cathode and to the anode beside the pair. The dummy from the gate node to the anode has its gate on the cathode. It stays off while the anode is less than a threshold above the cathode. In a start the anode runs a few hundred millivolts above the cathode, and then it conducts, pulls the gate node up and turns PA off, so the output is high and MS is held off over that range.
 
 ### Placement
 
@@ -131,7 +131,7 @@ The hand falling trip (5.02 mV) is within 5 % of the simulated 5.28 mV, and test
 
 ## The comparator bench
 
-benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of MS (MLOAD, 140/0.5 um in 14 fingers, the size of MS in sizing/rectifier.json, to which tests/test_rectifier_timing.py holds both comparator benches), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt. MLOAD has its source and drain on the cathode, so the coupling from node A into the gate of MS when MS opens is not in this bench, and the anode is never taken further than 100 mV above the cathode, where PA's source junction would start to conduct. The main bench sees both.
+benches/comparator/comparator.sch is netlisted by `make build` to build/benches/comparator.spice. It holds the cathode at `{vout}`, loads out with the gate of MS (MLOAD, 140/0.5 um in 14 fingers, the size of MS in sizing/rectifier.json, to which tests/test_rectifier_timing.py holds both comparator benches), and drives the anode from a source that the control script sweeps. It sweeps the anode coarsely from 0 V to the supply plus 100 mV in 20 mV steps, then in 0.1 mV steps from 20 mV below to 30 mV above balance, upwards and downwards, and coarsely down again. The fine window reaches 30 mV above balance so that the rising trip of every sample lies in it (the highest of 120 samples was 16.65 mV), and every sweep starts outside the hysteresis band, so its first point has one state only. The run needs no rshunt. MLOAD has its source and drain on the cathode, so the coupling from node A into the gate of MS when MS opens is not in this bench, and the anode is never taken further than 100 mV above the cathode, where PA's source junction would start to conduct. The main bench sees the coupling. It starts from a settled storage node, so no bench of ours takes the anode far above the cathode.
 
 benches/comparator_delay/comparator_delay.sch is the same circuit with a step source under the anode. It finds the two trip points with the fine sweeps and then steps the anode 10 mV past each in a transient. The delays are printed figures and no row, so they have their own bench, and the 120 mismatch samples of the rows run the sweeps alone.
 

@@ -206,7 +206,7 @@ The test cells are drawn from their schematics by layout/pair_nhv_cc.py, layout/
 
 In ABBA the outer units are A, so both dummies of the upper row sit beside D1 and both of the lower row beside D2. The dummies are off (their gates sit on the body), so they carry no current and play no part in the mismatch below.
 
-ratio_nhv and pair_phv_cg are drawn at the sizes of the comparator's sinks (SA and SC, 9 and 7 units of 1/10 um NMOS) and input pair (PA and PC, 20/1 um PMOS in 2 fingers each). ratio_nhv is the row AAAABBBBxBAABBAAA, whose inner dummy sits between two B units. pair_phv_cg is BxAAxB with B as the diode, and each inner dummy lies between the diode's drain (G) and SA. In the comparator the body is the cathode, so every dummy has its gate on the cathode. The end dummies have one side on the cathode too, and the inner dummies join PC's gate node to the anode. They all stay off while the anode is less than a PMOS threshold above the cathode, as in the rectifier, where the anode rises above the cathode only by the drop across MS (about 0.1 V).
+ratio_nhv and pair_phv_cg are drawn at the sizes of the comparator's sinks (SA and SC, 9 and 7 units of 1/10 um NMOS) and input pair (PA and PC, 20/1 um PMOS in 2 fingers each). ratio_nhv is the row AAAABBBBxBAABBAAA, whose inner dummy sits between two B units. pair_phv_cg is BxAAxB with B as the diode, and each inner dummy lies between the diode's drain (G) and SA. In the comparator the body is the cathode, so every dummy has its gate on the cathode. The end dummies have one side on the cathode too, and the inner dummies join PC's gate node to the anode. They all stay off while the anode is less than a PMOS threshold above the cathode, as in the settled rectifier, where the anode rises above the cathode only by the drop across MS (about 0.1 V). In a start the anode runs a few hundred millivolts above the cathode, and the inner dummies conduct (Comparator design notes, Layout).
 
 ratio_nhv_fold holds the same devices folded as ABBAAB/ABxAA/ABBAAB. Each outer row has an end dummy beside DA and one beside DB, the middle row has both end dummies beside DA, and its inner dummy lies between DB and S. So the fold has four dummies on DA and three on DB, where the one-row cell has two and one.
 

@@ -71,7 +71,7 @@ For information, the switch_width fault (MS cut twentyfold to one 7 um finger) s
 | MN1, MN2 | 0.072 | 0.265 | 21.4 |
 | MS | 0.144 | 0.374 | 13.8 |
 
-Mean and RMS are taken over a settled period at 3.0 V and the fast corner. The largest is over cold starts from 0 V at 3.0 V and the fast corner, at 100 Hz and 10 kHz, each started at the sine's zero and at its crest. The first stage carries more than MS's channel at a cold start. The rest most likely reaches VOUT through MS's body diode (A to the N-well on VOUT) while the storage node is nearly empty, but the script does not save the diode current. The layout will size the switch buses from the RMS figure and check the contacts and vias against the largest.
+Mean and RMS are taken over a settled period at 3.0 V and the fast corner. The largest is over cold starts from 0 V at 3.0 V and the fast corner, at 100 Hz and 10 kHz, each started at the sine's zero and at its crest. The first stage carries more than MS's channel at a cold start. The rest most likely reaches VOUT through MS's body diode (A to the N-well on VOUT) while the storage node is nearly empty and while the comparator holds MS off with A a few hundred millivolts above VOUT (Comparator design notes, Layout), but the script does not save the diode current. The layout will size the switch buses from the RMS figure and check the contacts and vias against the largest.
 
 ### Simulator options
 
